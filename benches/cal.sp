@@ -1,0 +1,93 @@
+manpd power-up calibration
+.include cells/manpd.spice
+.include cells/bias.spice
+.include cells/core.spice
+.include cells/calsw.spice
+.include cells/latch.spice
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* REFERENCE, 0.75 V THROUGH 1 KOHM
+vref_source vref_in 0 0.75
+rref vref_in vref 1k
+
+* PHOTODIODE IN THE DARK
+vcathode cathode 0 {vdd}
+cdiode cathode pd 2p
+idark cathode pd 5n
+
+* OUTPUT LOAD
+cload out 0 1p
+
+* CLOCK AND RESET
+* Rising edges fall half a period after the reset release, so no edge races it.
+vclock clock_in 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+xbuf_clock clk clock_in vdd 0 sg13g2_buf_1
+vreset reset_in 0 pwl(0 0 5u 0 5.002u {vdd})
+xbuf_reset rst_n reset_in vdd 0 sg13g2_buf_1
+xbuf_cmp cmp_logic cmp vdd 0 sg13g2_buf_1
+
+* CALIBRATION LOGIC
+COSIM_LINES
+
+xdut vdd 0 vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp manpd
+
+.option method=gear reltol=1e-4
+
+.control
+save out vref short strobe done code0 code1 code2 code3 code4 code5 SSH_SAVE @n.xdut.xbias.xmza.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]
+tran 10n 408u 0 50n
+
+* RESET RELEASE AND DONE
+meas tran t_release when v(rst_n) = 0.6 rise = 1
+meas tran t_done when v(done) = 0.6 rise = 1
+let cycles_to_done = floor((t_done - t_release) / 1u + 0.5)
+
+* FIRST TRIAL AT CODE 32
+meas tran t_short when v(short) = 0.6 rise = 1
+meas tran t_strobe when v(strobe) = 0.6 rise = 1
+let t_follow_end = t_short - 20n
+meas tran out_follow find v(out) at = t_follow_end
+meas tran vref_follow find v(vref) at = t_follow_end
+meas tran out_strobe find v(out) at = t_strobe
+meas tran vref_strobe find v(vref) at = t_strobe
+let offset_before_mv = (out_follow - vref_follow) * 1e3
+let strobe_gain = (out_strobe - vref_strobe) / (out_follow - vref_follow)
+let t_settled = t_short + 2u
+meas tran i_ssh max SSH_CURRENT from = t_settled to = t_strobe
+let i_ssh_na = i_ssh * 1e9
+
+* AFTER DONE
+let t_end = 408u
+let t_late = t_end - 5u
+meas tran out_after avg v(out) from = t_late to = t_end
+meas tran vref_after avg v(vref) from = t_late to = t_end
+let offset_after_mv = (out_after - vref_after) * 1e3
+let code = 0
+let weight = 1
+foreach bit code0 code1 code2 code3 code4 code5
+  let level = v($bit)[length(v($bit)) - 1]
+  if level > 0.6
+    let code = code + weight
+  end
+  let weight = weight * 2
+end
+let ibias_vec = @n.xdut.xbias.xmza.nsg13_lv_pmos[ids] + @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]
+meas tran ibias avg ibias_vec from = t_late to = t_end
+let ibias_ua = ibias * 1e6
+
+* FIGURES, ONLY WITH A LIVE REFERENCE
+echo "ibias_ua = $&ibias_ua"
+if ibias_ua > 0.3
+  echo "offset_before_mv = $&offset_before_mv"
+  echo "offset_after_mv = $&offset_after_mv"
+  echo "cycles_to_done = $&cycles_to_done"
+  echo "code = $&code"
+  echo "strobe_gain = $&strobe_gain"
+  echo "i_ssh_na = $&i_ssh_na"
+else
+  echo "the reference is dead, so no figure is printed"
+end
+.endc
+.end

@@ -1,0 +1,32 @@
+manpd input noise
+.include cells/manpd.spice
+.include cells/bias.spice
+.include cells/core.spice
+.include cells/calsw.spice
+.include cells/latch.spice
+.include benches/normal_mode.inc
+
+iph cathode pd dc 0 ac 1
+
+* KLU returns wrong noise on this build, so the sparse solver is chosen.
+.option sparse
+
+.control
+save out @n.xdut.xbias.xmza.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]
+op
+let ibias_ua = (@n.xdut.xbias.xmza.nsg13_lv_pmos[ids] + @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]) * 1e6
+echo "ibias_ua = $&ibias_ua"
+
+noise v(out) iph dec 20 1k 150k 1
+setplot noise2
+let in_rms_na = inoise_total * 1e9
+NOISE_SHARES
+
+* FIGURES, ONLY WITH A LIVE REFERENCE
+if ibias_ua > 0.3
+  echo "in_rms_na = $&in_rms_na"
+else
+  echo "the reference is dead, so no figure is printed"
+end
+.endc
+.end

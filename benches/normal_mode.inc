@@ -1,0 +1,28 @@
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+* REFERENCE, 0.75 V THROUGH 1 KOHM
+vref_source vref_in 0 0.75
+rref vref_in vref 1k
+
+* PHOTODIODE, 2 PF AND 5 NA DARK CURRENT
+vcathode cathode 0 {vdd}
+cdiode cathode pd 2p
+idark cathode pd 5n
+
+* OUTPUT LOAD
+cload out 0 1p
+
+* LOGIC LEVELS AFTER CALIBRATION, MID CODE
+vcode0 code0 0 0
+vcode1 code1 0 0
+vcode2 code2 0 0
+vcode3 code3 0 0
+vcode4 code4 0 0
+vcode5 code5 0 {vdd}
+vcal cal 0 0
+vfollow follow 0 {vdd}
+vshort short 0 0
+vstrobe strobe 0 0
+
+xdut vdd 0 vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp manpd
