@@ -10,9 +10,9 @@ JOBS ?= $(shell nproc)
 all: cosim
 
 # LOGIC FOR D_COSIM
-cosim: build/cosim/manpd_cal.so
+cosim: build/cosim/manpd_cal_cosim.so
 
-build/cosim/manpd_cal.so: rtl/manpd_cal.sv rtl/manpd_cal_cosim.sv scripts/build_cosim.sh
+build/cosim/manpd_cal_cosim.so: rtl/manpd_cal.sv rtl/manpd_cal_cosim.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
 
 # OTA SIZING

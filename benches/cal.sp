@@ -26,17 +26,23 @@ vclock clock_in 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
 xbuf_clock clk clock_in vdd 0 sg13g2_buf_1
 vreset reset_in 0 pwl(0 0 5u 0 5.002u {vdd})
 xbuf_reset rst_n reset_in vdd 0 sg13g2_buf_1
-xbuf_cmp cmp_logic cmp vdd 0 sg13g2_buf_1
 
 * CALIBRATION LOGIC
-COSIM_LINES
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model manpd_logic d_cosim simulation="$ROOT/build/cosim/manpd_cal_cosim.so"
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+* vlnggen maps the first element of each list to the top bit of the vector.
+ain [clk rst_n cmp] [clk_d rst_d cmp_d] logic_in
+alogic [clk_d rst_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0_d cal_d follow_d short_d strobe_d done_d] manpd_logic
+aout [code5_d code4_d code3_d code2_d code1_d code0_d cal_d follow_d short_d strobe_d done_d]
++ [code5 code4 code3 code2 code1 code0 cal follow short strobe done] logic_out
 
 xdut vdd 0 vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp manpd
 
 .option method=gear reltol=1e-4
 
 .control
-save out vref short strobe done code0 code1 code2 code3 code4 code5 SSH_SAVE @n.xdut.xbias.xmza.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]
+save out vref short strobe done code0 code1 code2 code3 code4 code5 @n.xdut.xsw.xmnsh.nsg13_lv_nmos[ids] @n.xdut.xsw.xmpsh.nsg13_lv_pmos[ids] @n.xdut.xbias.xmza.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]
 tran 10n 408u 0 50n
 
 * RESET RELEASE AND DONE
@@ -55,7 +61,8 @@ meas tran vref_strobe find v(vref) at = t_strobe
 let offset_before_mv = (out_follow - vref_follow) * 1e3
 let strobe_gain = (out_strobe - vref_strobe) / (out_follow - vref_follow)
 let t_settled = t_short + 2u
-meas tran i_ssh max SSH_CURRENT from = t_settled to = t_strobe
+let ssh_current = abs(@n.xdut.xsw.xmnsh.nsg13_lv_nmos[ids]) + abs(@n.xdut.xsw.xmpsh.nsg13_lv_pmos[ids])
+meas tran i_ssh max ssh_current from = t_settled to = t_strobe
 let i_ssh_na = i_ssh * 1e9
 
 * AFTER DONE

@@ -1,0 +1,59 @@
+// Successive-approximation offset search for the manpd trim DAC.
+module manpd_cal (
+  input  logic       clk,
+  input  logic       rst_n,
+  input  logic       cmp,
+  output logic [5:0] code,
+  output logic       cal,
+  output logic       follow,
+  output logic       short,
+  output logic       strobe,
+  output logic       done
+);
+
+  // RESET SYNCHRONISER
+  logic [1:0] reset_sync;
+  logic       reset_n;
+
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) reset_sync <= 2'b00;
+    else        reset_sync <= {reset_sync[0], 1'b1};
+
+  assign reset_n = reset_sync[1];
+
+  // TRIAL SEQUENCER
+  logic [5:0] phase;       // cycle within the trial
+  logic [5:0] trial_bit;   // one-hot, bit under test
+  logic [5:0] phase_next;
+
+  assign phase_next = phase + 6'd1;
+
+  always_ff @(posedge clk or negedge reset_n)
+    if (!reset_n) begin
+      phase     <= 6'd0;
+      trial_bit <= 6'b100000;
+      code      <= 6'b100000;
+      cal       <= 1'b1;
+      follow    <= 1'b1;
+      short     <= 1'b0;
+      strobe    <= 1'b0;
+      done      <= 1'b0;
+    end else if (!done) begin
+      if (trial_bit == 6'd0) begin
+        cal  <= 1'b0;
+        done <= 1'b1;
+      end else begin
+        phase  <= phase_next;
+        follow <= ~phase_next[5];
+        short  <= phase_next[5];
+        strobe <= &phase_next;
+
+        // cmp is held by the latch's SR stage through the strobe cycle, so it is taken without a synchroniser.
+        if (&phase) begin
+          code      <= (cmp ? code : code & ~trial_bit) | (trial_bit >> 1);
+          trial_bit <= trial_bit >> 1;
+        end
+      end
+    end
+
+endmodule
