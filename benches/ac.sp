@@ -13,6 +13,7 @@ save out @n.xdut.xbias.xmza.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzb.nsg13_lv_pmos[
 op
 let ibias_ua = (@n.xdut.xbias.xmza.nsg13_lv_pmos[ids] + @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]) * 1e6
 echo "ibias_ua = $&ibias_ua"
+set ibias = $&ibias_ua
 
 ac dec 40 100 100meg
 let zt = db(v(out))
@@ -25,7 +26,7 @@ let bw_khz = f3db / 1e3
 let zt_low_kohm = mag(v(out)[0]) / 1e3
 
 * FIGURES, ONLY WITH A LIVE REFERENCE
-if ibias_ua > 0.3
+if $ibias > 0.3
   echo "bw_khz = $&bw_khz"
   echo "peaking_db = $&peaking_db"
   echo "zt_low_kohm = $&zt_low_kohm"

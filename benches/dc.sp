@@ -14,6 +14,7 @@ save out pd @n.xdut.xbias.xmza.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzb.nsg13_lv_pm
 op
 let ibias_ua = (@n.xdut.xbias.xmza.nsg13_lv_pmos[ids] + @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]) * 1e6
 echo "ibias_ua = $&ibias_ua"
+set ibias = $&ibias_ua
 
 dc iph 0.5u 20u 0.25u
 let x = "i-sweep"
@@ -32,7 +33,7 @@ let nonlinearity_pct = deviation / swing * 100
 let out_fs_v = y[length(y) - 1]
 
 * FIGURES, ONLY WITH A LIVE REFERENCE
-if ibias_ua > 0.3
+if $ibias > 0.3
   echo "gain_kohm = $&gain_kohm"
   echo "nonlinearity_pct = $&nonlinearity_pct"
   echo "out_fs_v = $&out_fs_v"
