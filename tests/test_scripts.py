@@ -109,3 +109,19 @@ def test_noise_shares_without_the_dac_fail():
 def test_noise_shares_missing_file_fails(tmp_path):
     with pytest.raises(SystemExit, match="noise_totals.txt"):
         noise_shares.main(["noise_shares.py", str(tmp_path)])
+
+
+# TRIM DAC UNITS
+import trimdac_units  # noqa: E402
+
+
+def test_trimdac_units_match_their_generator():
+    text = (ROOT / "cells" / "trimdac.spice").read_text().splitlines()
+    start = text.index("* bit 0, 1 unit")
+    end = text.index(".ends")
+    assert text[start:end] == trimdac_units.lines()
+
+
+def test_trimdac_has_63_units_and_a_centring_unit():
+    instances = [line for line in trimdac_units.lines() if line.startswith("XU")]
+    assert len(instances) == 64 * trimdac_units.STACK
