@@ -17,14 +17,14 @@ XM4 trimb trima vdd vdd sg13_lv_pmos w=6u l=4u ng=6  $ output side, first-stage 
 
 * SECOND STAGE
 * M6 is shorter than the load to keep its gate capacitance off the first-stage output.
-XM6 out trimb vdd vdd sg13_lv_pmos w=63u l=2u ng=63  $ 21 uA at balance
+XM6 out trimb vdd vdd sg13_lv_pmos w=93u l=2u ng=93  $ 36 uA in the dark, balanced against the load
 * The sink holds M6 at 4 uA with 20 uA out of the output at ffwcs, where ibz drops to
 * 0.79 uA, after a 3 sigma mirror error.
 XM7 out ibz vss vss sg13_lv_nmos w=345u l=8u ng=690  $ class-A sink, 690 cells, 31.4 uA
 
 * COMPENSATION
 XCC trimb comp cap_cmim w=49.5u l=49.5u  $ 3.7 pF, GBW 1 MHz
-XRZ comp out vss rppd w=0.5u l=31.4u b=0  $ 1.5/gm6 at 4 uA, zero in the left half-plane
+XRZ comp out vss rppd w=0.5u l=28.9u b=0  $ 1.5/gm6 at 4 uA, zero in the left half-plane
 
 * FEEDBACK
 XRF out pd vss rppd w=1u l=97u b=0  $ 25 kOhm transimpedance

@@ -53,6 +53,15 @@ M6_L_UM = 2.0
 # fast MOS with high-sheet rppd, where M6 is weakest and the bcs Miller capacitor is small.
 RZ_OVER_GM6 = 1.5
 
+# M6 BALANCE
+# M6 is balanced against the load at the dark sink current, where calibration runs, so the
+# untrimmed offset is centred. The weak-inversion sink carries 1.16 times its ratio at
+# out = 0.75 V, and M6 at L = 2 um passes 1.17 times the current per square of the 4 um load.
+# Both factors come from the DAC bench at typ, whose mid-scale offset was -1.04 mV with 63
+# fingers and +0.36 mV with 105.
+SINK_DARK_RISE = 1.16
+M6_SHORT_GAIN = 1.17
+
 # IBP TREE
 IBP_DIODE_FINGERS = 2
 TAIL_L_UM = 8.0
@@ -129,8 +138,8 @@ def evaluate(vector, table_set):
     i_sink = sink_fingers / IBZ_DIODE_CELLS * REFERENCE_A
     sink_worst = i_sink * FLAT_FFWCS * (1 - EARLY_LOSS) * (1 - 3 * SINK_SIGMA)
     i_m6_min = sink_worst - PHOTOCURRENT_MAX
-    m6_ratio = max(1, int(round((i_sink - PHOTOCURRENT_MAX / 2) / i_half)))
-    m6_fingers = max(1, int(round(m6_ratio * load_fingers * M6_L_UM / load_l)))
+    m6_ratio = i_sink * SINK_DARK_RISE / i_half
+    m6_fingers = max(1, int(round(m6_ratio * load_fingers * M6_L_UM / load_l / M6_SHORT_GAIN)))
     m6_size = m6_fingers * FINGER_UM / M6_L_UM
     m6_curve = curve(table_set, "p", M6_L_UM, 0.5)
     m6_gmid = float(m6_curve.gmid_at(max(i_m6_min, 0.1e-6) / m6_size))
@@ -181,7 +190,7 @@ def evaluate(vector, table_set):
         Device("load", "pmos", i_half, load_fingers * FINGER_UM, load_l, load_fingers, load_gmid, load_density),
         Device("tail", "nmos", i_tail, tail_fingers * FINGER_UM, TAIL_L_UM, tail_fingers),
         Device("ibp_diode", "nmos", REFERENCE_A, IBP_DIODE_FINGERS * FINGER_UM, TAIL_L_UM, IBP_DIODE_FINGERS),
-        Device("m6", "pmos", m6_ratio * i_half, m6_fingers * FINGER_UM, M6_L_UM, m6_fingers),
+        Device("m6", "pmos", i_sink * SINK_DARK_RISE, m6_fingers * FINGER_UM, M6_L_UM, m6_fingers),
         Device("sink", "nmos", i_sink, sink_fingers * CELL_W_UM, CELL_L_UM, sink_fingers),
         Device("ibz_diode", "nmos", REFERENCE_A, IBZ_DIODE_CELLS * CELL_W_UM, CELL_L_UM, IBZ_DIODE_CELLS),
         Device("unit", "nmos", unit_current, CELL_W_UM, CELL_L_UM, 1),
