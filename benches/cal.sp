@@ -44,7 +44,7 @@ xdut vdd 0 vref pd out code0 code1 code2 code3 code4 code5 cal follow short stro
 .option method=gear xtrtol=7
 
 .control
-save out vref rst_n short strobe done code0 code1 code2 code3 code4 code5 @n.xdut.xsw.xmnsh.nsg13_lv_nmos[ids] @n.xdut.xsw.xmpsh.nsg13_lv_pmos[ids] @n.xdut.xbias.xmza.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]
+save out vref pd rst_n short strobe done code0 code1 code2 code3 code4 code5 @n.xdut.xsw.xmnsh.nsg13_lv_nmos[ids] @n.xdut.xsw.xmpsh.nsg13_lv_pmos[ids] @n.xdut.xbias.xmza.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]
 tran 10n 408u 0 200n
 
 * RESET RELEASE AND DONE
@@ -61,7 +61,10 @@ meas tran vref_follow find v(vref) at = t_follow_end
 meas tran out_strobe find v(out) at = t_strobe
 meas tran vref_strobe find v(vref) at = t_strobe
 let offset_before_mv = (out_follow - vref_follow) * 1e3
-let strobe_gain = (out_strobe - vref_strobe) / (out_follow - vref_follow)
+meas tran pd_follow find v(pd) at = t_follow_end
+* The gain is taken against the input residual (pd - vref), because out also carries the
+* dark current times Rf in the follow phase and the open-loop OTA does not see it.
+let strobe_gain = (out_strobe - vref_strobe) / (pd_follow - vref_follow)
 let t_settled = t_short + 2u
 let ssh_current = abs(@n.xdut.xsw.xmnsh.nsg13_lv_nmos[ids]) + abs(@n.xdut.xsw.xmpsh.nsg13_lv_pmos[ids])
 meas tran i_ssh max ssh_current from = t_settled to = t_strobe

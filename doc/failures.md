@@ -9,3 +9,28 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **Supply dependence of 7 %.** ibp moved 6.7 % and ibz 3.4 % from 1.08 to 1.32 V. The lv NMOS in weak inversion changes about 6 % per 0.1 V of Vds even at L = 4 to 8 um. A cascode on m2, matched by a diode level shift on m1, fixed it, and 1.08 V at -20 C still has the headroom.
 - **Start-up injector partly on at -20 C.** The sense node sat at 0.21 V and 14 nA flowed into pg, because the sense device had not been rescaled when m1 changed. The sense device is now an exact copy of m1.
 - **Start-up overshoot of 2.4 times.** A strong injector (0.3/2 um) overshot at slow and leaked enough at fast and 85 C to move ibz by 0.8 %. It is now 0.15/10 um.
+
+## OTA and trim DAC
+
+- **A 30:1 sink mirror gave 95 uA.** A 7 um wide diode and a 210 um single-finger sink carried 95 uA in place of 30 uA. In this kit a wide single finger carries far more current per square (NMOS at L = 6 um and 0.24 V: 0.65 to 0.7 uA per square for 0.5 to 2 um fingers, 2.55 uA at 70 um). Every matched device now uses the same finger width, ratios are set by the finger count, and the gm/ID sweep is taken on one 1 um finger.
+- **DAC scale drifted with temperature.** Units taken from a diode of another width or length drifted by 4 to 12 % from -20 to 85 C, through the width- and length-dependent threshold. Each unit is now a series stack of six of the ibz diode's own 0.5 x 8 um cells.
+- **Phase margin of 53 degrees at fast MOS with high-sheet rppd.** M6 kept 2.2 uA at 20 uA of photocurrent, because ibz falls to 0.79 uA at that crossing (well below the 0.93 that 1/R alone predicts) and the sink to 22 uA. The sink was raised to 690 cells (31.4 uA typical), sized with the 0.79 factor.
+- **Phase margin of 60 degrees at 20 uA with M6 at L = 4 um.** 102 fingers put about 2 pF on the first-stage output, which made a pole with Rz. M6 went to L = 2 um.
+- **Phase margin of 59.95 degrees on the fast corner with the high rppd sheet.** The crossing run through signoff has bcs capacitors, so its Miller capacitor is 10 % smaller than in the ffwcs trial run. Rz was raised from 1/gm6 to 1.5/gm6 at the lowest M6 current, which moves the zero into the left half-plane. The margin at that crossing went to 64.5 degrees. A first try of the sizing, which let the load grow to L = 8 um, lost the margin again to the mirror pole, so the margin equation now holds the mirror's pole-zero pair.
+- **Untrimmed offset of -1 mV without mismatch.** All five typical seeds gave a negative raw offset and codes 29 to 31, because M6 was balanced at 21 uA while the weak-inversion sink carries 36.5 uA at out = 0.75 V. M6 is now balanced at the dark sink current (93 fingers) and the mid-scale offset of the DAC bench went from -1.04 to +0.05 mV.
+- **The sink cannot meet a 3 % Early budget.** Its current rises 20 % from 0.19 to 0.75 V even at L = 16 um. The ibz diode sits near 0.2 V, so the sink keeps its full ratio at 0.19 V, and the rise only costs supply current in the dark (42 uA at typical).
+- **gm/ID sweep hung.** With abstol=1e-16 the sweep deck never finished. It uses reltol=1e-5 alone and runs in 0.3 s.
+
+## Switches, latch and logic
+
+- **Latch always gave cmp = 1.** Kick-back from the pair dipped inm by 190 mV through its 1 kOhm source but inp by only 50 mV on its 1 pF, and the unequal source impedances made over 30 mV of offset. Each gate now sits on its own 1 pF cmim behind 50 kOhm of rppd.
+- **Latch offset sigma of 4.9 mV.** A strong tail put the pair in strong inversion with a pre-gain of about 2, so the regeneration devices dominated. A weak tail (0.3/4 um) and a 20/0.5 um pair keep the pair in weak inversion, and sigma fell to 1.9 mV over 40 seeds.
+- **Latch offset bench showed 3 mV of systematic offset at slow.** The operating point left the SR latch undefined. The bench sets its state with .ic, and the offset is 0.1 mV.
+- **Timestep too small at the strobe buffer.** Gear with reltol=1e-4 was not enough, and a maximum step of 20 ns fixed it in the latch bench.
+- **vlnggen names its library .so for .sv sources.** It takes the name from a .v argument only, so the build script renames the library.
+
+## Benches
+
+- **Cal bench took 10 minutes at typical.** ngspice lowers trtol to 1 once XSPICE devices are present. With xtrtol=7 the run takes about 4 minutes and the follow-phase output is unchanged to seven digits.
+- **ibias_ua vanished after the DC sweep.** A vector made after the operating point belongs to that plot, and the sweep makes a new one. The decks keep the value in a variable.
+- **signoff refused the core.** A listed cell must hold the subcircuits that it uses, so cells/core.spice includes ota.spice and trimdac.spice, and the decks include core.spice alone.

@@ -1,0 +1,27 @@
+# Run times
+
+We time the longest runs so that the sign-off job stays within its budget of 30 minutes on
+8 cores. All runs use one ngspice thread.
+
+## Calibration bench
+
+The cal bench simulates the whole channel on transistors (about 560 MOS devices, 384 of them in
+the DAC units) for 408 us, with the logic in d_cosim.
+
+| Run | Corner | Time |
+|---|---|---|
+| cal deck run directly in ngspice, kit mismatch models | typ, seed 1 | 4 min 9 s |
+| cal deck run directly in ngspice, kit mismatch models | slow, seed 1 | 3 min 44 s |
+| `signoff sim signoff/manpd.toml cal --corner slow --samples 2 -j 2` | slow, seeds 1 and 2 | 3 min 38 s for both, wall clock |
+
+signoff refuses `--samples 1` (it takes 0, or 2 or more), so the timed sign-off run at slow used
+two samples on two cores. The single-sample figures come from the same deck run directly in
+ngspice with the kit's mismatch models and seed 1.
+
+ngspice lowers trtol to 1 as soon as XSPICE devices are in the circuit. At that setting the first
+40 us took 47 s. With `xtrtol=7` they took 23 s, and the follow-phase output agreed to seven
+digits, so the bench sets it.
+
+## Whole sign-off run
+
+CI_TIME
