@@ -37,7 +37,26 @@ carries no current, so its resistance adds neither gain error nor nonlinearity.
 Every figure below is from the schematic (transistors, kit devices, estimated wire loads), made
 by the run named beside it on this revision. Nothing is drawn or extracted yet.
 
-RESULTS_TABLE
+| Figure | Specification | typ | slow | fast | Status |
+|---|---|---|---|---|---|
+| Offset after calibration, 5 seeds each (mV) | within +-1 (stretch +-0.5) | -0.16 to +0.13 | -0.40 to +0.20 | -0.36 to +0.13 | met, stretch met |
+| Offset before trim, 5 seeds each (mV) | reported | -0.22 to +0.70 | -0.78 to +0.13 | +0.58 to +1.51 | |
+| Cycles to done | at most 400 | 387 | 387 | 387 | met |
+| Transimpedance, 0.5 to 20 uA (kOhm) | 24.5 to 25.5 at typ, 22 to 28 | 24.87 | 27.18 | 22.63 | met |
+| Nonlinearity (% of full scale) | at most 0.5 | 0.035 | 0.037 | 0.034 | met |
+| -3 dB bandwidth, 2 pF source (kHz) | at least 150 | 1298 | 990 | 1730 | met |
+| Peaking (dB) | below 1 | 0 | 0 | 0 | met |
+| Phase margin at 0 and 20 uA (deg) | at least 60 | 74.0 | 77.7 | 69.7 | met |
+| Input noise, 1 to 150 kHz (nA rms, from .noise) | below 1.5 | 0.89 | 0.80 | 1.02 | met |
+| Trim span, half range (mV) | at least 15 | 18.3 | 19.7 | 17.7 | met |
+| DAC worst step error, 5 seeds each (LSB) | at most 0.5 (own row) | 0.20 | 0.23 | 0.16 | met |
+| Reference settling, 1 us and 1 ms ramps (us) | at most 20 | 0.91 | 1.12 | 0.29 | met |
+| Supply current at zero input (uA) | below 60 (stretch 35) | 42.4 | | | met, stretch missed |
+| Phase margin, fast MOS with high-sheet rppd at 1.08 V, 20 uA (deg) | at least 60 (own row) | | | 64.5 | met |
+
+Run: `make check` (pytest, then `signoff run signoff/manpd.toml`) on 2026-12-25, schematic, verdict
+SIGNOFF OPEN with the model, the logic bench and the logic flow open. Typical figures of the noise,
+bandwidth and phase margin are the worst of each bench at that corner.
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`,
 which CI prints.

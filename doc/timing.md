@@ -5,7 +5,7 @@ We time the longest runs so that the sign-off job stays within its budget of 30 
 
 ## Calibration bench
 
-The cal bench simulates the whole channel on transistors (about 560 MOS devices, 384 of them in
+The cal bench simulates the whole channel on transistors (about 520 MOS devices with the kit buffers, 384 of them in
 the DAC units) for 408 us, with the logic in d_cosim.
 
 | Run | Corner | Time |
