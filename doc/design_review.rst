@@ -64,7 +64,10 @@ covers it and its status in the first cut, where every block is a schematic.
      - medium
      - DAC units take the flat current, so the trim is set by I R and holds over temperature.
      - run at corners and crossings: cal at -20 C, the code held, follower at 27 and 85 C
-     - Open. A run at corners and crossings, not run yet. Listed in signoff/pending.
+     - Run once outside CI (dac deck at tt, the same seed at -20, 27 and 85 C, code nearest zero at
+       -20 C held). The trim scale is flat (LSB 0.575, 0.582 and 0.596 mV without mismatch). The OTA's
+       own offset is not: with no mismatch the code found cold leaves +0.03, +0.37 and +1.00 mV, and
+       with seed 1 -0.23, +0.11 and +0.73 mV. Still open and listed in signoff/pending. Schematic.
    * - 7
      - A photocurrent present during calibration shifts the trim by Iph Rf / (1 + G), 0.1 to 0.17 mV
        per uA.
@@ -72,7 +75,10 @@ covers it and its status in the first cut, where every block is a schematic.
      - None in the circuit. Calibration runs with the laser off, and the datasheet states the largest
        photocurrent for which the offset row holds.
      - run at corners and crossings: cal at slow with 1 uA present
-     - Open. A run at corners and crossings, not run yet. Listed in signoff/pending.
+     - Run once outside CI (cal deck at slow, seed 1, 1 uA present until done). The search ended on
+       code 30 in place of 31, and the offset in the dark after done is +0.19 mV in place of -0.40 mV,
+       still inside the +-1 mV row. One seed is too few for the slope per uA, which the datasheet still
+       owes. Schematic.
    * - 8
      - The pair alone was budgeted for white noise. The PMOS load and the DAC shot noise add about 24 and
        16 nV/rtHz, so the white input noise at fast is about 0.87 nA.

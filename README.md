@@ -58,6 +58,11 @@ Run: `make check` (pytest, then `signoff run signoff/manpd.toml`) on 2026-12-25,
 SIGNOFF OPEN with the model, the logic bench and the logic flow open. Typical figures of the noise,
 bandwidth and phase margin are the worst of each bench at that corner.
 
+Two results outside the table matter to a user. A part calibrated at -20 C and run at 85 C
+moves by about +1 mV, because the OTA's own offset drifts while the trim scale stays flat. A
+photocurrent of 1 uA during calibration moved one slow sample by +0.6 mV, still within the row.
+Both runs are recorded in doc/design_review.rst (findings 6 and 7).
+
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`,
 which CI prints.
 
