@@ -35,7 +35,7 @@ carries no current, so its resistance adds neither gain error nor nonlinearity.
 ## Results
 
 Every figure below is from the schematic (transistors, kit devices, estimated wire loads), made
-by the run named beside it on this revision. Nothing is drawn or extracted yet.
+by the sign-off run named under the table. Nothing is drawn or extracted yet.
 
 | Figure | Specification | typ | slow | fast | Status |
 |---|---|---|---|---|---|
@@ -55,8 +55,8 @@ by the run named beside it on this revision. Nothing is drawn or extracted yet.
 | Phase margin, fast MOS with high-sheet rppd at 1.08 V, 20 uA (deg) | at least 60 (own row) | | | 64.5 | met |
 
 Run: `make check` (pytest, then `signoff run signoff/manpd.toml`) on 2026-12-25, schematic, verdict
-SIGNOFF OPEN with the model, the logic bench and the logic flow open. Typical figures of the noise,
-bandwidth and phase margin are the worst of each bench at that corner.
+SIGNOFF OPEN with the model, the logic bench and the logic flow open. Where a bench runs more than
+once at a corner (phase margin at 0 and 20 uA, start-up on two ramps), the worst value is given.
 
 Two results outside the table matter to a user. A part calibrated at -20 C and run at 85 C
 moves by about +1 mV, because the OTA's own offset drifts while the trim scale stays flat. A
