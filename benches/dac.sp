@@ -13,15 +13,15 @@ vref vref_src vss 0.75
 rref vref_src inp 1k
 
 * CODE
-* vcode is swept through the codes with a quarter-code offset so that floor() never sits
-* on an edge.
-vcode word vss 0.25
-bcode0 code0 vss v = v(vdd) * (floor(v(word)) - 2 * floor(v(word) / 2))
-bcode1 code1 vss v = v(vdd) * (floor(v(word) / 2) - 2 * floor(v(word) / 4))
-bcode2 code2 vss v = v(vdd) * (floor(v(word) / 4) - 2 * floor(v(word) / 8))
-bcode3 code3 vss v = v(vdd) * (floor(v(word) / 8) - 2 * floor(v(word) / 16))
-bcode4 code4 vss v = v(vdd) * (floor(v(word) / 16) - 2 * floor(v(word) / 32))
-bcode5 code5 vss v = v(vdd) * floor(v(word) / 32)
+* The code counts up one step every 4 us with 2 ns edges, as the logic drives it. A DC sweep
+* over the codes fell back to gmin stepping at every point, because the DAC's own complement
+* inverters sit mid-rail during Newton's iterations.
+vcode0 code0 vss pulse(0 {vdd} 4u 2n 2n 3.998u 8u)
+vcode1 code1 vss pulse(0 {vdd} 8u 2n 2n 7.998u 16u)
+vcode2 code2 vss pulse(0 {vdd} 16u 2n 2n 15.998u 32u)
+vcode3 code3 vss pulse(0 {vdd} 32u 2n 2n 31.998u 64u)
+vcode4 code4 vss pulse(0 {vdd} 64u 2n 2n 63.998u 128u)
+vcode5 code5 vss pulse(0 {vdd} 128u 2n 2n 127.998u 256u)
 vcal cal vss 0
 
 * FOLLOWER
@@ -35,8 +35,25 @@ op
 let ibias_ua = i(vibp) * 1e6
 echo "ibias_ua = $&ibias_ua"
 
-dc vcode 0.25 63.25 1
-let offset = v(out) - v(inp)
+* OUTPUT AT EACH CODE, 3.6 US INTO ITS SLOT
+save out inp
+tran 10n 256u 0 100n
+let offset = vector(64)
+let index = 0
+while index < 64
+  let sample_time = index * 4u + 3.6u
+  meas tran out_code find v(out) at = $&sample_time
+  meas tran inp_code find v(inp) at = $&sample_time
+  let offset[index] = out_code - inp_code
+  let index = index + 1
+end
+
+* A run that stopped early leaves no figure.
+let stop_time = time[length(time) - 1]
+if stop_time < 255.9u
+  echo "the transient stopped at $&stop_time s"
+  quit 1
+end
 let first_mv = offset[0] * 1e3
 let last_mv = offset[63] * 1e3
 let mean_step = (offset[63] - offset[0]) / 63

@@ -34,4 +34,4 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **Cal bench took 10 minutes at typical.** ngspice lowers trtol to 1 once XSPICE devices are present. With xtrtol=7 the run takes about 4 minutes and the follow-phase output is unchanged to seven digits.
 - **ibias_ua vanished after the DC sweep.** A vector made after the operating point belongs to that plot, and the sweep makes a new one. The decks keep the value in a variable.
 - **signoff refused the core.** A listed cell must hold the subcircuits that it uses, so cells/core.spice includes ota.spice and trimdac.spice, and the decks include core.spice alone.
-- **The dac bench needs gmin stepping at every code.** Each point of the DC sweep over the 64 codes falls back to dynamic gmin stepping, even when the code bits were blended smoothly from one code to the next, so a run takes 45 s to several minutes, and one slow sample converged only through ngspice's transient operating point. A transient version that stepped the codes in time gave the same figures at typical (span 18.345 mV, step error 0.031 LSB) in 50 s, but stopped with a timestep too small at the reference's d1 node at other corners and seeds, with or without a 1 TOhm shunt on every node. The DC sweep stays until that is understood.
+- **The dac bench needed gmin stepping at every code.** Each point of a DC sweep over the 64 codes fell back to dynamic gmin stepping, so a run took 45 s to 10 minutes, and one slow sample converged only through ngspice's transient operating point. A first transient version with slow code ramps stopped with a timestep too small, which ngspice laid at the reference's d1 node. The reference was not the cause: its local loop has 57 to 64 degrees of margin, and the failure stayed with ideal bias sources. Both symptoms went away when the DAC's complement inverters were replaced by ideal ones in a trial copy, so they come from the inverters sitting mid-rail. The bench now counts the code up in time with 2 ns edges, as the logic drives it. It gives the DC sweep's figures to four digits (step error 0.2326 LSB at slow, seed 2) in 36 s a run.

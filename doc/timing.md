@@ -26,5 +26,6 @@ digits, so the bench sets it.
 
 `.ci/run` on a clean clone with an empty HOME took 20 min 28 s on 8 cores (2026-12-25), of
 which the sign-off spent 20 min on the benches. The 15 cal runs take about 4 minutes each. The
-tail is one dac run (fast, sample 5) that needs about 10 minutes, because every point of its DC
-sweep over the codes falls back to gmin stepping (doc/failures.md).
+tail was one dac run (fast, sample 5) of about 10 minutes, whose DC sweep fell back to gmin
+stepping at every code. The dac bench now steps the codes in a transient, and its 18 runs take
+36 s each (1 min 58 s on 8 cores for all of them).
