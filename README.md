@@ -134,4 +134,5 @@ signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
 
 - doc/design_review.rst keeps the review of the plan, one row a finding, with the run that covers it.
 - doc/failures.md lists the design failures met so far.
+- doc/reference.md describes the reference, its loop margins and its start-up.
 - doc/timing.md records the run times of the long benches and of the whole sign-off.
