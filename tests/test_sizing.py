@@ -1,7 +1,6 @@
 import math
 import os
 import re
-import shutil
 
 import numpy as np
 import pytest
@@ -66,6 +65,11 @@ def test_slew_rate():
 def test_phase_margin_with_cancelled_zero():
     assert equations.phase_margin_deg(1e6, 1e12, 1e12) == pytest.approx(90.0, abs=1e-3)
     assert equations.phase_margin_deg(1e6, 1e6, 1e12) == pytest.approx(45.0, abs=1e-3)
+
+
+def test_mirror_doublet_at_its_pole():
+    assert equations.mirror_doublet_deg(1e6, 1e6) == pytest.approx(45.0 - 26.565, abs=0.01)
+    assert equations.mirror_doublet_deg(1e6, 1e9) == pytest.approx(0.0, abs=0.05)
 
 
 # COST
@@ -178,14 +182,8 @@ def test_trimdac_units_match_generated_cell():
 
 # KIT SWEEP
 
-@pytest.mark.skipif(shutil.which("ngspice") is None, reason="needs ngspice and the SG13G2 kit")
 def test_kit_sweep_has_weak_inversion_plateau(tmp_path):
     table_set = tables.tables(str(tmp_path), refresh=True)
     nmos = tables.curve(table_set, "n", 4.0, 0.5)
     assert 26 < nmos.weak_limit() < 36
     assert nmos.density_at(20.0) < nmos.density_at(10.0)
-
-
-def test_mirror_doublet_at_its_pole():
-    assert equations.mirror_doublet_deg(1e6, 1e6) == pytest.approx(45.0 - 26.565, abs=0.01)
-    assert equations.mirror_doublet_deg(1e6, 1e9) == pytest.approx(0.0, abs=0.05)
