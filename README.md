@@ -121,9 +121,12 @@ The project needs ngspice 45 with OSDI, Verilator, the IHP SG13G2 PDK under `$PD
 and `signoff`, the sign-off command. On a fresh machine:
 
 ```
-bash .ci/run             # installs the Python packages, builds, runs the tests and the sign-off
-make check               # the same tests and sign-off, once the packages are in place
+python3 -m pip install -r requirements.txt && make    # Python packages and the d_cosim library
+make check                                            # pytest, then signoff run on each configuration
 ```
+
+`.ci/run` does the same in a fresh virtual environment under build/, with an empty HOME, and
+prints signoff/pending at the end.
 
 `signoff` is the tool that judges this project. It runs the benches at the corners of the
 specification, with fixed-seed mismatch where matching matters, and compares each figure with
