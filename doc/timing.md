@@ -24,8 +24,9 @@ digits, so the bench sets it.
 
 ## Whole sign-off run
 
-`.ci/run` on a clean clone with an empty HOME took 20 min 28 s on 8 cores (2026-12-25), of
-which the sign-off spent 20 min on the benches. The 15 cal runs take about 4 minutes each. The
-tail was one dac run (fast, sample 5) of about 10 minutes, whose DC sweep fell back to gmin
-stepping at every code. The dac bench now steps the codes in a transient, and its 18 runs take
-36 s each (1 min 58 s on 8 cores for all of them).
+`.ci/run` on a clean clone with an empty HOME took 20 min 28 s on 8 cores in its first run
+(2026-12-25). The tail was one dac run (fast, sample 5) of about 10 minutes, whose DC sweep over
+the codes fell back to gmin stepping at every point. The dac bench now steps the codes in a
+transient, and its 18 runs take about 36 s each. The next clean-clone run took 7 min 7 s, of
+which the sign-off spent 6 min 44 s on the benches, most of it on the 15 cal runs of about
+4 minutes each.
