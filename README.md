@@ -113,7 +113,9 @@ dumped to the supply after done, so the residual lies within half an LSB.
 | `make layout`, `make model`, `make datasheet` | Not built yet. They stop with an error and are listed in signoff/pending. |
 
 `signoff sim` takes no fewer than two mismatch samples, so `make cal SEED=7` runs seeds 70001 and
-70002 on two cores and reports the first.
+70002 on two cores and reports the first. `signoff sim --corner` holds every row at the corner
+given, the typical-only rows too, so `make sim CORNER=slow` reports transimpedance_typ as missed
+(27.18 kOhm against 24.5 to 25.5) and exits with an error after printing every figure.
 
 ## Setting up and running
 
