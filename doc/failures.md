@@ -1,6 +1,6 @@
 # Design failures
 
-Each entry gives the symptom, the cause and the fix, in the order they were met.
+Each entry gives the symptom, the cause and the fix, in the order they were met. The figures come from trial runs of the schematic outside CI, made while each block was designed.
 
 ## Reference
 
