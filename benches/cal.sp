@@ -8,17 +8,7 @@ manpd power-up calibration
 * SUPPLY
 vsupply vdd 0 {vdd}
 
-* REFERENCE, 0.75 V THROUGH 1 KOHM
-vref_source vref_in 0 0.75
-rref vref_in vref 1k
-
-* PHOTODIODE IN THE DARK
-vcathode cathode 0 {vdd}
-cdiode cathode pd 2p
-idark cathode pd 5n
-
-* OUTPUT LOAD
-cload out 0 1p
+.include benches/channel_sources.inc
 
 * CLOCK AND RESET
 * Rising edges fall half a period after the reset release, so no edge races it.

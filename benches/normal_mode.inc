@@ -1,17 +1,7 @@
 * SUPPLY
 vsupply vdd 0 {vdd}
 
-* REFERENCE, 0.75 V THROUGH 1 KOHM
-vref_source vref_in 0 0.75
-rref vref_in vref 1k
-
-* PHOTODIODE, 2 PF AND 5 NA DARK CURRENT
-vcathode cathode 0 {vdd}
-cdiode cathode pd 2p
-idark cathode pd 5n
-
-* OUTPUT LOAD
-cload out 0 1p
+.include benches/channel_sources.inc
 
 * LOGIC LEVELS AFTER CALIBRATION, MID CODE
 vcode0 code0 0 0

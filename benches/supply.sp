@@ -8,17 +8,7 @@ manpd supply current
 * SUPPLY RAMP, 10 US
 vsupply vdd 0 pwl(0 0 10u {vdd})
 
-* REFERENCE, 0.75 V THROUGH 1 KOHM
-vref_source vref_in 0 0.75
-rref vref_in vref 1k
-
-* PHOTODIODE IN THE DARK
-vcathode cathode 0 {vdd}
-cdiode cathode pd 2p
-idark cathode pd 5n
-
-* OUTPUT LOAD
-cload out 0 1p
+.include benches/channel_sources.inc
 
 * LOGIC HELD IN RESET
 vcode0 code0 0 0

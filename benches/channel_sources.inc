@@ -1,0 +1,11 @@
+* REFERENCE, 0.75 V THROUGH 1 KOHM
+vref_source vref_in 0 0.75
+rref vref_in vref 1k
+
+* PHOTODIODE, 2 PF AND 5 NA DARK CURRENT
+vcathode cathode 0 {vdd}
+cdiode cathode pd 2p
+idark cathode pd 5n
+
+* OUTPUT LOAD
+cload out 0 1p
