@@ -98,14 +98,17 @@ covers it and its status in the first cut, where every block is a schematic.
      - low
      - Budget line set to 0.3 V/us or more at slow, against 0.24 V/us for a full-scale 150 kHz sine.
      - run at corners: step response at slow
-     - Fixed. Sink of 690 cells from ibz (31.4 uA typical), Rz = 1.5/gm6. M6 keeps 9.7 uA at slow and 20 uA, and the margin is 69.7 to 83.1 deg over the corners (sign-off run of 2026-12-25, schematic).0
+     - Covered. A step of the photocurrent at slow slews at 0.40 and 0.35 V/us in the two directions,
+       above the 0.24 V/us of a full-scale 150 kHz sine (first cut, run once outside CI, schematic).
+       The tail and Cc did not change since.
    * - 11
      - With high-sheet passives at 85 C and 1.08 V, full scale puts out at 0.194 V, below the 0.20 V floor
        of the plan.
      - medium
      - Output range 0.19 to 0.75 V, with the sink still saturated at 0.19 V.
      - run at crossings: dc at high-sheet rppd, 85 C and 1.08 V
-     - Fixed. Sink of 690 cells from ibz (31.4 uA typical), Rz = 1.5/gm6. M6 keeps 9.7 uA at slow and 20 uA, and the margin is 69.7 to 83.1 deg over the corners (sign-off run of 2026-12-25, schematic).1
+     - Covered. At that crossing out reaches 0.199 V at 20 uA and the sink stays saturated (first cut,
+       run once outside CI, schematic).
    * - R2-1
      - The flat current is PTAT plus Vgs/R. At fast MOS Vgs falls, so with high-sheet rppd the sink is
        lowest (about 23.7 uA against 25.6 uA), M6 keeps about 2.3 uA at 20 uA and the phase margin is

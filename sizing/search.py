@@ -18,14 +18,13 @@ OUTPUT_PARASITIC_F = 0.4e-12
 REFERENCE_A = 1e-6
 
 # CORNER FACTORS
-TAIL_SLOW = 0.77  # PTAT current at -20 C with wcs resistors
-# The flat current is lowest at ff MOS with wcs resistors, 85 C and 1.08 V, where Vgs/R
-# falls. cells/bias.spice gives 0.79 uA there, well below the 0.93 that 1/R alone predicts.
-FLAT_FFWCS = 0.79
+# The tail and the sink both mirror the PTAT current, which is lowest at the slow corner
+# (-20 C, wcs resistors): cells/bias.spice gives 0.742 uA there against 0.995 uA at typ.
+PTAT_SLOW = 0.745
 SINK_SIGMA = 0.01
-# The ibz diode sits near Vds = 0.2 V, so the sink at out = 0.19 V carries its full ratio
-# and the Early effect only adds current at higher output voltages.
-EARLY_LOSS = 0.0
+# The ibp diode sits near Vds = 0.3 V, so at out = 0.19 V the sink carries 4.5 % less than
+# its ratio at -20 C.
+EARLY_LOSS = 0.05
 
 # KIT
 # Gate capacitance of the mirror in moderate inversion, about half of the lv oxide's 14 fF/um2.
@@ -35,7 +34,7 @@ CMIM_F_PER_UM2 = 1.503e-15
 FINGER_UM = 1.0
 
 # IBZ TREE
-# Diode, sink and DAC units are built from one cell so that their ratios hold over
+# The ibz diode and the DAC units are built from one cell so that their ratio holds over
 # temperature. A unit is a series stack of cells, which divides its current without
 # a narrower finger or a longer channel.
 CELL_W_UM = 0.5
@@ -55,15 +54,18 @@ RZ_OVER_GM6 = 1.5
 
 # M6 BALANCE
 # M6 is balanced against the load at the dark sink current, where calibration runs, so the
-# untrimmed offset is centred. The weak-inversion sink carries 1.16 times its ratio at
-# out = 0.75 V, and M6 at L = 2 um passes 1.17 times the current per square of the 4 um load.
-# Both factors come from the DAC bench at typ, whose mid-scale offset was -1.04 mV with 63
-# fingers and +0.36 mV with 105.
-SINK_DARK_RISE = 1.16
+# untrimmed offset is centred. The sink carries 1.12 times its ratio at out = 0.75 V, and M6
+# at L = 2 um passes 1.17 times the current per square of the 4 um load. The second factor
+# comes from the DAC bench at typ, whose mid-scale offset was -1.04 mV with 63 fingers and
+# +0.36 mV with 105.
+SINK_DARK_RISE = 1.12
 M6_SHORT_GAIN = 1.17
 
 # IBP TREE
-IBP_DIODE_FINGERS = 2
+# The tail and the sink are built from the diode's own 1 x 8 um finger. The second stage
+# then tracks the first over temperature, because I6/I3 holds in the dark, and so do the
+# drain voltages of the pair and the offset that they leave.
+IBP_DIODE_FINGERS = 4
 TAIL_L_UM = 8.0
 
 # SEARCH
@@ -73,7 +75,7 @@ BOUNDS = [(1.0, 4.0),      # tail current, uA
           (0.0, 3.999),    # pair length index
           (8.0, 16.0),     # load gm/ID target
           (0.0, 3.999),    # load length index
-          (20.0, 40.0)]    # sink ratio to ibz
+          (20.0, 45.0)]    # sink ratio to ibp
 SEED = 1
 POPULATION = 12
 GENERATIONS = 60
@@ -134,9 +136,9 @@ def evaluate(vector, table_set):
     pair_vds = VDD_MIN - vsg_load - (COMMON_MODE - vgs_pair)
 
     # SINK AND SECOND STAGE
-    sink_fingers = int(round(sink_ratio * IBZ_DIODE_CELLS))
-    i_sink = sink_fingers / IBZ_DIODE_CELLS * REFERENCE_A
-    sink_worst = i_sink * FLAT_FFWCS * (1 - EARLY_LOSS) * (1 - 3 * SINK_SIGMA)
+    sink_fingers = int(round(sink_ratio * IBP_DIODE_FINGERS))
+    i_sink = sink_fingers / IBP_DIODE_FINGERS * REFERENCE_A
+    sink_worst = i_sink * PTAT_SLOW * (1 - EARLY_LOSS) * (1 - 3 * SINK_SIGMA)
     i_m6_min = sink_worst - PHOTOCURRENT_MAX
     m6_ratio = i_sink * SINK_DARK_RISE / i_half
     m6_fingers = max(1, int(round(m6_ratio * load_fingers * M6_L_UM / load_l / M6_SHORT_GAIN)))
@@ -160,7 +162,7 @@ def evaluate(vector, table_set):
     mirror_pole = gm3 / (2 * math.pi * MIRROR_GATE_F_PER_UM2 * 2 * load_fingers * FINGER_UM * load_l)
     margin = equations.phase_margin_deg(gbw, second_pole, feedback_pole, zero)
     margin -= equations.mirror_doublet_deg(gbw, mirror_pole)
-    slew_slow = equations.slew_rate(i_tail * TAIL_SLOW, cc)
+    slew_slow = equations.slew_rate(i_tail * PTAT_SLOW, cc)
     unit_current = REFERENCE_A / (IBZ_DIODE_CELLS * UNIT_STACK)
     span = 63 * unit_current / gm1
     dac_share = 16e-9
@@ -169,7 +171,7 @@ def evaluate(vector, table_set):
     load_area = load_fingers * FINGER_UM * load_l
     supply = i_tail + i_sink + 2 * REFERENCE_A + 64 * unit_current
     gate_area = (2 * pair_area + 2 * load_fingers * FINGER_UM * load_l + m6_fingers * FINGER_UM * M6_L_UM
-                 + (sink_fingers + IBZ_DIODE_CELLS) * CELL_W_UM * CELL_L_UM + cc_side ** 2)
+                 + sink_fingers * FINGER_UM * TAIL_L_UM + IBZ_DIODE_CELLS * CELL_W_UM * CELL_L_UM + cc_side ** 2)
 
     # WEIGHTED COST WITH A TOLERANCE BAND ON EACH CONSTRAINT
     constraints = [(10, gbw, 0.95e6, 1.15, "min"),
@@ -191,17 +193,17 @@ def evaluate(vector, table_set):
         Device("tail", "nmos", i_tail, tail_fingers * FINGER_UM, TAIL_L_UM, tail_fingers),
         Device("ibp_diode", "nmos", REFERENCE_A, IBP_DIODE_FINGERS * FINGER_UM, TAIL_L_UM, IBP_DIODE_FINGERS),
         Device("m6", "pmos", i_sink * SINK_DARK_RISE, m6_fingers * FINGER_UM, M6_L_UM, m6_fingers),
-        Device("sink", "nmos", i_sink, sink_fingers * CELL_W_UM, CELL_L_UM, sink_fingers),
+        Device("sink", "nmos", i_sink, sink_fingers * FINGER_UM, TAIL_L_UM, sink_fingers),
         Device("ibz_diode", "nmos", REFERENCE_A, IBZ_DIODE_CELLS * CELL_W_UM, CELL_L_UM, IBZ_DIODE_CELLS),
         Device("unit", "nmos", unit_current, CELL_W_UM, CELL_L_UM, 1),
     ]
     tail_curve = curve(table_set, "n", TAIL_L_UM, 0.5)
     cell_curve = curve(table_set, "n", CELL_L_UM, 0.2)
     for device in devices:
-        if device.name in ("tail", "ibp_diode"):
+        if device.name in ("tail", "ibp_diode", "sink"):
             device.density = device.current / (device.w_um / device.l_um)
             device.gmid = float(tail_curve.gmid_at(device.density))
-        elif device.name in ("sink", "ibz_diode"):
+        elif device.name == "ibz_diode":
             device.density = device.current / (device.w_um / device.l_um)
             device.gmid = float(cell_curve.gmid_at(device.density))
         elif device.name == "unit":

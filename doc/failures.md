@@ -18,6 +18,7 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **Phase margin of 60 degrees at 20 uA with M6 at L = 4 um.** 102 fingers put about 2 pF on the first-stage output, which made a pole with Rz. M6 went to L = 2 um.
 - **Phase margin of 59.95 degrees on the fast corner with the high rppd sheet.** The crossing run through signoff has bcs capacitors, so its Miller capacitor is 10 % smaller than in the ffwcs trial run. Rz was raised from 1/gm6 to 1.5/gm6 at the lowest M6 current, which moves the zero into the left half-plane. The margin at that crossing went to 64.5 degrees. A first try of the sizing, which let the load grow to L = 8 um, lost the margin again to the mirror pole, so the margin equation now holds the mirror's pole-zero pair.
 - **Untrimmed offset of -1 mV without mismatch.** All five typical seeds gave a negative raw offset and codes 29 to 31, because M6 was balanced at 21 uA while the weak-inversion sink carries 36.5 uA at out = 0.75 V. M6 is now balanced at the dark sink current (93 fingers) and the mid-scale offset of the DAC bench went from -1.04 to +0.05 mV.
+- **Offset drifted by 0.94 mV over temperature.** With the code held and no mismatch, the offset at code 32 went from -0.53 mV at -20 C to +0.41 mV at 85 C. The drain voltages of the pair followed Vsg6 - Vsg3, which moved by 27 mV, because the sink carried the flat current while the load carried the PTAT tail (I6/I3 fell from 33.7 to 24.5). A trial copy with M6 at the load's L = 4 um drifted just as much (0.95 mV), and one with the sink mirrored from ibp drifted by 0.14 mV. The sink now mirrors ibp with the tail's 1 x 8 um finger (140 fingers, 35 uA typical, sized for the slow corner), and the drift at code 32 is 0.06 mV. These are operating points of the core in the follower at tt and 1.2 V, run outside CI.
 - **The sink cannot meet a 3 % Early budget.** Its current rises 20 % from 0.19 to 0.75 V even at L = 16 um. The ibz diode sits near 0.2 V, so the sink keeps its full ratio at 0.19 V, and the rise only costs supply current in the dark (42 uA at typical).
 - **gm/ID sweep hung.** With abstol=1e-16 the sweep deck never finished. It uses reltol=1e-5 alone and runs in 0.3 s.
 

@@ -17,19 +17,24 @@ while R rises, and the OTA's sink is sized for it.
 
 ## Loops
 
-The follower closes a local loop from d1 through m6, ng and m1 back to d1. We opened it at the
-gate of m6 with a series AC source in a copy of the cell, and the beta-multiplier loop at the
-gate of mp1, with the core's diodes as loads. These runs were made outside CI, on a copy of
-cells/bias.spice with the break points brought out as ports.
+The follower closes a local loop from d1 through m6, ng and m1 back to d1. The reference_loop
+bench holds it in every sign-off run. Its script (scripts/reference_loop.py) takes the bias cell
+from the netlist that signoff hands it, moves the gate of the follower (drain pc, gate d1,
+source ng) to a new port, and drives that port from d1 through a series AC source, with the
+core's two bias diodes as loads. The project's row reference_loop_margin holds the margin at
+45 degrees or more.
 
-| Corner | Local loop gain | Crossover | Phase margin | Beta-multiplier loop gain |
-|---|---|---|---|---|
-| typ | 29.4 dB | 11.0 MHz | 59.5 deg | -7.6 dB, no crossover |
-| slow | 30.4 dB | 11.8 MHz | 63.6 deg | -7.8 dB, no crossover |
-| fast | 27.9 dB | 9.7 MHz | 56.6 deg | -7.4 dB, no crossover |
+| Corner | Local loop gain | Crossover | Phase margin |
+|---|---|---|---|
+| typ | 29.4 dB | 11.0 MHz | 59.5 deg |
+| slow | 30.4 dB | 11.8 MHz | 63.6 deg |
+| fast | 27.9 dB | 9.7 MHz | 56.6 deg |
 
-A 1.2 V step through 1 pF into ibz at slow moved d1 by less than 0.1 mV, with no ringing. No
-bench in CI holds these margins yet, so the item stands in signoff/pending.
+These figures come from `signoff sim signoff/manpd.toml reference_loop --corner X` on
+2026-12-25, schematic. The beta-multiplier loop, opened once at the gate of mp1 on a copy of
+the cell outside CI, has a loop gain of -7.4 to -7.8 dB and no crossover at the three corners.
+A 1.2 V step through 1 pF into ibz at slow moved d1 by less than 0.1 mV, with no ringing (same
+run outside CI).
 
 ## Start-up
 
