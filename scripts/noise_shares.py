@@ -1,22 +1,20 @@
-"""Splits the integrated input noise of the noise bench into the pair, load, DAC and Rf shares."""
 import math
 import os
 import pathlib
 import re
 import sys
 
-GROUPS = {
-    "pair": re.compile(r"\.xota\.xm[12]\.nsg13_lv_nmos$"),
-    "load": re.compile(r"\.xota\.xm[34]\.nsg13_lv_pmos$"),
-    "dac": re.compile(r"\.xdac\.[^ ]+\.nsg13_lv_nmos$"),
-    "rf": re.compile(r"\.xota\.xrf\.nr1$"),
-}
-TOTAL = "inoise_total"
-DEVICE = re.compile(r"^inoise_total_n\.(\S+)\s*=\s*(\S+)\s*$")
+from core_roles import NetlistError, core_roles, role_of
+
+GROUPS = ("pair", "load", "dac", "rf")
+CORE_PATH = ".xcore."
+# Each device prints its total and then every noise source of its own, so only the totals of
+# the kit's MOS and rppd elements are summed.
+DEVICE = re.compile(r"^inoise_total_n\.(\S+)\.(?:nsg13_lv_nmos|nsg13_lv_pmos|nr1)\s*=\s*(\S+)\s*$")
 TOTAL_LINE = re.compile(r"^inoise_total\s*=\s*(\S+)\s*$")
 
 
-def shares(text):
+def shares(text, roles):
     total = None
     powers = {name: 0.0 for name in GROUPS}
     counts = {name: 0 for name in GROUPS}
@@ -29,10 +27,12 @@ def shares(text):
         if not match:
             continue
         name, value = match.groups()
-        for group, pattern in GROUPS.items():
-            if pattern.search("." + name):
-                powers[group] += float(value) ** 2
-                counts[group] += 1
+        if CORE_PATH not in "." + name:
+            continue
+        role = role_of(("." + name).split(CORE_PATH, 1)[1], roles)
+        if role in powers:
+            powers[role] += float(value) ** 2
+            counts[role] += 1
     if total is None or not math.isfinite(total) or total <= 0:
         raise ValueError("no positive inoise_total in the noise totals")
     missing = [group for group, count in counts.items() if count == 0]
@@ -45,9 +45,11 @@ def main(argv):
     folder = pathlib.Path(argv[1] if len(argv) > 1 else os.environ.get("SIGNOFF_DIR", "."))
     path = folder / "noise_totals.txt"
     try:
-        result = shares(path.read_text(errors="replace"))
-    except (OSError, ValueError) as error:
-        raise SystemExit(f"noise shares: {path}: {error}")
+        # The run folder holds the cells that signoff handed the deck, schematic or extracted.
+        netlist = "\n".join((folder / name).read_text(errors="replace") for name in ("cells.spice", "run.sp"))
+        result = shares(path.read_text(errors="replace"), core_roles(netlist))
+    except (OSError, ValueError, NetlistError) as error:
+        raise SystemExit(f"noise shares: {folder}: {error}")
     for group, value in result.items():
         print(f"{group}_share_pct = {value:.4g}")
 

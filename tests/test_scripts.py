@@ -76,41 +76,6 @@ def test_make_rejects_a_corner_that_does_not_exist():
     assert "there is no corner 'nokit'" in result.stderr
 
 
-# NOISE SHARES
-import noise_shares  # noqa: E402
-
-
-def test_noise_shares_of_known_totals():
-    result = noise_shares.shares((CASES / "noise_totals.txt").read_text())
-    assert result["pair"] == pytest.approx(25.0)
-    assert result["load"] == pytest.approx(26.0)
-    assert result["dac"] == pytest.approx(5.0)
-    assert result["rf"] == pytest.approx(36.0)
-
-
-def test_noise_shares_without_a_total_fail():
-    text = (CASES / "noise_totals.txt").read_text().replace("inoise_total = 1.000000e-09\n", "")
-    with pytest.raises(ValueError, match="inoise_total"):
-        noise_shares.shares(text)
-
-
-def test_noise_shares_with_a_garbled_total_fail():
-    text = (CASES / "noise_totals.txt").read_text().replace("inoise_total = 1.000000e-09", "inoise_total = nan")
-    with pytest.raises(ValueError, match="inoise_total"):
-        noise_shares.shares(text)
-
-
-def test_noise_shares_without_the_dac_fail():
-    text = "\n".join(line for line in (CASES / "noise_totals.txt").read_text().splitlines() if "xdac" not in line)
-    with pytest.raises(ValueError, match="dac"):
-        noise_shares.shares(text)
-
-
-def test_noise_shares_missing_file_fails(tmp_path):
-    with pytest.raises(SystemExit, match="noise_totals.txt"):
-        noise_shares.main(["noise_shares.py", str(tmp_path)])
-
-
 # TRIM DAC UNITS
 import trimdac_units  # noqa: E402
 

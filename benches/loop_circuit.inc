@@ -1,0 +1,32 @@
+* SUPPLY AND BIAS
+vsup vdd 0 {vdd}
+vgnd vss 0 0
+xbias vdd vss ibp_bias ibz bias
+vibp ibp_bias ibp 0
+
+* PHOTODIODE AND REFERENCE
+iph vdd pd {iph + 5n}
+cpd vdd pd 2p
+vref vref_src vss 0.75
+rref vref_src inp 1k
+
+* LOOP BREAK
+* A series source at the gate keeps the DC path, and the gate draws no current, so
+* -v(pd)/v(inn) is the loop gain.
+vinj inn pd dc 0 ac 1
+
+* CODE 32, CALIBRATION DONE
+vcode5 code5 vss {vdd}
+vcode4 code4 vss 0
+vcode3 code3 vss 0
+vcode2 code2 vss 0
+vcode1 code1 vss 0
+vcode0 code0 vss 0
+vcal cal vss 0
+
+xcore vdd vss inp inn pd out ibp ibz code0 code1 code2 code3 code4 code5 cal trima trimb core
+cout out vss 1p
+
+* RPPD SHEET
+* A row may set rsh_rppd to hold the fast MOS corner against high-sheet resistors.
+.param sheet_check = {rsh_rppd}
