@@ -7,7 +7,7 @@ JOBS ?= $(shell nproc)
 
 .PHONY: all cosim size test check sim cal layout model datasheet clean
 
-all: cosim
+all: cosim layout
 
 # LOGIC FOR D_COSIM
 cosim: build/cosim/manpd_cal_cosim.so
@@ -42,8 +42,12 @@ cal:
 	signoff sim $(CONFIG) cal --corner typ --samples 2 --seed $(SEED) -j 2 --out build/cal-$(SEED)
 	@$(PYTHON) scripts/cal_report.py build/cal-$(SEED)/spec/cal
 
+# DRAWN CORE
+layout:
+	KLAYOUT_PATH=$${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
 # LATER VIEWS
-layout model datasheet:
+model datasheet:
 	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
 
 clean:
