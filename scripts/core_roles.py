@@ -72,7 +72,31 @@ def flatten(cells, name, nets=None, prefix=""):
     return leaves
 
 
-def role(leaf):
+def feedback_resistors(leaves):
+    # Rf may be drawn as strips in series, so it is the rppd chain from pd to out whose inner
+    # nets touch nothing but the chain.
+    resistors = [leaf for leaf in leaves if leaf["model"] == "rppd"]
+    touches = {}
+    for leaf in leaves:
+        ends = leaf["nodes"][:2] if leaf["model"] == "rppd" else leaf["nodes"]
+        for net in set(ends):
+            touches.setdefault(net, []).append(leaf)
+    chain = []
+    net = "pd"
+    while True:
+        nexts = [leaf for leaf in resistors if net in leaf["nodes"][:2] and leaf not in chain]
+        if len(nexts) != 1:
+            return []
+        chain.append(nexts[0])
+        a, b = nexts[0]["nodes"][:2]
+        net = b if a == net else a
+        if net == "out":
+            return [leaf["path"] for leaf in chain]
+        if len(touches.get(net, [])) != 2:
+            return []
+
+
+def role(leaf, feedback=()):
     model = leaf["model"]
     nodes = leaf["nodes"]
     if model in MOS:
@@ -96,7 +120,7 @@ def role(leaf):
             return "ibz_diode"
         return "dac"
     if model == "rppd":
-        return "rf" if set(nodes[:2]) == {"out", "pd"} else "rz"
+        return "rf" if leaf["path"] in feedback else "rz"
     if model.startswith("cap_"):
         return "cc"
     return "dac"
@@ -106,9 +130,11 @@ def core_roles(text, name="core"):
     cells = subcircuits(text)
     if name not in cells:
         raise NetlistError(f"no subcircuit '{name}' in the netlist")
+    leaves = flatten(cells, name)
+    feedback = feedback_resistors(leaves)
     roles = {}
-    for leaf in flatten(cells, name):
-        roles[leaf["path"]] = role(leaf)
+    for leaf in leaves:
+        roles[leaf["path"]] = role(leaf, feedback)
     if not roles:
         raise NetlistError(f"subcircuit '{name}' holds no device")
     return roles

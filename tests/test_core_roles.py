@@ -30,7 +30,7 @@ def test_extracted_roles_follow_the_connections():
     expected = {"x0": "pair", "x1": "pair", "x2": "pair", "x3": "load", "x4": "load", "x5": "m6",
                 "x6": "sink", "x7": "sink", "x8": "tail", "x9": "ibp_diode", "x10": "ibz_diode",
                 "x11": "dac", "x12": "dac", "x13": "dac", "x14": "dummy", "x15": "dac", "x16": "cc",
-                "x17": "rz", "x18": "rf"}
+                "x17": "rz", "x18": "rf", "x19": "rf"}
     assert found == expected
 
 
@@ -39,6 +39,13 @@ def test_inner_devices_of_a_kit_cell_take_its_role():
     assert core_roles.role_of("xdac.xi0.xn0.nsg13_lv_nmos", found) == "dac"
     assert core_roles.role_of("xota.xm6.nsg13_lv_pmos", found) == "m6"
     assert core_roles.role_of("xother.xm1", found) is None
+
+
+def test_a_resistor_on_a_device_net_is_no_feedback_strip():
+    text = (CASES / "core_roles" / "extracted.spice").read_text().replace(
+        "X15 a_70_80# code0", "X15 a_90_10# code0")
+    found = core_roles.core_roles(text)
+    assert found["x18"] == "rz" and found["x19"] == "rz"
 
 
 def test_missing_core_fails():

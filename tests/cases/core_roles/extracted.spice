@@ -18,7 +18,8 @@ X14 vss vss vss vss sg13_lv_nmos ad=1p pd=2u as=1p ps=2u w=0.5u l=8u
 X15 a_70_80# code0 vdd vdd sg13_lv_pmos ad=1p pd=2u as=1p ps=2u w=1u l=0.13u
 X16 comp trimb cap_cmim w=49.6u l=49.6u
 X17 comp out vss rppd w=0.5u l=28.5u
-X18 pd out vss rppd w=1u l=97u
+X18 pd a_90_10# vss rppd w=1u l=48.5u
 + b=0
+X19 a_90_10# out vss rppd w=1u l=48.5u b=0
 Cw0 out vss 1.2e-14
 .ends
