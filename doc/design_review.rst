@@ -3,8 +3,11 @@ Design review
 
 The plan of manpd was reviewed before any circuit was drawn. Each finding below was worked by hand
 on a concrete case, and the plan was changed before the circuits were written. A second read of the
-plan added case R2-1. The table keeps the failing case, its severity, the fix, the test or run that
-covers it and its status in the first cut, where every block is a schematic.
+plan added case R2-1, and a review of the changes after the first cut (offset over temperature, the
+drawn core and the 200 uA range) added findings 12 to 16. The table keeps the failing case, its
+severity, the fix, the test or run that covers it and its status. Figures named "sign-off run" come
+from `signoff run signoff/manpd.toml` of 2026-12-25 with the core drawn and extracted and the other
+blocks as schematics.
 
 .. list-table::
    :header-rows: 1
@@ -24,7 +27,10 @@ covers it and its status in the first cut, where every block is a schematic.
      - The sink takes the temperature-flat current (PTAT plus Vgs/R), with a long sink L and Rz set from
        gm6 at the lowest M6 current.
      - loop bench at every corner, iph = 20 uA, printing i_sink_ua and i_m6_ua
-     - Fixed. Sink of 690 cells from ibz (31.4 uA typical), Rz = 1.5/gm6. M6 keeps 9.7 uA at slow and 20 uA, and the margin is 69.7 to 83.1 deg over the corners (sign-off run of 2026-12-25, schematic).
+     - Fixed, then changed with finding 6. The first cut took the sink from ibz (690 cells, 31.4 uA
+       typical). The drift fix mirrors it from ibp with 140 fingers (35 uA typical), sized for the
+       slow corner, where the PTAT current is least. M6 keeps 4.57 uA at slow and 20 uA (project
+       row m6_current_slow) and the margin is 67.3 to 78.2 deg over the corners (sign-off run).
    * - 2
      - The sign chain from latch to SAR bit was open. One stray inversion on cmp drives the search to
        code 0 or 63, and one on follow or short leaves the OTA open loop after done.
@@ -64,10 +70,14 @@ covers it and its status in the first cut, where every block is a schematic.
      - medium
      - DAC units take the flat current, so the trim is set by I R and holds over temperature.
      - run at corners and crossings: cal at -20 C, the code held, follower at 27 and 85 C
-     - Run once outside CI (dac deck at tt, the same seed at -20, 27 and 85 C, code nearest zero at
-       -20 C held). The trim scale is flat (LSB 0.575, 0.582 and 0.596 mV without mismatch). The OTA's
-       own offset is not: with no mismatch the code found cold leaves +0.03, +0.37 and +1.00 mV, and
-       with seed 1 -0.23, +0.11 and +0.73 mV. Still open and listed in signoff/pending. Schematic.
+     - Fixed. With the code held and no mismatch the first cut drifted by 0.94 mV from -20 to 85 C.
+       Operating points of the core showed Vsg6 - Vsg3 moving by 27 mV, because I6/I3 fell from 33.7
+       to 24.5 with a flat sink against the PTAT tail. Giving M6 the load's L changed nothing
+       (0.95 mV), and a PTAT sink took the drift to 0.06 mV. The drift bench now holds it with five
+       seeds at every corner (project row offset_drift, +-0.5 mV). Sign-off run: 0.06 to 0.07 mV at
+       typ, 0.29 to 0.36 mV at slow (calibrated at -20 C, run at 85 C) and -0.15 to -0.10 mV at
+       fast. The trim scale is still flat (LSB 0.575, 0.582 and 0.596 mV at -20, 27 and 85 C,
+       first cut).
    * - 7
      - A photocurrent present during calibration shifts the trim by Iph Rf / (1 + G), 0.1 to 0.17 mV
        per uA.
@@ -117,4 +127,58 @@ covers it and its status in the first cut, where every block is a schematic.
      - Sink budgeted at fast MOS with high-sheet rppd, its ratio raised so that M6 keeps 4 uA there.
      - project rows phase_margin_ffwcs and m6_current_ffwcs: loop bench at the fast corner with 1.08 V
        and the high rppd sheet, iph = 20 uA
-     - Fixed. The reference gives 0.79 uA of flat current there (not 0.93), so the sink was sized with that factor and Rz raised to 1.5/gm6. M6 keeps 5.36 uA and the margin is 64.5 deg (sign-off run of 2026-12-25, schematic).
+     - Fixed in the first cut by a larger flat sink (M6 5.36 uA, 64.5 deg). With the PTAT sink of
+       finding 6 this crossing is no longer the sink's worst case, and the rows stay: 16.95 uA and
+       69.2 deg (sign-off run).
+   * - 12
+     - If the drift were fixed by giving M6 the load's L = 4 um at the load's current density, M6
+       would put about 790 um2 of gate on the first-stage output and the margin at slow and 20 uA
+       would fall to about 45 deg.
+     - high
+     - Let the first drift simulation decide the cause. If M6 and the load must share L, rederive Cc,
+       Rz and the least M6 current with make size and 60 deg at slow and 20 uA as a constraint.
+     - loop at every corner and the crossing rows after the drift fix; noise and offset rows rerun
+     - Not needed. The simulation put the drift on the current ratio, not on L (finding 6), so M6
+       keeps L = 2 um. make size was rerun for the PTAT sink (Cc 49.6 um, Rz 28.5 um, M6 101
+       fingers). Margins 67.3 to 78.2 deg at 0 and 20 uA, 69.2 deg at the ff and high-sheet crossing,
+       noise 0.82 to 1.02 nA, offset after calibration -0.36 to +0.24 mV (sign-off run).
+   * - 13
+     - A PTAT sink boost of 230 uA for the 200 uA range leaves 190 uA at slow after the Early and
+       mirror allowances, so the output clips. A flat boost undoes the drift fix. A 33 uA sink in the
+       25 kOhm range leaves 3.8 uA for M6, not 4.
+     - high
+     - Boost of about 250 uA from ibp, and the 25 kOhm sink at 33.3 uA or more.
+     - loop at slow with 200 uA, printing the sink and M6 currents
+     - Open for the 200 uA range, which is not built yet (range_200ua in signoff/pending). The 25 kOhm
+       sink is 35 uA typical and leaves M6 4.57 uA at slow and 20 uA (project row m6_current_slow).
+   * - 14
+     - With 283 uA in the dark M6's Vsg rises by 0.20 to 0.25 V, which is 8 to 10 mV of input offset,
+       3 mV of drift and 0.2 V less drain margin for M2. A range change after done leaves the output
+       8 to 10 mV off.
+     - high
+     - A switched section M6b carries the boost at M6's density, and the logic restarts the search
+       on each synchronised range edge.
+     - cal in the range at every corner, a mode-change bench, dac in the range
+     - Open. The 200 uA range is not built yet (range_200ua in signoff/pending).
+   * - 15
+     - A drift budget on top of the 3 sigma after-trim budget allows 1.35 mV hot, a DC search cannot
+       show the absolute offset, and alterparam with reset may redraw the mismatch.
+     - medium
+     - Measure the drift as the change of offset with the code held, against the calibration
+       temperature, with the code set by alter on the code sources.
+     - drift bench, five samples, every corner (project row offset_drift)
+     - Covered. benches/drift.sp searches the code in DC by alter on the code sources and holds it at
+       -20 and 85 C. A rerun of one sample at the calibration temperature after the search gave
+       the same offset to six digits, so the change of temperature keeps the mismatch. Drift -0.15 to +0.36 mV over the three corners (sign-off run). A part calibrated cold
+       stays within the +-1 mV row hot only against the measured after-trim spread, not the 3 sigma
+       budget.
+   * - 16
+     - core_ac with ideal bias currents would not follow T/R and would read the margin 10 to 13 deg
+       high at slow.
+     - medium
+     - core_ac closes the loop around the extracted core with the reference, S_in and the latch on
+       transistors.
+     - core_ac at three corners in signoff/core.toml
+     - Covered. core_ac is the channel's transimpedance bench (benches/ac.sp) with the reference,
+       switches and latch as schematics around the extracted core. Bandwidth 1107 kHz at slow, the
+       row's worst (`signoff run signoff/core.toml`, 2026-12-25).

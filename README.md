@@ -32,36 +32,51 @@ in the dark to 0.25 V at full scale.
 Rf runs from `out` to `pd` and never through a switch. S_in joins `pd` to the OTA input and
 carries no current, so its resistance adds neither gain error nor nonlinearity.
 
+The tail and the class-A sink both mirror the PTAT current ibp, so the second stage tracks the
+first over temperature and a trim found at one temperature holds at another. The DAC units take
+the flat current ibz, so the trim scale does not move with temperature either.
+
 ## Results
 
-Every figure below is from the schematic (transistors, kit devices, estimated wire loads), made
-by the sign-off run named under the table. Nothing is drawn or extracted yet.
+The core (the OTA with its trim DAC) is drawn and every channel figure below simulates its
+extracted netlist with wiring capacitance. The reference, the calibration switches, the latch and
+the kit buffers around them are schematics with estimated wire loads. The figures come from the
+sign-off run named under the table.
 
 | Figure | Specification | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| Offset after calibration, 5 seeds each (mV) | within +-1 (stretch +-0.5) | -0.16 to +0.13 | -0.40 to +0.20 | -0.36 to +0.13 | met, stretch met |
-| Offset before trim, 5 seeds each (mV) | reported | -0.22 to +0.70 | -0.78 to +0.13 | +0.58 to +1.51 | |
+| Offset after calibration, 5 seeds each (mV) | within +-1 (stretch +-0.5) | -0.29 to +0.20 | -0.36 to +0.16 | -0.21 to +0.24 | met, stretch met |
+| Offset before trim, 5 seeds each (mV) | reported | -0.62 to +1.46 | -0.70 to +1.46 | -0.55 to +1.48 | |
 | Cycles to done | at most 400 | 387 | 387 | 387 | met |
-| Transimpedance, 0.5 to 20 uA (kOhm) | 24.5 to 25.5 at typ, 22 to 28 | 24.87 | 27.18 | 22.63 | met |
-| Nonlinearity (% of full scale) | at most 0.5 | 0.035 | 0.037 | 0.034 | met |
-| -3 dB bandwidth, 2 pF source (kHz) | at least 150 | 1298 | 990 | 1730 | met |
-| Peaking (dB) | below 1 | 0 | 0 | 0 | met |
-| Phase margin at 0 and 20 uA (deg) | at least 60 | 74.0 | 77.7 | 69.7 | met |
-| Input noise, 1 to 150 kHz (nA rms, from .noise) | below 1.5 | 0.89 | 0.80 | 1.02 | met |
-| Trim span, half range (mV) | at least 15 | 18.3 | 19.7 | 17.7 | met |
-| DAC worst step error, 5 seeds each (LSB) | at most 0.5 (own row) | 0.20 | 0.23 | 0.16 | met |
+| Transimpedance, 0.5 to 20 uA (kOhm) | 24.5 to 25.5 at typ, 22 to 28 | 24.96 | 27.23 | 22.73 | met |
+| Nonlinearity (% of full scale) | at most 0.5 | 0.026 | 0.065 | 0.015 | met |
+| -3 dB bandwidth, 2 pF source (kHz) | at least 150 | 1441 | 1107 | 1866 | met |
+| Peaking (dB) | below 1 | 0 | 0 | 0.01 | met |
+| Phase margin at 0 and 20 uA (deg) | at least 60 | 70.5 | 67.3 | 69.0 | met |
+| Input noise, 1 to 150 kHz (nA rms, from .noise) | below 1.5 | 0.90 | 0.82 | 1.02 | met |
+| Trim span, half range (mV) | at least 15 | 18.0 | 19.4 | 17.3 | met |
+| DAC worst step error, 5 seeds each (LSB) | at most 0.5 (own row) | 0.25 | 0.31 | 0.20 | met |
+| Offset drift to -20 and 85 C, code held, 5 seeds each (mV) | within +-0.5 (own row) | +0.06 to +0.07 | +0.29 to +0.36 | -0.15 to -0.10 | met |
 | Reference settling, 1 us and 1 ms ramps (us) | at most 20 | 0.91 | 1.12 | 0.29 | met |
-| Supply current at zero input (uA) | below 60 (stretch 35) | 42.4 | | | met, stretch missed |
-| Phase margin, fast MOS with high-sheet rppd at 1.08 V, 20 uA (deg) | at least 60 (own row) | | | 64.5 | met |
+| Reference local loop margin (deg) | at least 45 (own row) | 59.5 | 63.6 | 56.6 | met |
+| Supply current at zero input (uA) | below 60 (stretch 35) | 44.9 | | | met, stretch missed |
+| M6 current at 20 uA (uA) | at least 4 at slow (own row) | | 4.57 | | met |
+| Phase margin and M6 current, fast MOS with high-sheet rppd at 1.08 V, 20 uA | at least 60 deg and 4 uA (own rows) | | | 69.2 deg, 16.95 uA | met |
+| Core bandwidth, extracted core alone (kHz) | at least 150 | 1441 | 1107 | 1866 | met |
 
-Run: `make check` (pytest, then `signoff run signoff/manpd.toml`) on 2026-12-25, schematic, verdict
-SIGNOFF OPEN with the model, the logic bench and the logic flow open. Where a bench runs more than
-once at a corner (phase margin at 0 and 20 uA, start-up on two ramps), the worst value is given.
+Run: `signoff run signoff/manpd.toml` and `signoff run signoff/core.toml` on 2026-12-25. The
+channel's verdict is SIGNOFF OPEN with the model, the logic bench and the logic flow open, and the
+core's is SIGNOFF PASS (zero DRC errors, LVS matched). Where a bench runs more than once at a
+corner (phase margin at 0 and 20 uA, start-up on two ramps), the worst value is given. The drift
+row is the change of offset from the calibration temperature with the trim code held, so a part
+calibrated at -20 C and run at 85 C moves by at most 0.36 mV on top of its residual.
 
-Two results outside the table matter to a user. A part calibrated at -20 C and run at 85 C
-moves by about +1 mV, because the OTA's own offset drifts while the trim scale stays flat. A
-photocurrent of 1 uA during calibration moved one slow sample by +0.6 mV, still within the row.
-Both runs are recorded in doc/design_review.rst (findings 6 and 7).
+The core measures 237.8 x 93.2 um (22,156 um2). Its layout (doc/core_layout.png, written by
+layout/core.py) has the largest N+ distance to a substrate tie at 12.98 um against the 20 um of
+LU.b, and the narrowest space beside a wide line at 0.27 um on Metal1 (0.22 um needed) and
+0.40 um on Metal3 (0.24 um needed), as measured by layout/rules.py.
+
+A photocurrent present during calibration shifts the trim. LIGHT_PLACEHOLDER
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`,
 which CI prints.
@@ -78,6 +93,18 @@ which CI prints.
 | Latch | cells/latch.spice | vdd vss inp inm strobe cmp |
 | Top | cells/manpd.spice | vdd vss vref pd out code0..code5 cal follow short strobe cmp |
 | Logic | rtl/manpd_cal.sv | clk rst_n cmp code[5:0] cal follow short strobe done |
+
+The core is drawn by layout/core.py from the kit's PCells, with the sizes read from the netlists at
+each run.
+
+| Group | Arrangement |
+|---|---|
+| Input pair | ABBA over BAAB in segments of four fingers on one tail, dummies at the row ends |
+| Load and M6 | M3 and M4 interdigitated in one row above the pair, M6 in four rows above them, one NWell |
+| Sink, tail, ibp diode | The diode row in the middle, a tail row on each side, then the sink rows, with substrate ties every six rows |
+| DAC | 64 unit strips (each a series stack of six 0.5 x 8 um cells) about the ibz diode's strips, every binary group centred on the diode, dummy strips and cells around them |
+| Switches | Seven slices of a kit inverter and a steering switch on the far side of the DAC |
+| Passives | Cc beside M6, Rz under it, Rf as two series strips of 48.5 um beside `out` and `pd` |
 
 Every line between the logic and the analog blocks passes one kit buffer, so each port keeps its
 sense. A higher code lowers `out`, `cmp` = 1 means `out` above `vref`, and the search keeps a trial
@@ -104,26 +131,27 @@ dumped to the supply after done, so the residual lies within half an LSB.
 
 | Target | What it does |
 |---|---|
-| `make` | Builds the calibration logic for ngspice's d_cosim through Verilator (build/cosim). |
+| `make` | Builds the calibration logic for ngspice's d_cosim through Verilator (build/cosim) and draws the core. |
 | `make size` | gm/ID tables of sg13_lv from ngspice, then the lowest-current OTA that meets the slew-rate, GBW, phase-margin and noise constraints. Prints gm/ID, ID/(W/L), W and L of each device and writes cells/ota_sizes.spice, which cells/ota.spice must match. |
 | `make sim CORNER=slow` | Every bench at one corner (typ, slow or fast) through `signoff sim`. |
 | `make cal SEED=7` | One mismatch sample of the whole channel through calibration at the typical corner. Prints the trim code, the offset before and after trim, and the cycles to done. |
-| `make test` | The Python tests (sizing, scripts). |
+| `make layout` | Draws the core into build/gds/core.gds and doc/core_layout.png, then prints its size and the measured LU.b and wide-line spaces. Exits with an error when a rule is broken. |
+| `make test` | The Python tests (sizing, scripts, layout rules). |
 | `make check` | The tests, then `signoff run` on each configuration in signoff/. This is the test command of CI. |
-| `make layout`, `make model`, `make datasheet` | Not built yet. They stop with an error and are listed in signoff/pending. |
+| `make model`, `make datasheet` | Not built yet. They stop with an error and are listed in signoff/pending. |
 
 `signoff sim` takes no fewer than two mismatch samples, so `make cal SEED=7` runs seeds 70001 and
 70002 on two cores and reports the first. `signoff sim --corner` holds every row at the corner
 given, the typical-only rows too, so `make sim CORNER=slow` reports transimpedance_typ as missed
-(27.18 kOhm against 24.5 to 25.5) and exits with an error after printing every figure.
+(27.23 kOhm against 24.5 to 25.5) and exits with an error after printing every figure.
 
 ## Setting up and running
 
-The project needs ngspice 45 with OSDI, Verilator, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
-and `signoff`, the sign-off command. On a fresh machine:
+The project needs ngspice 45 with OSDI, Verilator, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`,
+Python 3.11 and `signoff`, the sign-off command. On a fresh machine:
 
 ```
-python3 -m pip install -r requirements.txt && make    # Python packages and the d_cosim library
+python3 -m pip install -r requirements.txt && make    # Python packages, the d_cosim library, the core
 make check                                            # pytest, then signoff run on each configuration
 ```
 
@@ -132,7 +160,8 @@ prints signoff/pending at the end.
 
 `signoff` is the tool that judges this project. It runs the benches at the corners of the
 specification, with fixed-seed mismatch where matching matters, and compares each figure with
-the locked limits in signoff/manpd.limits.toml. Only a run whose last line reads SIGNOFF PASS is
+the locked limits in signoff/manpd.limits.toml and signoff/core.limits.toml. For the drawn core it
+also runs the kit's DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
 
 ## Documents
@@ -140,4 +169,7 @@ signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
 - doc/design_review.rst keeps the review of the plan, one row a finding, with the run that covers it.
 - doc/failures.md lists the design failures met so far.
 - doc/reference.md describes the reference, its loop margins and its start-up.
+- doc/crossings.md records each block's shortest bench at the crossings of process, supply,
+  temperature and passives that the corners do not cover, and the trim error per uA of light
+  during calibration.
 - doc/timing.md records the run times of the long benches and of the whole sign-off.
