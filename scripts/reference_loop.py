@@ -1,12 +1,12 @@
-import os
-import re
-import subprocess
 import sys
+
+from command_bench import BenchError, inputs, simulate
 
 # The follower that closes the reference's local loop, found by its connections
 # (drain pc, gate d1, source ng) so that a renamed instance is still found.
 FOLLOWER_NODES = ("pc", "d1", "ng")
 BREAK_NODE = "d1_break"
+FIGURES = ("ibias_ua", "loop_gain_db", "crossover_mhz", "pm_deg")
 
 # Loads of the core's bias diodes, as in cells/ota.spice (XMBP and XMBZ).
 DECK = """Reference local loop opened at the follower's gate
@@ -99,46 +99,12 @@ def open_follower(netlist):
     return "\n".join(opened)
 
 
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise LoopError(f"${name} is not set; run this script as a signoff command bench")
-    return value
-
-
-FIGURE = re.compile(r"^\s*(ibias_ua|loop_gain_db|crossover_mhz|pm_deg)\s*=\s*(\S+)\s*$")
-
-
 def main():
     try:
-        header = environment("SIGNOFF_HEADER")
-        netlist_path = environment("SIGNOFF_NETLIST")
-        folder = environment("SIGNOFF_DIR")
-        try:
-            with open(netlist_path) as handle:
-                netlist = handle.read()
-        except OSError as error:
-            raise LoopError(f"cannot read the netlist: {error}")
+        header, netlist_path, netlist, folder = inputs()
         deck = DECK.format(header=header, netlist=netlist_path, opened=open_follower(netlist))
-        deck_path = os.path.join(folder, "reference_loop.sp")
-        with open(deck_path, "w") as handle:
-            handle.write(deck)
-
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, capture_output=True, text=True)
-        with open(os.path.join(folder, "reference_loop.log"), "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise LoopError(f"ngspice exited with {result.returncode}; see {folder}/reference_loop.log")
-
-        figures = {}
-        for line in result.stdout.splitlines():
-            match = FIGURE.match(line)
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-        missing = [name for name in ("ibias_ua", "loop_gain_db", "crossover_mhz", "pm_deg") if name not in figures]
-        if missing:
-            raise LoopError(f"ngspice printed no {', '.join(missing)}; see {folder}/reference_loop.log")
-    except (LoopError, ValueError) as error:
+        figures = simulate(deck, "reference_loop", folder, FIGURES)
+    except (LoopError, BenchError) as error:
         sys.exit(f"reference_loop: {error}")
 
     for name, value in figures.items():

@@ -1,8 +1,7 @@
 import os
-import re
-import subprocess
 import sys
 
+from command_bench import BenchError, inputs, simulate
 from core_roles import NetlistError, core_roles
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
@@ -53,45 +52,15 @@ def deck(header, netlist_path, netlist):
                        m6=current_sum(roles, "m6"), sink=current_sum(roles, "sink"))
 
 
-FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
-
-
 def main():
     try:
-        names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
-        missing = [name for name in names if not os.environ.get(name)]
-        if missing:
-            raise StageError(f"${missing[0]} is not set; run this script as a signoff command bench")
-        header, netlist_path, folder = (os.environ[name] for name in names)
-        try:
-            with open(netlist_path) as handle:
-                netlist = handle.read()
-        except OSError as error:
-            raise StageError(f"cannot read the netlist: {error}")
-        deck_path = os.path.join(folder, "stage_currents.sp")
-        with open(deck_path, "w") as handle:
-            handle.write(deck(header, netlist_path, netlist))
-
-        result = subprocess.run(["ngspice", "-b", deck_path], cwd=folder, capture_output=True, text=True)
-        log_path = os.path.join(folder, "stage_currents.log")
-        with open(log_path, "w") as handle:
-            handle.write(result.stdout + result.stderr)
-        if result.returncode != 0:
-            raise StageError(f"ngspice exited with {result.returncode}; see {log_path}")
-
-        figures = {}
-        for line in result.stdout.splitlines():
-            match = FIGURE.match(line)
-            if match and match.group(1) in FIGURES:
-                figures[match.group(1)] = float(match.group(2))
-        absent = [name for name in FIGURES if name not in figures]
-        if absent:
-            raise StageError(f"ngspice printed no {', '.join(absent)}; see {log_path}")
-    except (StageError, NetlistError, ValueError) as error:
+        header, netlist_path, netlist, folder = inputs()
+        figures = simulate(deck(header, netlist_path, netlist), "stage_currents", folder, FIGURES)
+    except (StageError, NetlistError, BenchError) as error:
         sys.exit(f"stage_currents: {error}")
 
-    for name in FIGURES:
-        print(f"{name} = {figures[name]:.6g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
 
 
 if __name__ == "__main__":
