@@ -85,10 +85,12 @@ blocks as schematics.
      - None in the circuit. Calibration runs with the laser off, and the datasheet states the largest
        photocurrent for which the offset row holds.
      - run at corners and crossings: cal at slow with 1 uA present
-     - Run once outside CI (cal deck at slow, seed 1, 1 uA present until done). The search ended on
-       code 30 in place of 31, and the offset in the dark after done is +0.19 mV in place of -0.40 mV,
-       still inside the +-1 mV row. One seed is too few for the slope per uA, which the datasheet still
-       owes. Schematic.
+     - Measured outside CI at typ, slow and fast with seeds 30001 and 30002 and 0.5, 1, 5 and 10 uA
+       of light until done (doc/crossings.md, schematic). No code moved at 0.5 or 1 uA. The
+       input-referred shift is 0.048, 0.087 and 0.022 mV per uA at typ, slow and fast, which is
+       Iph Rf (1/(1 + G) - 1/A) with the OTA's DC gain A of about 300, below the plan's estimate.
+       Where the light moved the code it moved it by one step, and the worst part ended at +0.84 mV
+       (slow, 10 uA), still within the +-1 mV row.
    * - 8
      - The pair alone was budgeted for white noise. The PMOS load and the DAC shot noise add about 24 and
        16 nV/rtHz, so the white input noise at fast is about 0.87 nA.

@@ -76,7 +76,11 @@ layout/core.py) has the largest N+ distance to a substrate tie at 12.98 um again
 LU.b, and the narrowest space beside a wide line at 0.27 um on Metal1 (0.22 um needed) and
 0.40 um on Metal3 (0.24 um needed), as measured by layout/rules.py.
 
-A photocurrent present during calibration shifts the trim. LIGHT_PLACEHOLDER
+A photocurrent present during calibration shifts the trim by 0.022 to 0.087 mV per uA
+(input-referred, fast to slow), measured on the schematic with two seeds at each corner
+(doc/crossings.md). Up to 1 uA of light no code moved. At 5 and 10 uA some parts ended one step
+lower, and the worst ended at +0.84 mV, still within the offset row. Calibration must still run
+with the laser off.
 
 Rows of the specification that are not met or not built yet are listed in `signoff/pending`,
 which CI prints.
