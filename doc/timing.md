@@ -13,6 +13,12 @@ the DAC units) for 408 us, with the logic in d_cosim.
 | cal deck run directly in ngspice, kit mismatch models | typ, seed 1 | 4 min 9 s |
 | cal deck run directly in ngspice, kit mismatch models | slow, seed 1 | 3 min 44 s |
 | `signoff sim signoff/manpd.toml cal --corner slow --samples 2 -j 2` | slow, seeds 1 and 2 | 3 min 38 s for both, wall clock |
+| cal deck of the sign-off run, extracted core, run directly in ngspice | typ, sample 1 | 7 min 25 s |
+
+The extracted core adds 2.7 pF of wiring capacitance in 868 capacitors, and the cal
+run on it took 7 min 25 s on one thread (2026-12-25), against 4 min 9 s on the schematic. That run
+shared the machine with five other ngspice runs, so it is an upper figure. It stays within the
+8 minutes that the CPU budget allows a cal run.
 
 signoff refuses `--samples 1` (it takes 0, or 2 or more), so the timed sign-off run at slow used
 two samples on two cores. The single-sample figures come from the same deck run directly in
