@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIG := signoff/manpd.toml
 CORNER ?= typ
 SEED ?= 1
-BENCHES := cal dc ac loop noise dac supply startup
+BENCHES := cal dc ac loop stage noise dac drift supply startup reference_loop
 JOBS ?= $(shell nproc)
 
 .PHONY: all cosim size test check sim cal layout model datasheet clean
