@@ -36,3 +36,9 @@ the codes fell back to gmin stepping at every point. The dac bench now steps the
 transient, and its 18 runs take about 36 s each. The next clean-clone run took 7 min 7 s, of
 which the sign-off spent 6 min 44 s on the benches, most of it on the 15 cal runs of about
 4 minutes each.
+
+After the core was drawn, every channel bench simulates its extracted netlist, and the sign-off
+gained the drift, stage and reference loop benches, the core's own configuration (DRC, LVS,
+extraction and core_ac in about 40 s) and two planted faults (9 s and 16 s). The clean-clone
+`.ci/run` of 2026-12-25 took 22 min 34 s on 8 cores, of which the channel's benches took 21 min,
+most of it in the 15 cal runs on the extracted core.
