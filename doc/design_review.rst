@@ -38,7 +38,10 @@ blocks as schematics.
      - Sign table in the plan. Every logic line crosses one kit buffer, so it keeps its sense.
      - cal at typical with five seeds of both signs of raw offset, final codes on both sides of 32;
        dac bench moves out down as the code rises
-     - Covered. Typical seeds 1 to 5 start at -0.22 to +0.70 mV and end on codes 31, 32 and 33. A higher code lowers out (dac bench: +18.4 mV at code 0, -18.3 mV at 63, typ). Done-state levels give out within 0.16 mV of vref after calibration. Schematic.
+     - Covered. Typical seeds 1 to 5 start at -0.62 to +1.46 mV and end on codes 31 to 34. A higher
+       code lowers out (dac bench at typ: +16.0 to +18.8 mV at code 0, -20.2 to -17.1 mV at code 63).
+       Sign-off run. In the first cut, the done-state levels gave out within 0.16 mV of vref after
+       calibration (schematic, outside CI).
    * - 3
      - With Rf wired to inn, the short phase closes out, Rf, inn, S_sh and vref into a loop with a gain
        of 5 to 6, so a 5 mV latch offset becomes about 1 mV of trim error.
@@ -46,7 +49,8 @@ blocks as schematics.
      - Rf runs from out to pd, and S_in joins pd to inn, so S_sh carries no current in the short phase.
      - cal prints i_ssh_na (current in S_sh in the first short phase) and strobe_gain (out - vref at the
        first strobe over the follow-phase residual)
-     - Covered. i_ssh_na is 0.003 to 0.021 nA, and strobe_gain is 187 to 196 at typ, 155 to 169 at slow and 229 to 236 at fast, five seeds each. Schematic.
+     - Covered. i_ssh_na is 0.002 to 0.039 nA, and strobe_gain is 192 to 198 at typ, 153 to 163 at
+       slow and 235 to 247 at fast, five seeds each (sign-off run).
    * - 4
      - DAC mismatch was missing from the offset budget. Searches often end on the 31/32 carry, where an
        8 nA unit of 4 um2 gives about 1.2 LSB of step error at 3 sigma.
@@ -54,7 +58,8 @@ blocks as schematics.
      - Units of about 25 um2 (sigma below 2 %), and the budget holds (0.5 + DNL) LSB.
      - dac bench steps all 64 codes and prints step_error_lsb, five samples at every corner (project row
        dac_step_error)
-     - Covered. Worst step error 0.20, 0.23 and 0.16 LSB at typ, slow and fast with five seeds each (sign-off run of 2026-12-25, schematic).
+     - Covered. Worst step error 0.25, 0.31 and 0.20 LSB at typ, slow and fast with five seeds each
+       (sign-off run).
    * - 5
      - Benches that start from an operating point can find the beta multiplier at zero current and then
        judge a dead channel.
@@ -63,7 +68,11 @@ blocks as schematics.
        ibias_ua and prints no figure when the reference is dead.
      - startup bench sweeps vdd up and down in DC at every corner; each operating-point deck run once
        with a nodeset at the zero state
-     - Covered. The startup bench sweeps vdd up and down at every corner and never falls below 0.99 uA above 1.0 V at typ. The dc, ac, noise, loop and dac decks were each run once at typ with a nodeset at the zero state and reached 0.99 uA. The supply and cal benches start from a supply ramp.
+     - Covered. The startup bench sweeps vdd up and down at every corner and never falls below
+       0.99 uA above 1.0 V (0.992, 0.988 and 1.020 uA at typ, slow and fast, sign-off run). In the
+       first cut the dc, ac, noise, loop and dac decks were each run once at typ with a nodeset at
+       the zero state and reached 0.99 uA (schematic, outside CI). The supply and cal benches start
+       from a supply ramp.
    * - 6
      - Calibrated cold and run hot, a trim that scales with absolute temperature leaves about 0.8 mV on a
        2 sigma part.
@@ -97,14 +106,17 @@ blocks as schematics.
      - medium
      - Budget en of about 47 nV/rtHz, pair WL of 30 um2 or more and load gm/ID of 8 to 10 for flicker.
      - noise bench, mid code, printing the pair, load and DAC shares
-     - Covered. 0.89, 0.80 and 1.02 nA at typ, slow and fast. At fast the pair gives 30 %, the load 51 %, the DAC 4 % and Rf 12 % of the noise power. Estimated from .noise, schematic.
+     - Covered. 0.90, 0.82 and 1.02 nA at typ, slow and fast. At fast the pair gives 30 %, the load
+       50 %, the DAC 3 % and Rf 12 % of the noise power. Estimated from .noise (sign-off run).
    * - 9
      - The CPU table left out planted faults, the core's own configuration and the builds, and the cal
        run time was a guess.
      - medium
      - CPU table completed, and the first whole-circuit cal run at slow is timed.
      - timing of the cal bench at slow, recorded in doc/timing.md
-     - Covered. The first cal runs took 4 min 9 s at typ and 3 min 44 s at slow, one sample on one thread (doc/timing.md).
+     - Covered. The first cal runs took 4 min 9 s at typ and 3 min 44 s at slow on the schematic, and
+       7 min 25 s at typ on the extracted core, one sample on one thread. The clean-clone CI run took
+       22 min 34 s on 8 cores (doc/timing.md).
    * - 10
      - The slew rate was claimed as 0.5 V/us, but the tail at slow gives 0.35 V/us.
      - low

@@ -74,7 +74,9 @@ calibrated at -20 C and run at 85 C moves by at most 0.36 mV on top of its resid
 The core measures 237.8 x 93.2 um (22,156 um2). Its layout (doc/core_layout.png, written by
 layout/core.py) has the largest N+ distance to a substrate tie at 12.98 um against the 20 um of
 LU.b, and the narrowest space beside a wide line at 0.27 um on Metal1 (0.22 um needed) and
-0.40 um on Metal3 (0.24 um needed), as measured by layout/rules.py.
+0.40 um on Metal3 (0.24 um needed), as measured by layout/rules.py. The kit's own DRC deck does
+not flag a space that is too narrow between two wide lines, because each wide edge shields the
+other, so the wide-line figures rest on layout/rules.py alone.
 
 A photocurrent present during calibration shifts the trim by 0.022 to 0.087 mV per uA
 (input-referred, fast to slow), measured on the schematic with two seeds at each corner

@@ -13,7 +13,9 @@ PTAT units.
 
 These are operating points of the cell with one NMOS diode on each output, run outside CI
 (schematic). The flat current falls by 21 % at fast MOS with high-sheet rppd, because Vgs falls
-while R rises, and the OTA's sink is sized for it.
+while R rises. Only the trim DAC takes it, and the trim span stays above 15 mV there
+(doc/crossings.md). The OTA's tail and sink take ibp, which is least at the slow corner, and the
+sink is sized for that corner.
 
 ## Loops
 
