@@ -5,15 +5,22 @@ SEED ?= 1
 BENCHES := cal dc ac loop stage noise dac drift supply startup reference_loop
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim size test check sim cal layout model datasheet clean
+.PHONY: all cosim osdi size test check sim cal layout model logic flow datasheet clean
 
-all: cosim layout
+all: cosim osdi layout
 
 # LOGIC FOR D_COSIM
 cosim: build/cosim/manpd_cal_cosim.so
 
 build/cosim/manpd_cal_cosim.so: rtl/manpd_cal.sv rtl/manpd_cal_cosim.sv scripts/build_cosim.sh
 	bash scripts/build_cosim.sh
+
+# VERILOG-A CHANNEL
+osdi: build/model/manpd.osdi
+
+build/model/manpd.osdi: model/manpd.va
+	mkdir -p build/model
+	openvaf model/manpd.va -o $@
 
 # OTA SIZING
 size:
@@ -46,9 +53,29 @@ cal:
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
 
-# LATER VIEWS
-model datasheet:
-	@echo "make $@: not built yet (listed in signoff/pending)" >&2; exit 1
+# MODEL: FIT AT ONE CORNER, LINEARITY AND TRIM RESIDUAL
+# The trim's spread comes from ten dac bench samples at the same corner (seeds 90001 to 90010).
+MODEL_SAMPLES ?= 10
+MODEL_SEEDS ?= 1000
+
+model:
+	@$(PYTHON) scripts/corner_name.py $(CONFIG) "$(CORNER)"
+	$(MAKE) all
+	rm -rf build/model/fit build/model/dac
+	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/model/fit
+	signoff sim $(CONFIG) dac --corner $(CORNER) --samples $(MODEL_SAMPLES) --seed 9 -j $(JOBS) --out build/model/dac
+	$(PYTHON) scripts/model_sweep.py --corner $(CORNER) --fit build/model/fit --dac build/model/dac --seeds $(MODEL_SEEDS)
+
+# CALIBRATION LOGIC
+logic: cosim osdi
+	$(PYTHON) scripts/logic_bench.py
+
+flow:
+	$(PYTHON) flow/run_flow.py
+
+# DATASHEET FROM THE LAST SIGN-OFF RUN
+datasheet:
+	$(PYTHON) scripts/datasheet.py
 
 clean:
 	rm -rf build spec

@@ -48,6 +48,8 @@ while index < 64
   let index = index + 1
 end
 
+print offset > dac_offsets.txt
+
 * A run that stopped early leaves no figure.
 let stop_time = time[length(time) - 1]
 if stop_time < 255.9u

@@ -1,0 +1,113 @@
+# Channel model
+
+model/manpd.va is a Verilog-A model of the whole channel with the ports of the transistor-level
+top (`manpd`), so a bench can place either. OpenVAF compiles it into build/model/manpd.osdi, and
+ngspice loads it with `pre_osdi`. The model is continuous-time only. It carries the DC transfer
+with its nonlinearity, the offset as a function of the trim code, the loop's poles, the output
+swing and the input-referred noise.
+
+## Equations
+
+The OTA input error is
+
+    error = V(vref, inn) + vos(code, cal) - load_r1 * I_out - load_r2 * I_out^2
+
+with the trim offset of a binary DAC,
+
+    vos(code, cal) = vos_zero + sum(trim_bit_i * code_i) + trim_centre * cal
+
+where `I_out` is the current that `out` takes in (the photocurrent through Rf at DC). The load
+terms stand for the shift of M6's gate as its current changes, referred to the input. At the
+typical corner they make 1.4 mV of the 2.1 mV of input error at 20 uA, against 0.5 mV for the
+finite voltage gain. A first fit with the voltage gain alone put the model's low-frequency
+transimpedance at 25.04 kOhm against the transistors' 24.98 kOhm.
+
+The first stage is written as
+
+    V(stage1) / gain + dV(stage1)/dt / (2 pi gbw) = error
+    gain = gain_top * (gain_bottom / gain_top) ^ (V(vref, out) / 0.5 V)
+
+so the DC gain falls as `out` drops towards the sink while the unity-gain frequency holds. The
+stage is clamped at +-2 V to avoid wind-up while the loop is open. A second pole `pole2` follows,
+and `out` is driven towards `vref + V(stage2)` through `rout`, limited to `headroom_low` above
+vss and `headroom_high` below vdd, with the sinking current limited to `sink`.
+
+Rf runs from `out` to `pd` as `R = rf (1 + rf_c1 v + rf_c2 v^2)`, with v the voltage across it,
+and carries its thermal noise. The OTA's noise is a voltage at the input,
+`noise_white^2 (1 + noise_corner / f)`. S_in and S_sh are resistors of `switch_on` or `switch_off`,
+set by `follow` and `short`. The latch is a continuous comparator of `out - vref`. That is enough
+for the search, because `out` moves away from `vref` monotonically through the strobe cycle and
+the logic takes `cmp` at the strobe's falling edge. The model does not use `strobe`.
+
+## Fit
+
+The model bench (scripts/model_bench.py, a command bench of signoff/manpd.toml) fits the model
+at each corner from block runs of the same netlists that signoff simulates, the extracted core
+among them, and then runs the transistors and the model through the same DC transfer.
+
+| Parameter | Block run |
+|---|---|
+| rf, rf_c1, rf_c2 | Loop circuit (core and reference) closed at DC, photocurrent swept 0.5 to 20 uA. Every photocurrent flows through Rf, because the gate draws none. |
+| gain_top, gain_bottom, gbw, pole2 | The same circuit, loop broken at the OTA gate, AC at 0 and 20 uA. The fit stops where the loop gain falls below 0.2, because past the crossing the broken loop shows feedforward that the model leaves out. |
+| load_r1, load_r2 | The input error of the DC sweep above, less the share of the voltage gain |
+| sink | The sink's current at 20 uA, found by connectivity in the extracted core |
+| cin | The channel's transimpedance response, with the loop above |
+| vos_zero, trim_bit0..5, trim_centre | Follower offsets of the channel at codes 0, 1, 2, 4, 8, 16 and 32, and with the centring unit on |
+| headroom_low, headroom_high | The channel with the loop open and the input on vref, at codes 63 and 0 |
+| noise_white, noise_corner | The channel's input current noise from .noise, 1 to 150 kHz, less the thermal noise of Rf |
+
+The bench prints `dc_error_pct`, the largest difference of the two DC transfers over 0.5 to
+20 uA in % of the transistors' full-scale swing, against the specification's 0.5 %. It also
+prints the transimpedance, the nonlinearity, the bandwidth, the noise, the swing and the offset at
+code 32 of both, for comparison. These are not rows.
+
+A binary-weighted DAC adds its groups' currents, so the six bit weights give every code's step,
+and one sample's own steps load as six parameters.
+
+## Linearity and trim residual
+
+`make model CORNER=typ` fits the model at one corner, runs ten samples of the dac bench at the
+same corner (seeds 90001 to 90010), and then runs scripts/model_sweep.py:
+
+- The full DC sweep on the model, 0 to 20 uA in 0.05 uA steps, with the nonlinearity over 0.5 to
+  20 uA as the dc bench defines it.
+- The trim residual over 1,000 seeds. Each seed draws `vos_zero` and the six bit weights from
+  normal distributions with the mean and sigma of the ten dac samples, each independently. The
+  search runs as the logic does it, MSB first from code 32, and keeps a bit while the offset with
+  the centring unit is above zero. The residual is the model's follower offset at the final
+  code, with the 5 nA dark current through Rf.
+
+It writes build/model/results.json, linearity.csv and residual.csv, and doc/trim_residual.png.
+
+## Results
+
+`make model CORNER=typ` on 2026-12-25 (model fitted by the model bench at typ, ten dac samples,
+1,000 seeds from generator seed 1, 5 min 45 s on 8 cores, most of it the dac samples):
+
+| Figure | Value |
+|---|---|
+| Transimpedance, 0.5 to 20 uA | 24.955 kOhm |
+| Nonlinearity, 0.05 uA steps | 0.024 % of full scale |
+| LSB, mean of the ten dac samples | 0.571 mV |
+| Raw offset at code 32, sigma of the ten dac samples | 0.90 mV |
+| Final codes | 28 to 38 |
+| Residual after trim, mean and sigma | -0.144 mV, 0.179 mV |
+| Residual after trim, range | -0.426 to +0.587 mV |
+| Seeds within +-1 mV (specification) | 1,000 of 1,000 |
+| Seeds within +-0.5 mV (stretch) | 998 of 1,000 |
+
+The residual is centred 0.125 mV below zero by the dark current through Rf. The two seeds beyond
+the stretch row's +0.5 mV lie 3.8 and 4.1 sigma above the mean. The model carries no latch offset and no
+switch charge, which the transistor-level cal bench includes, so the residual here is the
+search's and the DAC's share alone.
+
+The model bench's own comparison in the sign-off run of 2026-12-25 (`signoff run
+signoff/manpd.toml`, extracted core):
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| DC error, % of full scale | 0.0032 | 0.0071 | 0.0038 |
+| Transimpedance, transistors and model (kOhm) | 24.956, 24.955 | 27.234, 27.231 | 22.725, 22.724 |
+| Nonlinearity, transistors and model (%) | 0.026, 0.024 | 0.065, 0.055 | 0.015, 0.014 |
+| Bandwidth, transistors and model (kHz) | 1440, 1431 | 1107, 1136 | 1867, 1787 |
+| Input noise, transistors and model (nA rms) | 0.901, 0.899 | 0.819, 0.813 | 1.019, 1.019 |
