@@ -1,0 +1,68 @@
+manpd calibration logic on the Verilog-A channel
+.param vdd=1.2
+
+* SUPPLY
+vsupply vdd 0 {vdd}
+
+.include $ROOT/benches/channel_sources.inc
+
+* CLOCK AND RESET
+* Rising edges fall half a period after the reset release, so no edge races it.
+vclock clk 0 pulse(0 {vdd} 0.5u 2n 2n 498n 1u)
+vreset rst_n 0 pwl(0 0 5u 0 5.002u {vdd})
+
+* CALIBRATION LOGIC
+.model logic_in adc_bridge in_low={vdd/2} in_high={vdd/2}
+.model manpd_logic d_cosim simulation="$ROOT/build/cosim/manpd_cal_cosim.so"
+.model logic_out dac_bridge out_low=0 out_high={vdd} t_rise=1n t_fall=1n
+* vlnggen maps the first element of each list to the top bit of the vector.
+ain [clk rst_n cmp] [clk_d rst_d cmp_d] logic_in
+alogic [clk_d rst_d cmp_d] [code5_d code4_d code3_d code2_d code1_d code0_d cal_d follow_d short_d strobe_d done_d] manpd_logic
+aout [code5_d code4_d code3_d code2_d code1_d code0_d cal_d follow_d short_d strobe_d done_d]
++ [code5 code4 code3 code2 code1 code0 cal follow short strobe done] logic_out
+
+* CHANNEL MODEL
+* scripts/logic_bench.py writes each case's parameters as a .param line under the title
+* and replaces $ROOT, so this deck does not run on its own.
+.model channel manpd_channel vos_zero={vos_zero}
++ trim_bit0={trim_bit0} trim_bit1={trim_bit1} trim_bit2={trim_bit2}
++ trim_bit3={trim_bit3} trim_bit4={trim_bit4} trim_bit5={trim_bit5}
++ trim_centre={trim_centre}
+ndut vdd 0 vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp channel
+
+.control
+set num_threads=1
+pre_osdi $ROOT/build/model/manpd.osdi
+save out vref rst_n done code0 code1 code2 code3 code4 code5
+tran 10n 410u 0 200n
+
+* RESET RELEASE AND DONE
+meas tran t_release when v(rst_n) = 0.6 rise = 1
+meas tran done_peak max v(done)
+let finished = 0
+let cycles_to_done = 0
+if done_peak > 0.6
+  let finished = 1
+  meas tran t_done when v(done) = 0.6 rise = 1
+  let cycles_to_done = floor((t_done - t_release) / 1u + 0.5)
+end
+
+* LEVELS AT THE END
+let code = 0
+let weight = 1
+foreach bit code0 code1 code2 code3 code4 code5
+  if v($bit)[length(v($bit)) - 1] > 0.6
+    let code = code + weight
+  end
+  let weight = weight * 2
+end
+meas tran out_after avg v(out) from = 405u to = 410u
+meas tran vref_after avg v(vref) from = 405u to = 410u
+let offset_after_mv = (out_after - vref_after) * 1e3
+
+echo "finished = $&finished"
+echo "cycles_to_done = $&cycles_to_done"
+echo "code = $&code"
+echo "offset_after_mv = $&offset_after_mv"
+.endc
+.end

@@ -1,0 +1,237 @@
+import csv
+import math
+import os
+import pathlib
+import shutil
+import subprocess
+import sys
+from concurrent.futures import ThreadPoolExecutor
+
+from command_bench import FIGURE, BenchError
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases" / "logic" / "cases.csv"
+DECK = ROOT / "benches" / "logic" / "channel.sp"
+TESTBENCH = ROOT / "benches" / "logic" / "reset_test.sv"
+SOURCES = ROOT / "benches" / "channel_sources.inc"
+RTL = (ROOT / "rtl" / "manpd_cal.sv", ROOT / "rtl" / "manpd_cal_cosim.sv")
+COSIM = ROOT / "build" / "cosim" / "manpd_cal_cosim.so"
+OSDI = ROOT / "build" / "model" / "manpd.osdi"
+
+BITS = 6
+TRIM = tuple(f"trim_bit{bit}" for bit in range(BITS))
+PARAMETERS = ("vos_zero",) + TRIM + ("trim_centre",)
+DONE_LIMIT = 400                          # cycles after the reset release
+FIGURES = ("finished", "cycles_to_done", "code", "offset_after_mv")
+PROCESSES = 2
+TOOLS = ("ngspice", "iverilog", "vvp")
+
+
+# CASES
+def read_cases(path):
+    path = pathlib.Path(path)
+    try:
+        with path.open(newline="") as handle:
+            rows = list(csv.reader(handle))
+    except OSError as error:
+        raise BenchError(f"cannot read the cases: {error}")
+    if not rows:
+        raise BenchError(f"{path} is empty")
+
+    header = [name.strip() for name in rows[0]]
+    missing = [name for name in ("name",) + PARAMETERS if name not in header]
+    if missing:
+        raise BenchError(f"{path} has no column {', '.join(missing)}")
+    unknown = [name for name in header if name not in ("name",) + PARAMETERS]
+    if unknown or len(set(header)) != len(header):
+        raise BenchError(f"{path} has an unknown or repeated column: {', '.join(header)}")
+
+    cases = []
+    for number, row in enumerate(rows[1:], start=2):
+        if not any(field.strip() for field in row):
+            continue
+        if len(row) != len(header):
+            raise BenchError(f"{path}:{number}: {len(row)} fields, the header has {len(header)}")
+        fields = dict(zip(header, (field.strip() for field in row)))
+        name = fields.pop("name")
+        if not name.isidentifier():
+            raise BenchError(f"{path}:{number}: case name {name!r} is not a plain word")
+        if name in (case[0] for case in cases):
+            raise BenchError(f"{path}:{number}: case {name} is listed twice")
+        parameters = {}
+        for key, text in fields.items():
+            try:
+                value = float(text)
+            except ValueError:
+                value = math.nan
+            if not math.isfinite(value):
+                raise BenchError(f"{path}:{number}: {key} = {text!r} is not a number")
+            parameters[key] = value
+        # The search assumes that a higher code lowers out and the centring unit raises it.
+        if any(parameters[key] >= 0 for key in TRIM) or parameters["trim_centre"] <= 0:
+            raise BenchError(f"{path}:{number}: trim bits must be negative and trim_centre positive")
+        cases.append((name, parameters))
+
+    if not cases:
+        raise BenchError(f"{path} lists no case")
+    return cases
+
+
+# EXPECTED CODE
+def offset(parameters, code, cal):
+    total = parameters["vos_zero"] + parameters["trim_centre"] * cal
+    for bit in range(BITS):
+        if code >> bit & 1:
+            total += parameters[f"trim_bit{bit}"]
+    return total
+
+
+def expected_code(parameters):
+    above = [code for code in range(2 ** BITS) if offset(parameters, code, 1) > 0]
+    return max(above, default=0)
+
+
+# FIGURES
+def read_figures(text, names):
+    found = {}
+    for line in text.splitlines():
+        match = FIGURE.match(line)
+        if not match or match.group(1) not in names:
+            continue
+        name, value = match.groups()
+        try:
+            number = float(value)
+        except ValueError:
+            number = math.nan
+        if not math.isfinite(number):
+            raise BenchError(f"{line.strip()!r} is not a number")
+        if name in found and found[name] != number:
+            raise BenchError(f"{name} is printed twice with different values")
+        found[name] = number
+    absent = [name for name in names if name not in found]
+    if absent:
+        raise BenchError(f"no {', '.join(absent)} in the output")
+    return {name: found[name] for name in names}
+
+
+def whole(figures, name):
+    value = figures[name]
+    if value != int(value):
+        raise BenchError(f"{name} = {value} is not a whole number")
+    return int(value)
+
+
+def judge(name, parameters, figures):
+    want = expected_code(parameters)
+    finished = whole(figures, "finished")
+    cycles = whole(figures, "cycles_to_done")
+    code = whole(figures, "code")
+
+    if finished not in (0, 1) or not 0 <= code < 2 ** BITS:
+        raise BenchError(f"case {name}: finished = {finished} and code = {code} are out of range")
+    if not finished:
+        verdict = f"MISS, no done within {DONE_LIMIT} cycles"
+    elif cycles > DONE_LIMIT:
+        verdict = f"MISS, done after {cycles} cycles"
+    elif code != want:
+        verdict = f"MISS, code {code} against {want}"
+    else:
+        verdict = "ok"
+
+    line = (f"{name:18s} vos_zero {parameters['vos_zero'] * 1e3:+8.3f} mV  expected {want:2d}  "
+            f"code {code:2d}  cycles {cycles:3d}  offset after {figures['offset_after_mv']:+7.3f} mV  {verdict}")
+    return verdict != "ok", line
+
+
+# RUNS
+def check_tools(tools):
+    for tool in tools:
+        if shutil.which(tool) is None:
+            raise BenchError(f"{tool} is not on PATH")
+
+
+def check_files():
+    for path in (CASES, DECK, TESTBENCH, SOURCES) + RTL:
+        if not path.is_file():
+            raise BenchError(f"{path.relative_to(ROOT)} is missing")
+    if not OSDI.is_file():
+        raise BenchError(f"{OSDI.relative_to(ROOT)} is missing; run openvaf model/manpd.va -o {OSDI.relative_to(ROOT)}")
+    if not COSIM.is_file():
+        raise BenchError(f"{COSIM.relative_to(ROOT)} is missing; run make cosim")
+    # A library older than the RTL would run the previous logic in ngspice while Icarus runs the new one.
+    for source in RTL:
+        if source.stat().st_mtime > COSIM.stat().st_mtime:
+            raise BenchError(f"{COSIM.relative_to(ROOT)} is older than {source.relative_to(ROOT)}; run make cosim")
+
+
+def case_deck(template, parameters):
+    title, body = template.split("\n", 1)
+    values = " ".join(f"{key}={value!r}" for key, value in parameters.items())
+    return f"{title}\n.param {values}\n{body.replace('$ROOT', str(ROOT))}"
+
+
+def run(command, folder, log_name):
+    environment = dict(os.environ, OMP_NUM_THREADS="1")
+    result = subprocess.run(command, cwd=folder, capture_output=True, text=True, env=environment)
+    log_path = folder / log_name
+    log_path.write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise BenchError(f"{command[0]} exited with {result.returncode}; see {log_path}")
+    return result.stdout, log_path
+
+
+def run_case(name, parameters, template, folder):
+    deck_path = folder / f"{name}.sp"
+    deck_path.write_text(case_deck(template, parameters))
+    output, log_path = run(["ngspice", "-b", str(deck_path)], folder, f"{name}.log")
+    try:
+        return read_figures(output, FIGURES)
+    except BenchError as error:
+        raise BenchError(f"case {name}: {error}; see {log_path}")
+
+
+def run_reset_test(folder):
+    image = folder / "reset_test.vvp"
+    run(["iverilog", "-g2012", "-o", str(image), str(TESTBENCH), str(RTL[0])], folder, "reset_test_build.log")
+    output, log_path = run(["vvp", "-n", str(image)], folder, "reset_test.log")
+    try:
+        failures = whole(read_figures(output, ("reset_failures",)), "reset_failures")
+    except BenchError as error:
+        raise BenchError(f"reset test: {error}; see {log_path}")
+    return failures, [line for line in output.splitlines() if not FIGURE.match(line)]
+
+
+def main():
+    folder = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "logic").resolve()
+    try:
+        check_tools(TOOLS)
+        check_files()
+        cases = read_cases(CASES)
+        template = DECK.read_text()
+        folder.mkdir(parents=True, exist_ok=True)
+
+        # RESET TEST IN ICARUS
+        reset_failures, reset_lines = run_reset_test(folder)
+        for line in reset_lines:
+            print(line)
+
+        # SEARCH ON THE CHANNEL MODEL
+        with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
+            runs = [pool.submit(run_case, name, parameters, template, folder) for name, parameters in cases]
+            results = [job.result() for job in runs]
+        logic_failures = 0
+        for (name, parameters), figures in zip(cases, results):
+            missed, line = judge(name, parameters, figures)
+            logic_failures += missed
+            print(line)
+    except BenchError as error:
+        sys.exit(f"logic_bench: {error}")
+
+    print(f"logic_cases = {len(cases)}")
+    print(f"logic_failures = {logic_failures}")
+    print(f"reset_failures = {reset_failures}")
+    print(f"failures = {logic_failures + reset_failures}")
+
+
+if __name__ == "__main__":
+    main()
