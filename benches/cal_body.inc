@@ -29,6 +29,8 @@ xdut vdd 0 vref pd out code0 code1 code2 code3 code4 code5 cal follow short stro
 .control
 save out vref pd rst_n short strobe done code0 code1 code2 code3 code4 code5 @n.xdut.xsw.xmnsh.nsg13_lv_nmos[ids] @n.xdut.xsw.xmpsh.nsg13_lv_pmos[ids] @n.xdut.xbias.xmza.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]
 tran 10n 408u 0 200n
+set wr_singlescale
+wrdata cal_trace.txt v(out) v(vref) v(strobe) v(done)
 
 * RESET RELEASE AND DONE
 meas tran t_release when v(rst_n) = 0.6 rise = 1
