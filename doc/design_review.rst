@@ -37,11 +37,14 @@ blocks as schematics.
      - high
      - Sign table in the plan. Every logic line crosses one kit buffer, so it keeps its sense.
      - cal at typical with five seeds of both signs of raw offset, final codes on both sides of 32;
-       dac bench moves out down as the code rises
+       dac bench moves out down as the code rises; logic bench on the model with offsets of both
+       signs and beyond each end of the span; planted fault sar_keep_sense
      - Covered. Typical seeds 1 to 5 start at -0.62 to +1.46 mV and end on codes 31 to 34. A higher
        code lowers out (dac bench at typ: +16.0 to +18.8 mV at code 0, -20.2 to -17.1 mV at code 63).
        Sign-off run. In the first cut, the done-state levels gave out within 0.16 mV of vref after
-       calibration (schematic, outside CI).
+       calibration (schematic, outside CI). The logic bench ends all 26 searches on the expected code,
+       0 and 63 beyond the ends, and the search with the kept-bit sense inverted fails 26 of them and
+       four reset checks (sign-off run, planted fault).
    * - 3
      - With Rf wired to inn, the short phase closes out, Rf, inn, S_sh and vref into a loop with a gain
        of 5 to 6, so a 5 mV latch offset becomes about 1 mV of trim error.

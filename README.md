@@ -63,6 +63,10 @@ sign-off run named under the table.
 | M6 current at 20 uA (uA) | at least 4 at slow (own row) | | 4.57 | | met |
 | Phase margin and M6 current, fast MOS with high-sheet rppd at 1.08 V, 20 uA | at least 60 deg and 4 uA (own rows) | | | 69.2 deg, 16.95 uA | met |
 | Core bandwidth, extracted core alone (kHz) | at least 150 | 1441 | 1107 | 1866 | met |
+| Model against transistors, DC transfer (% of full scale) | within 0.5 | 0.0032 | 0.0071 | 0.0038 | met |
+| Logic bench, searches on the wrong code and reset failures | 0 | 0 | | | met |
+| Routed logic, worst setup and hold slack at slow and fast Liberty, 5 % derate (ns) | at least 0 | 299.3, 0.096 | | | met |
+| Routed logic, detailed-route violations | 0 | 0 | | | met |
 
 Run: `signoff run signoff/manpd.toml` and `signoff run signoff/core.toml` on 2026-12-25. The
 channel's verdict is SIGNOFF OPEN with the model, the logic bench and the logic flow open, and the
@@ -133,18 +137,43 @@ The latch compares `out` with `vref` on the strobe, and the logic takes `cmp` at
 A centring unit of half an LSB sinks from the output side of the load during the search and is
 dumped to the supply after done, so the residual lies within half an LSB.
 
+## Model, logic bench and flow
+
+The Verilog-A channel (model/manpd.va, doc/model.md) has the ports of the top and is fitted at
+each corner from block runs of the same netlists, the extracted core among them. Against the
+transistors its DC transfer differs by at most 0.007 % of full scale, and its transimpedance,
+bandwidth and noise come within 0.01 %, 4.3 % and 0.7 % at the three corners.
+
+The logic bench runs the SystemVerilog search in d_cosim around the model for 26 offsets: both
+signs, one beyond each end of the trim span, and pairs 4 % of an LSB either side of nine code
+boundaries. Each search must end on the largest code whose offset with the centring unit is still
+positive. The reset test in Icarus asserts reset at power-up with every input unknown, after done,
+in the middle of a search and as a pulse shorter than a cycle, and fails on any unknown output
+from the first clock edge after rst_n falls, on a wrong trial sequence, or when done misses cycle
+387.
+
+flow/run_flow.py takes rtl/manpd_cal.sv through OpenROAD-flow-scripts on sg13g2_stdcell with the
+slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and times the routed design with its
+parasitics at each corner alone with a 5 % derate. The logic has 113 cells on 2,083 um2 of
+standard-cell area in a core of 73.4 x 71.8 um. Its setup slack is set by a 500 ns bound on the
+asynchronous reset input, and the register paths have about 799 ns to spare. The worst hold slack
+is 0.096 ns, from `cmp` into the code register at the fast corner.
+
 ## Make targets
 
 | Target | What it does |
 |---|---|
-| `make` | Builds the calibration logic for ngspice's d_cosim through Verilator (build/cosim) and draws the core. |
+| `make` | Builds the calibration logic for ngspice's d_cosim through Verilator (build/cosim), compiles the Verilog-A channel with OpenVAF (build/model/manpd.osdi) and draws the core. |
 | `make size` | gm/ID tables of sg13_lv from ngspice, then the lowest-current OTA that meets the slew-rate, GBW, phase-margin and noise constraints. Prints gm/ID, ID/(W/L), W and L of each device and writes cells/ota_sizes.spice, which cells/ota.spice must match. |
 | `make sim CORNER=slow` | Every bench at one corner (typ, slow or fast) through `signoff sim`. |
 | `make cal SEED=7` | One mismatch sample of the whole channel through calibration at the typical corner. Prints the trim code, the offset before and after trim, and the cycles to done. |
 | `make layout` | Draws the core into build/gds/core.gds and doc/core_layout.png, then prints its size and the measured LU.b and wide-line spaces. Exits with an error when a rule is broken. |
 | `make test` | The Python tests (sizing, scripts, layout rules). |
 | `make check` | The tests, then `signoff run` on each configuration in signoff/. This is the test command of CI. |
-| `make model`, `make datasheet` | Not built yet. They stop with an error and are listed in signoff/pending. |
+| `make model CORNER=typ` | Fits the Verilog-A channel at one corner, runs ten dac bench samples there, then the model's full linearity sweep and the trim residual over 1,000 seeds (doc/model.md). Writes build/model/results.json and doc/trim_residual.png. |
+| `make logic` | The logic bench alone: the search around the model in d_cosim, and the reset test in Icarus. |
+| `make flow` | The calibration logic through the OpenROAD flow on sg13g2_stdcell, with its slack at the slow and fast Liberty. |
+| `make datasheet` | Writes doc/datasheet.md and its plots from the last sign-off run and the last `make model`. |
 
 `signoff sim` takes no fewer than two mismatch samples, so `make cal SEED=7` runs seeds 70001 and
 70002 on two cores and reports the first. `signoff sim --corner` holds every row at the corner
@@ -153,8 +182,9 @@ given, the typical-only rows too, so `make sim CORNER=slow` reports transimpedan
 
 ## Setting up and running
 
-The project needs ngspice 45 with OSDI, Verilator, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`,
-Python 3.11 and `signoff`, the sign-off command. On a fresh machine:
+The project needs ngspice 45 with OSDI, Verilator, Icarus Verilog, OpenVAF, Yosys, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
+and `signoff`, the sign-off command. On a fresh machine:
 
 ```
 python3 -m pip install -r requirements.txt && make    # Python packages, the d_cosim library, the core
@@ -179,3 +209,6 @@ signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
   temperature and passives that the corners do not cover, and the trim error per uA of light
   during calibration.
 - doc/timing.md records the run times of the long benches and of the whole sign-off.
+- doc/model.md gives the channel model's equations, how each parameter is fitted, and the results
+  of `make model`.
+- doc/datasheet.md is generated by `make datasheet` from the last sign-off run.

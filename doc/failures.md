@@ -37,3 +37,9 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **signoff refused the core.** A listed cell must hold the subcircuits that it uses, so cells/core.spice includes ota.spice and trimdac.spice, and the decks include core.spice alone.
 - **The dac bench needed gmin stepping at every code.** Each point of a DC sweep over the 64 codes fell back to dynamic gmin stepping, so a run took 45 s to 10 minutes, and one slow sample converged only through ngspice's transient operating point. A first transient version with slow code ramps stopped with a timestep too small, which ngspice laid at the reference's d1 node. The reference was not the cause: its local loop has 57 to 64 degrees of margin, and the failure stayed with ideal bias sources. Both symptoms went away when the DAC's complement inverters were replaced by ideal ones in a trial copy, so they come from the inverters sitting mid-rail. The bench now counts the code up in time with 2 ns edges, as the logic drives it. It gives the DC sweep's figures to four digits (step error 0.2326 LSB at slow, seed 2) in 36 s a run.
 - **Loop and noise benches lost their device probes on the extracted core.** Magic names the drawn devices X0, X1 and so on, so `@n.xcore.xota.xm6...` no longer existed and the noise shares found no device of the pair. The shares and the M6 and sink currents now find their devices by connection (scripts/core_roles.py): the pair by its gates on inn and inp, M6 by its gate on trimb and drain on out, and Rf as the rppd chain from pd to out, which the layout folds into two strips. The currents moved to the stage command bench, which writes its own operating-point deck from the netlist that signoff hands it.
+
+## Model
+
+- **The model's first stage wound up before the first clock edge.** In the logic bench the operating point has follow and short low, so the model's input hung on its 1 TOhm off switches, and ngspice's gmin of 1 pS pulled it to a third of pd plus vref. The unclamped first stage sat at about 150 V, the first follow phase could not unwind it, and 14 of 26 searches ended on code 32. The first stage is now clamped at +-2 V, as the real stage is bounded by its rails.
+- **The model's DC transfer lost 0.3 % of gain against the transistors.** Fitted with the small-signal voltage gain from the broken loop (1554 in the dark, 687 at 20 uA), the model gave 25.04 kOhm against 24.98 kOhm. The broken loop carries no current in Rf at low frequency, while the closed loop forces the photocurrent into `out`, and M6's gate must move to take it. The model refers that shift to the input as a function of the output current, fitted from the DC sweep of the closed loop, and the DC error fell to 0.003 % of full scale at typical.
+- **The loop fit was degenerate above the crossing.** With the capacitance at pd free, the second pole ran off to infinity and the capacitance took its place, and past the crossing the broken loop shows feedforward around the OTA that the model leaves out. The fit now holds the photodiode's 2 pF, stops where the loop gain falls below 0.2, and takes the input capacitance from the closed-loop response.
