@@ -137,7 +137,7 @@ def linearity(card, vdd, temperature):
     return current, out, deviation, fit.nonlinearity_pct(current[band], out[band]), -slope
 
 
-def histogram(rows, lsb_mv, corner):
+def histogram(rows, lsb_mv, centre_mv, corner):
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
@@ -145,10 +145,12 @@ def histogram(rows, lsb_mv, corner):
     values = [row[2] * 1e3 for row in rows]
     figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
     axes.hist(values, bins=40, color="tab:blue")
-    for edge in (-lsb_mv / 2, lsb_mv / 2):
-        axes.axvline(edge, color="gray", linestyle="--", linewidth=1)
-    for edge in (-1, 1):
-        axes.axvline(edge, color="tab:red", linewidth=1)
+    for index, edge in enumerate((centre_mv - lsb_mv / 2, centre_mv + lsb_mv / 2)):
+        axes.axvline(edge, color="gray", linestyle="--", linewidth=1,
+                     label="half an LSB about the dark-current offset" if index == 0 else None)
+    for index, edge in enumerate((-1, 1)):
+        axes.axvline(edge, color="tab:red", linewidth=1, label="specification" if index == 0 else None)
+    axes.legend(loc="upper right", fontsize=8)
     axes.set_xlabel("offset after trim (mV)")
     axes.set_ylabel("seeds")
     axes.set_title(f"Trim residual, model at {corner}, {len(rows)} seeds")
@@ -201,6 +203,7 @@ def main():
         "residual_mean_mv": float(residuals.mean()),
         "residual_sigma_mv": float(residuals.std(ddof=1)),
         "residual_within_1mv": within,
+        "residual_within_half_mv": int(np.count_nonzero(np.abs(residuals) <= 0.5)),
         "lsb_mv": lsb_mv,
         "dac_samples": samples,
         "trim_mean": dict(zip(TRIM_NAMES, mean.tolist())),
@@ -211,7 +214,7 @@ def main():
     }
     with open(os.path.join(OUTPUT, "results.json"), "w") as handle:
         json.dump(results, handle, indent=1)
-    histogram(rows, lsb_mv, arguments.corner)
+    histogram(rows, lsb_mv, -DARK_CURRENT * parameters["rf"] * 1e3, arguments.corner)
 
     print(f"corner: {arguments.corner}")
     print(f"linearity, 0.5 to 20 uA in 0.05 uA steps: {gain / 1e3:.3f} kOhm, nonlinearity {nonlinearity:.4f} % of full scale")

@@ -1,0 +1,939 @@
+import argparse
+import csv
+import datetime
+import json
+import math
+import pathlib
+import re
+import subprocess
+import sys
+import tomllib
+from collections import namedtuple
+
+import numpy as np
+
+ROOT = pathlib.Path(__file__).resolve().parents[1]
+CORNERS = ("typ", "slow", "fast")
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+SPECIAL_SOURCES = {"model": "model vs extracted core", "logic": "RTL", "flow": "routed logic"}
+DPI = 100
+FIGURE_SIZE = (6, 4)
+
+Row = namedtuple("Row", "name figure bench low high unit about corners samples stretch locked")
+Entry = namedtuple("Entry", "corner sample conditions value unit netlist")
+
+
+class DatasheetError(Exception):
+    pass
+
+
+# NUMBERS
+def significant(value, digits=4):
+    """A value to `digits` significant figures, trailing zeros dropped."""
+    if value == 0:
+        return "0"
+    decimals = max(0, digits - 1 - math.floor(math.log10(abs(value))))
+    text = f"{value:.{decimals}f}"
+    if "." in text:
+        text = text.rstrip("0").rstrip(".")
+    return "0" if text in ("-0", "+0") else text
+
+
+def signed_range(low, high):
+    largest = max(abs(low), abs(high))
+    decimals = 0 if largest == 0 else max(0, 2 - math.floor(math.log10(largest)))
+    return f"{low:+.{decimals}f} to {high:+.{decimals}f}"
+
+
+def limit_text(row):
+    if row.low is not None and row.high is not None:
+        return f"{significant(row.low)} to {significant(row.high)}"
+    if row.low is not None:
+        return f"at least {significant(row.low)}"
+    if row.high is not None:
+        return f"at most {significant(row.high)}"
+    return "reported"
+
+
+# CONFIGURATION
+def read_toml(path):
+    try:
+        with open(path, "rb") as handle:
+            return tomllib.load(handle)
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path} ({error.strerror})") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DatasheetError(f"{path} is not valid TOML ({error})") from None
+
+
+def read_config(path, root=ROOT):
+    """The configuration with its included limits file merged in, rows in file order."""
+    path = pathlib.Path(path)
+    own = read_toml(path)
+    included = read_toml(root / own["include"]) if "include" in own else {}
+    merged = {**included, **{key: value for key, value in own.items() if key not in ("spec", "corner")}}
+    corners = included.get("corner", []) + own.get("corner", [])
+    names = [corner["name"] for corner in corners]
+    rows = []
+    for locked, table in ((True, included), (False, own)):
+        for spec in table.get("spec", []):
+            figure = spec["figure"]
+            rows.append(Row(
+                name=spec["name"], figure=figure, bench=figure.split(".")[0],
+                low=spec.get("min"), high=spec.get("max"), unit=spec["unit"], about=spec["about"],
+                corners=tuple(spec.get("corners", names)), samples=int(spec.get("samples", 1)),
+                stretch=bool(spec.get("stretch", False)), locked=locked,
+            ))
+    merged.update(name=own.get("name", path.name.split(".")[0]), corner=corners, rows=rows)
+    return merged
+
+
+def bench_cells(config, bench_name, root=ROOT):
+    """The cells of the library that a bench simulates, from its deck's includes or its cell key."""
+    benches = {bench["name"]: bench for bench in config.get("bench", [])}
+    if bench_name not in benches:
+        raise DatasheetError(f"{config['name']}: no [[bench]] named {bench_name}")
+    bench = benches[bench_name]
+    if "cell" in bench:
+        cells = bench["cell"]
+        return {cells} if isinstance(cells, str) else set(cells)
+    deck = root / bench["deck"]
+    try:
+        text = deck.read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {deck} ({error.strerror})") from None
+    return set(re.findall(r"^\.include\s+cells/(\w+)\.spice", text, re.MULTILINE | re.IGNORECASE))
+
+
+def row_source(config, row, root=ROOT):
+    if config.get("kind") == "analog":
+        return "extracted"
+    if row.bench in SPECIAL_SOURCES:
+        return SPECIAL_SOURCES[row.bench]
+    drawn = {cell["name"] for cell in config.get("cell", []) if "layout" in cell}
+    extracted = sorted(bench_cells(config, row.bench, root) & drawn)
+    return "extracted " + " and ".join(extracted) if extracted else "schematic"
+
+
+# VALUES
+def parse_where(where):
+    words = where.split()
+    if not words:
+        raise ValueError("the corner is empty")
+    corner, rest, sample = words[0], words[1:], None
+    if len(rest) >= 2 and rest[0] == "sample":
+        if not rest[1].isdigit():
+            raise ValueError(f"sample '{rest[1]}' is not a whole number")
+        sample, rest = int(rest[1]), rest[2:]
+    if any("=" not in word for word in rest):
+        raise ValueError(f"'{where}' is neither a sample nor conditions")
+    return corner, sample, tuple(rest)
+
+
+def read_values(path):
+    """Every line of a sign-off values.csv, grouped by row."""
+    path = pathlib.Path(path)
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.reader(handle))
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path} ({error.strerror})") from None
+    if not records or records[0] != VALUES_HEADER:
+        raise DatasheetError(f"{path}: the header is not {','.join(VALUES_HEADER)}")
+    rows = {}
+    for number, record in enumerate(records[1:], start=2):
+        if not record:
+            continue
+        if len(record) != len(VALUES_HEADER):
+            raise DatasheetError(f"{path}:{number}: {len(record)} fields instead of {len(VALUES_HEADER)}")
+        name, where, text, unit, netlist = record
+        try:
+            value = float(text)
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise DatasheetError(f"{path}:{number}: {name} reads '{text}', which is not a finite number")
+        try:
+            corner, sample, conditions = parse_where(where)
+        except ValueError as error:
+            raise DatasheetError(f"{path}:{number}: {name}: {error}") from None
+        rows.setdefault(name, []).append(Entry(corner, sample, conditions, value, unit, netlist))
+    return rows
+
+
+def check_entries(row, entries, source):
+    """Every corner of the row is present with all its samples, in the row's unit."""
+    for entry in entries:
+        if entry.unit != row.unit:
+            raise DatasheetError(f"{source}: {row.name} is in {entry.unit}, the row is in {row.unit}")
+        if entry.corner not in row.corners:
+            raise DatasheetError(f"{source}: {row.name} has a value at {entry.corner}, which the row does not hold")
+    for corner in row.corners:
+        here = [entry for entry in entries if entry.corner == corner]
+        if not here:
+            raise DatasheetError(f"{source}: {row.name} has no value at {corner}")
+        if row.samples > 1:
+            samples = {entry.sample for entry in here if entry.sample is not None}
+            if len(samples) != row.samples:
+                raise DatasheetError(f"{source}: {row.name} has {len(samples)} of {row.samples} samples at {corner}")
+
+
+def corner_cell(row, values):
+    """One corner's values as a table cell: the worst against a one-sided limit, else the range."""
+    if not values:
+        raise DatasheetError(f"{row.name}: no value to summarise")
+    low, high = min(values), max(values)
+    if row.low is not None and row.high is None:
+        return significant(low)
+    if row.high is not None and row.low is None:
+        return significant(high)
+    if low == high:
+        return significant(low)
+    return signed_range(low, high)
+
+
+def row_status(row, entries):
+    if not entries:
+        return "not measured"
+    if row.low is None and row.high is None:
+        return "reported"
+    inside = all((row.low is None or entry.value >= row.low) and (row.high is None or entry.value <= row.high)
+                 for entry in entries)
+    word = "met" if inside else "missed"
+    return f"stretch {word}" if row.stretch else word
+
+
+# SIGN-OFF RUNS
+def read_json(path):
+    try:
+        with open(path) as handle:
+            return json.load(handle)
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path} ({error.strerror})") from None
+    except json.JSONDecodeError as error:
+        raise DatasheetError(f"{path} is not valid JSON ({error})") from None
+
+
+def file_time(path):
+    return datetime.datetime.fromtimestamp(pathlib.Path(path).stat().st_mtime).strftime("%Y-%m-%d %H:%M")
+
+
+def read_run(config_path, build, root=ROOT):
+    config = read_config(config_path, root)
+    folder = build / "signoff" / config["name"]
+    report_path = folder / "report.json"
+    report = read_json(report_path)
+    for key in ("verdict", "figures", "checks"):
+        if key not in report:
+            raise DatasheetError(f"{report_path} has no '{key}'")
+    values_path = folder / "spec" / "values.csv"
+    values = read_values(values_path)
+    items = {item["name"]: item for item in report["checks"].get("spec", {}).get("items", [])}
+
+    results = []
+    for row in config["rows"]:
+        if not set(row.corners) <= set(CORNERS):
+            raise DatasheetError(f"{row.name} is held at {', '.join(row.corners)}, the datasheet has {', '.join(CORNERS)}")
+        entries = values.get(row.name, [])
+        item = items.get(row.name)
+        pending = bool(item and item.get("pending"))
+        if entries:
+            check_entries(row, entries, values_path)
+        elif not pending:
+            raise DatasheetError(f"{values_path} has no value of {row.name}, and the row is not pending")
+        status = row_status(row, entries)
+
+        # The report and the values must come from one run.
+        if not row.stretch:
+            if item is None:
+                raise DatasheetError(f"{report_path} holds no item for {row.name}")
+            if entries and (item["status"] == "pass") != (status in ("met", "reported")):
+                raise DatasheetError(f"{row.name}: {report_path} says {item['status']}, "
+                                     f"but {values_path} gives {status}")
+        if pending:
+            status += ", pending"
+
+        cells = {}
+        for corner in CORNERS:
+            if corner not in row.corners:
+                cells[corner] = "n/a"
+            elif not entries:
+                cells[corner] = "not measured"
+            else:
+                cells[corner] = corner_cell(row, [entry.value for entry in entries if entry.corner == corner])
+        results.append({"row": row, "cells": cells, "status": status, "source": row_source(config, row, root)})
+
+    return {
+        "name": config["name"], "config": config, "report": report, "folder": folder,
+        "time": file_time(report_path), "rows": results, "values": values,
+        "command": f"signoff run {pathlib.Path(config_path).relative_to(root)}",
+    }
+
+
+def git_commit(root=ROOT):
+    try:
+        commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.strip()
+        changed = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True,
+                                 text=True, check=True).stdout.strip()
+    except (OSError, subprocess.CalledProcessError):
+        return None
+    return f"{commit} (with uncommitted changes)" if changed else commit
+
+
+# TEXT FILES OF NUMBERS
+def columns(path, count):
+    path = pathlib.Path(path)
+    try:
+        lines = [line.split() for line in path.read_text().splitlines() if line.strip()]
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path} ({error.strerror}); it is made by the sign-off run") from None
+    if lines and not _numeric(lines[0]):
+        lines = lines[1:]
+    if not lines or any(len(line) != count or not _numeric(line) for line in lines):
+        raise DatasheetError(f"{path} does not hold {count} numeric columns")
+    data = np.array(lines, dtype=float).T
+    if not np.all(np.isfinite(data)):
+        raise DatasheetError(f"{path} holds a value that is not finite")
+    return data
+
+
+def _numeric(words):
+    try:
+        [float(word) for word in words]
+    except ValueError:
+        return False
+    return True
+
+
+def read_csv_columns(path, names):
+    path = pathlib.Path(path)
+    try:
+        with open(path, newline="") as handle:
+            records = list(csv.reader(handle))
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path} ({error.strerror}); it is written by make model") from None
+    if not records or [word.strip() for word in records[0]] != names:
+        raise DatasheetError(f"{path}: the header is not {','.join(names)}")
+    body = [record for record in records[1:] if record]
+    if not body:
+        raise DatasheetError(f"{path} holds no data")
+    try:
+        data = np.array(body, dtype=float).T
+    except ValueError:
+        raise DatasheetError(f"{path} holds a line that is not {len(names)} numbers") from None
+    if data.shape[0] != len(names) or not np.all(np.isfinite(data)):
+        raise DatasheetError(f"{path} holds a line that is not {len(names)} finite numbers")
+    return dict(zip(names, data))
+
+
+def nonlinearity(current, out):
+    """Deviation from the least-squares line, in % of the output swing over the sweep."""
+    slope, intercept = np.polyfit(current, out, 1)
+    swing = abs(out[-1] - out[0])
+    if swing == 0:
+        raise DatasheetError("the DC transfer has no swing")
+    return (out - (slope * current + intercept)) / swing * 100
+
+
+# MODEL BENCH
+def read_model_bench(run_folder):
+    corners = {}
+    for corner in CORNERS:
+        folder = run_folder / "spec" / "model" / corner
+        transistors = folder / "transistors"
+        corners[corner] = {
+            "transfer": columns(transistors / "transfer.txt", 2),
+            "response": columns(transistors / "response.txt", 2),
+            "noise": columns(transistors / "noise.txt", 2),
+            "parameters": read_json(folder / "parameters.json"),
+        }
+        for name in ("rf", "gbw", "trim_bit0"):
+            if not isinstance(corners[corner]["parameters"].get(name), (int, float)):
+                raise DatasheetError(f"{folder / 'parameters.json'} has no number '{name}'")
+    corners["typ"]["model_transfer"] = columns(run_folder / "spec" / "model" / "typ" / "model" / "transfer.txt", 2)
+    return corners
+
+
+# MODEL RESULTS
+MODEL_KEYS = {
+    "corner": str, "seeds": int, "nonlinearity_pct": float, "worst_residual_mv": float,
+    "residual_sigma_mv": float, "residual_within_1mv": int, "residual_within_half_mv": int, "lsb_mv": float,
+    "dac_samples": int, "trim_mean": dict, "trim_sigma": dict, "run": str,
+}
+
+
+def read_model_results(folder):
+    path = folder / "results.json"
+    if not path.exists():
+        raise DatasheetError(f"{path} is missing; run make model first")
+    results = read_json(path)
+    for key, kind in MODEL_KEYS.items():
+        value = results.get(key)
+        good = isinstance(value, kind) and not isinstance(value, bool)
+        if kind is float:
+            good = isinstance(value, (int, float)) and not isinstance(value, bool) and math.isfinite(value)
+        if not good or (kind in (str, dict) and not value):
+            raise DatasheetError(f"{path}: '{key}' is missing or is not a {kind.__name__}")
+
+    linearity = read_csv_columns(folder / "linearity.csv", ["current_ua", "out_v", "deviation_pct"])
+    residual = read_csv_columns(folder / "residual.csv", ["seed", "code", "residual_mv"])
+
+    # The three files must come from one run of make model.
+    if len(residual["seed"]) != results["seeds"]:
+        raise DatasheetError(f"residual.csv holds {len(residual['seed'])} seeds, results.json {results['seeds']}")
+    worst = np.max(np.abs(residual["residual_mv"]))
+    if not math.isclose(worst, abs(results["worst_residual_mv"]), rel_tol=1e-3, abs_tol=1e-4):
+        raise DatasheetError(f"the worst residual in residual.csv is {worst:.4g} mV, "
+                             f"results.json gives {results['worst_residual_mv']:.4g} mV")
+    largest = np.max(np.abs(linearity["deviation_pct"]))
+    if not math.isclose(largest, results["nonlinearity_pct"], rel_tol=1e-2, abs_tol=1e-5):
+        raise DatasheetError(f"the largest deviation in linearity.csv is {largest:.4g} %, "
+                             f"results.json gives {results['nonlinearity_pct']:.4g} %")
+    return {**results, "linearity": linearity, "residual": residual, "time": file_time(path)}
+
+
+# CALIBRATION TRACE
+def first_trace(cal_folder):
+    traces = []
+    for path in pathlib.Path(cal_folder).glob("typ*/cal_trace.txt"):
+        match = re.search(r"(\d+)$", path.parent.name)
+        if match:
+            traces.append((int(match.group(1)), path))
+    if not traces:
+        raise DatasheetError(f"no {cal_folder}/typ*/cal_trace.txt; the cal bench must write cal_trace.txt")
+    return min(traces)
+
+
+def read_trace(path):
+    time, out, vref, strobe, done = columns(path, 5)
+    if np.any(np.diff(time) < 0):
+        raise DatasheetError(f"{path}: the time column runs backwards")
+    return {"time": time, "out": out, "vref": vref, "strobe": strobe, "done": done}
+
+
+# LAYOUT AND LOGIC AREA
+def gds_size(path):
+    try:
+        import klayout.db as kdb
+    except ImportError:
+        raise DatasheetError("the klayout Python module is missing; install requirements.txt") from None
+    if not pathlib.Path(path).exists():
+        raise DatasheetError(f"{path} is missing; run make layout")
+    layout = kdb.Layout()
+    layout.read(str(path))
+    tops = layout.top_cells()
+    if len(tops) != 1:
+        raise DatasheetError(f"{path} has {len(tops)} top cells instead of one")
+    box = tops[0].dbbox()
+    return box.width(), box.height()
+
+
+def flow_area(run):
+    figures = run["report"].get("figures", {})
+    if "flow.area_um2" in figures:
+        return float(figures["flow.area_um2"])
+    areas = set()
+    for log in sorted((run["folder"] / "spec" / "flow").glob("*/command.log")):
+        for line in log.read_text(errors="replace").splitlines():
+            match = re.match(r"^\s*area_um2\s*=\s*(\S+)\s*$", line)
+            if match:
+                try:
+                    areas.add(float(match.group(1)))
+                except ValueError:
+                    raise DatasheetError(f"{log}: area_um2 = {match.group(1)} is not a number") from None
+    if not areas:
+        raise DatasheetError(f"no area_um2 in {run['folder']}/spec/flow/*/command.log; the flow bench has not run")
+    if len(areas) > 1:
+        raise DatasheetError(f"the flow bench printed {len(areas)} different areas")
+    return areas.pop()
+
+
+# PINS
+def check_pins(root=ROOT):
+    """The pin table below must name exactly the ports of the top netlist and of the logic."""
+    top = (root / "cells" / "manpd.spice").read_text()
+    match = re.search(r"^\.subckt\s+manpd\s+(.*)$", top, re.MULTILINE | re.IGNORECASE)
+    if not match:
+        raise DatasheetError("cells/manpd.spice has no .subckt manpd")
+    ports = {re.sub(r"^code\d$", "code[5:0]", port) for port in match.group(1).split()}
+    rtl = (root / "rtl" / "manpd_cal.sv").read_text()
+    logic = set(re.findall(r"^\s*(?:input|output)\s+logic\s+(?:\[[^\]]*\]\s*)?(\w+)", rtl, re.MULTILINE))
+    table = {pin for pin, block, *_ in PINS if block == "channel"}
+    extra = {pin for pin, block, *_ in PINS if block == "logic"}
+    if ports != table:
+        raise DatasheetError(f"the pin table does not match cells/manpd.spice: {sorted(ports ^ table)}")
+    if not extra <= logic:
+        raise DatasheetError(f"the logic has no port {sorted(extra - logic)}")
+
+
+PINS = [
+    ("vdd", "channel", "supply", "Positive supply"),
+    ("vss", "channel", "ground", "Ground"),
+    ("vref", "channel", "input", "0.75 V reference for the input and the latch"),
+    ("pd", "channel", "input", "Photodiode anode (the cathode goes to vdd)"),
+    ("out", "channel", "output", "Voltage output, 0.75 V in the dark and 0.25 V at 20 uA"),
+    ("code[5:0]", "channel", "input", "Trim code from the logic (code0 to code5), a higher code lowers out"),
+    ("cal", "channel", "input", "High during the search, which enables the half-LSB centring unit"),
+    ("follow", "channel", "input", "Closes S_in so that the OTA input follows pd, high in normal operation"),
+    ("short", "channel", "input", "Closes S_sh, which ties the OTA input to vref in the short phase"),
+    ("strobe", "channel", "input", "Latch strobe, in the last cycle of each trial"),
+    ("cmp", "channel", "output", "Latch decision, 1 when out is above vref"),
+    ("clk", "logic", "input", "1 MHz clock"),
+    ("rst_n", "logic", "input", "Active-low reset, synchronised for 2 cycles"),
+    ("done", "logic", "output", "High once the trim code is final"),
+]
+
+
+# CROSSINGS NOTE
+def read_light_results(path):
+    """The figures of light during calibration, from the table and text of the crossings note."""
+    path = pathlib.Path(path)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path} ({error.strerror})") from None
+    title = re.search(r"^# (.+)$", text, re.MULTILINE)
+    section = re.search(r"^## Light during calibration\n(.*?)(?=^## |\Z)", text, re.MULTILINE | re.DOTALL)
+    if not title or not section:
+        raise DatasheetError(f"{path} has no title or no section Light during calibration")
+    body = section.group(1)
+
+    lines = [line for line in body.splitlines() if line.startswith("|")]
+    if len(lines) < 3:
+        raise DatasheetError(f"{path}: the section Light during calibration has no table")
+    header = [cell.strip() for cell in lines[0].strip("|").split("|")]
+    needed = ["Corner", "Seed", "Photocurrent", "Code", "Offset after"]
+    if any(name not in header for name in needed):
+        raise DatasheetError(f"{path}: the light table lacks one of {', '.join(needed)}")
+    records = []
+    for line in lines[2:]:
+        cells = dict(zip(header, (cell.strip() for cell in line.strip("|").split("|"))))
+        offset = re.fullmatch(r"([+-]?[\d.]+) mV", cells["Offset after"])
+        if not offset or not cells["Code"].isdigit():
+            raise DatasheetError(f"{path}: cannot read the light table line '{line}'")
+        light = 0.0 if cells["Photocurrent"] == "dark" else float(cells["Photocurrent"].split()[0])
+        records.append((cells["Corner"], cells["Seed"], light, int(cells["Code"]), float(offset.group(1))))
+
+    dark = {(corner, seed): code for corner, seed, light, code, _ in records if light == 0}
+    lit = [record for record in records if record[2] > 0]
+    if not lit or any((corner, seed) not in dark for corner, seed, *_ in lit):
+        raise DatasheetError(f"{path}: the light table needs a dark line for every corner and seed")
+    steps = [abs(code - dark[(corner, seed)]) for corner, seed, light, code, _ in lit]
+    moved = sorted({record[2] for record, step in zip(lit, steps) if step})
+    worst = max(lit, key=lambda record: abs(record[4]))
+
+    flat = " ".join(body.split())
+    trial = re.search(r"first trial \(code \d+\) of seed (\d+)", flat)
+    slopes = re.search(r"at typ, slow and fast\. Divided by .{0,200}?, this is an input-referred shift of "
+                       r"([\d.]+), ([\d.]+) and ([\d.]+) mV per uA", flat)
+    if not slopes:
+        raise DatasheetError(f"{path}: the input-referred shift per uA at typ, slow and fast is not found")
+    return {
+        "title": title.group(1).strip(),
+        "slopes": dict(zip(CORNERS, (float(value) for value in slopes.groups()))),
+        "still": sorted({light for _, _, light, _, _ in lit if light < (moved[0] if moved else math.inf)}),
+        "moved": moved,
+        "step": max(steps),
+        "worst": {"corner": worst[0], "seed": worst[1], "light": worst[2], "offset": worst[4]},
+        "seeds": sorted({seed for _, seed, _, _, _ in records}),
+        "slope_seed": trial.group(1) if trial else None,
+    }
+
+
+# PENDING LIST
+def read_pending(path):
+    sections, title = [], None
+    for line in pathlib.Path(path).read_text().splitlines():
+        text = line.strip()
+        if not text:
+            continue
+        if text.startswith("#"):
+            label = text.lstrip("#").strip()
+            if label and label == label.upper():
+                title = label[0] + label[1:].lower()
+                sections.append((title, []))
+            continue
+        key, _, reason = text.partition(" ")
+        if not sections:
+            sections.append(("Open items", []))
+        sections[-1][1].append((key, " ".join(reason.split())))
+    return sections
+
+
+# PLOTS
+def pyplot():
+    import matplotlib
+    matplotlib.use("Agg")
+    import matplotlib.pyplot as plt
+    plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "legend.fontsize": 7})
+    return plt
+
+
+def save(figure, path):
+    import matplotlib.pyplot as plt
+    figure.tight_layout()
+    figure.savefig(path, dpi=DPI)
+    plt.close(figure)
+
+
+def plot_dc_transfer(bench, path):
+    plt = pyplot()
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True, height_ratios=(3, 2))
+    traces = [(f"transistors, {corner}", bench[corner]["transfer"], "-") for corner in CORNERS]
+    traces.append(("model, typ", bench["typ"]["model_transfer"], "--"))
+    for label, (current, out), style in traces:
+        top.plot(current * 1e6, out, style, label=label)
+        bottom.plot(current * 1e6, nonlinearity(current, out), style, label=label)
+    top.set_ylabel("out (V)")
+    top.legend(loc="upper right")
+    bottom.set_xlabel("photocurrent (uA)")
+    bottom.set_ylabel("deviation (% of FS)")
+    save(figure, path)
+
+
+def plot_transimpedance(bench, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for corner in CORNERS:
+        frequency, magnitude = bench[corner]["response"]
+        axes.semilogx(frequency, magnitude / 1e3, label=corner)
+    axes.axvline(150e3, color="grey", linestyle=":", label="150 kHz")
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("|Z| (kOhm)")
+    axes.legend(loc="lower left")
+    save(figure, path)
+
+
+def plot_input_noise(bench, path):
+    plt = pyplot()
+    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
+    for corner in CORNERS:
+        frequency, density = bench[corner]["noise"]
+        axes.loglog(frequency, density * 1e12, label=corner)
+    from matplotlib.ticker import ScalarFormatter
+    axes.yaxis.set_major_formatter(ScalarFormatter())
+    axes.yaxis.set_minor_formatter(ScalarFormatter())
+    axes.set_xlabel("frequency (Hz)")
+    axes.set_ylabel("input noise (pA/sqrt(Hz))")
+    axes.legend(loc="upper right")
+    save(figure, path)
+
+
+def plot_calibration(trace, path):
+    plt = pyplot()
+    figure, (top, bottom) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True, height_ratios=(3, 1))
+    time = trace["time"] * 1e6
+    top.plot(time, trace["out"], linewidth=0.6, label="out")
+    top.plot(time, trace["vref"], linewidth=0.8, label="vref")
+    top.set_ylabel("V")
+    top.legend(loc="upper right")
+    level = max(np.max(trace["strobe"]), np.max(trace["done"]), 1e-3)
+
+    # The digital lines are stacked so that strobe and done do not hide each other.
+    bottom.plot(time, trace["strobe"] / level, linewidth=0.6, label="strobe")
+    bottom.plot(time, trace["done"] / level + 1.3, linewidth=0.8, label="done")
+    bottom.set_yticks([])
+    bottom.set_xlabel("time (us)")
+    bottom.legend(loc="upper left")
+    save(figure, path)
+
+
+# DOCUMENT
+def table(header, rows):
+    def cell(text):
+        return str(text).replace("|", "\\|")
+    lines = ["| " + " | ".join(header) + " |", "|" + "---|" * len(header)]
+    lines += ["| " + " | ".join(cell(text) for text in row) + " |" for row in rows]
+    for row in rows:
+        if any(str(text).strip() == "" for text in row):
+            raise DatasheetError(f"a table line has an empty cell: {row}")
+    return "\n".join(lines)
+
+
+def rows_table(runs, locked):
+    lines = []
+    for run in runs:
+        for result in run["rows"]:
+            row = result["row"]
+            if row.locked != locked:
+                continue
+            about = row.about[0].upper() + row.about[1:]
+            limit = limit_text(row)
+            if row.stretch and (row.low is not None or row.high is not None):
+                limit += " (stretch)"
+            unit = f"{row.unit}, {row.samples} samples" if row.samples > 1 else row.unit
+            lines.append([f"`{row.name}`", f"{about} ({unit})", limit,
+                          *(result["cells"][corner] for corner in CORNERS), result["status"], result["source"],
+                          f"{run['name']} sign-off"])
+    return table(["Row", "Figure", "Limit", "typ", "slow", "fast", "Status", "Source", "Run"], lines)
+
+
+def corner_table(config):
+    lines = []
+    for corner in config["corner"]:
+        passives = corner.get("res", "typical")
+        lines.append([corner["name"], corner["process"], f"{corner['vdd']} V", f"{corner['temp']} C", passives])
+    return table(["Corner", "MOS", "Supply", "Temperature", "Resistors and capacitors"], lines)
+
+
+def light_text(light, crossings_title, offset_row):
+    slopes = light["slopes"]
+    worst = light["worst"]
+    listed = " or ".join(significant(value) for value in light["still"])
+    inside = offset_row.low <= worst["offset"] <= offset_row.high
+    if light["moved"]:
+        moved = " and ".join(significant(value) for value in light["moved"])
+        steps = "one step" if light["step"] == 1 else f"up to {light['step']} steps"
+        codes = f"No trim code moved at {listed} uA at any corner. At {moved} uA some codes moved by {steps}."
+    else:
+        codes = f"No trim code moved at any corner, at {listed} uA."
+    measured = f", measured on the first trial of seed {light['slope_seed']}" if light["slope_seed"] else ""
+    return "\n".join([
+        f"A photocurrent that is present during calibration shifts the trim. Referred to the input, the shift is "
+        f"{slopes['typ']:.3f}, {slopes['slow']:.3f} and {slopes['fast']:.3f} mV per uA at typ, slow and fast"
+        f"{measured}.",
+        f"{codes} The worst offset after calibration was {worst['offset']:+.2f} mV, at {worst['corner']} with "
+        f"{significant(worst['light'])} uA (seed {worst['seed']}), which is "
+        f"{'within' if inside else 'outside'} the {limit_text(offset_row)} {offset_row.unit} of `{offset_row.name}`.",
+        f"These figures come from the cal and cal_light benches on the schematic, seeds "
+        f"{' and '.join(light['seeds'])} at each corner (the note {crossings_title}, section Light during "
+        f"calibration).",
+        "",
+        "The laser must be off during calibration, because the search cannot tell light from offset.",
+    ])
+
+
+def write_document(path, context):
+    runs, model, light = context["runs"], context["model"], context["light"]
+    channel, core = runs
+    width, height = context["core_size"]
+    commit = context["commit"]
+    cal_sample, cal_offset = context["cal_sample"], context["cal_offset"]
+    residual = model["residual"]
+    codes = residual["code"]
+    linearity = model["linearity"]["current_ua"]
+
+    origin = " and ".join(f"the {run['name']} sign-off run (SIGNOFF {run['report']['verdict']}, report of {run['time']})"
+                          for run in runs)
+    at_commit = f" at commit {commit}" if commit else ""
+    text = [
+        f"This file is generated by scripts/datasheet.py from {origin}{at_commit}, and must not be edited by hand.",
+        "",
+        "# manpd datasheet",
+        "",
+        "manpd is a transimpedance channel for the monitor photodiode of a laser driver, in IHP SG13G2 with "
+        "sg13_lv devices. It converts 0.5 to 20 uA of photocurrent into a voltage with a gain of 25 kOhm.",
+        "The photodiode's cathode is tied to the supply and its anode to `pd`. A two-stage Miller OTA holds `pd` "
+        "at the 0.75 V reference through the rppd feedback resistor, so `out` falls from 0.75 V in the dark to "
+        "0.25 V at full scale.",
+        "",
+        "At power-up, with the laser off, the calibration logic trims the OTA's offset with a 6-bit current DAC. "
+        "A successive-approximation search runs six trials of 64 clock cycles, MSB first from code 32, and "
+        "asserts `done` when the code is final.",
+        "",
+        "## Pins",
+        "",
+        "The logic drives code[5:0], cal, follow, short and strobe of the channel and takes cmp, each line through "
+        "one kit buffer.",
+        "",
+        table(["Pin", "Block", "Direction", "Function"], PINS),
+        "",
+        "## Operating conditions",
+        "",
+        table(["Parameter", "Value"], context["conditions"]),
+        "",
+        "The rows are simulated at these corners.",
+        "",
+        corner_table(channel["config"]),
+        "",
+        "## Sign-off runs",
+        "",
+        table(["Run", "Command", "Verdict", "Report written"],
+              [[f"{run['name']} sign-off", f"`{run['command']}`", f"SIGNOFF {run['report']['verdict']}", run["time"]]
+               for run in runs]),
+        "",
+        "## Electrical characteristics",
+        "",
+        "The channel's benches simulate the extracted core (the OTA and the trim DAC, with wiring capacitance) "
+        "with the reference, the calibration switches and the latch as schematics. A row held at one corner "
+        "reads n/a at the others. Against a one-sided limit a cell gives the worst value at that corner, over "
+        "its mismatch samples and bench conditions. Against a two-sided limit, or with none, it gives the "
+        "range. The noise row is an estimate from .noise.",
+        "",
+        "### Rows of the specification",
+        "",
+        rows_table(runs, locked=True),
+        "",
+        "### Project rows",
+        "",
+        rows_table(runs, locked=False),
+        "",
+        "### DC transfer",
+        "",
+        "![DC transfer](dc_transfer.png)",
+        "",
+        "The output and its deviation from the least-squares line, in % of the output swing, from the model "
+        "bench of the manpd sign-off run. The transistor curves are the extracted core at each corner, and the "
+        "dashed curve is the Verilog-A model at typ.",
+        "",
+        "### Transimpedance",
+        "",
+        "![Transimpedance](transimpedance.png)",
+        "",
+        "|Z| from the 2 pF photodiode source to `out`, on the extracted core, from the model bench of the manpd "
+        "sign-off run.",
+        "",
+        "### Input noise",
+        "",
+        "![Input noise](input_noise.png)",
+        "",
+        "Input-referred current noise density at zero photocurrent on the extracted core, estimated from .noise "
+        "in the model bench of the manpd sign-off run.",
+        "",
+        "## Area",
+        "",
+        f"The core (the OTA and the trim DAC) measures {width:.2f} x {height:.2f} um ({width * height:,.0f} um2), "
+        f"the bounding box of build/gds/core.gds as signed off in the core sign-off run. The calibration logic "
+        f"takes {context['logic_area']:,.0f} um2 of standard cells after routing, fill cells left out, from the "
+        f"flow bench of the manpd sign-off run.",
+        "",
+        "![Core layout](core_layout.png)",
+        "",
+        "The core layout, drawn by layout/core.py.",
+        "",
+        "## Model results",
+        "",
+        f"The Verilog-A model, fitted at {model['corner']}, gives a nonlinearity of "
+        f"{significant(model['nonlinearity_pct'], 3)} % of full scale over the full sweep from "
+        f"{significant(linearity.min())} to {significant(linearity.max())} uA ({len(linearity)} points).",
+        "",
+        f"Over {model['seeds']:,} mismatch seeds at {model['corner']}, the trim residual has a standard deviation of "
+        f"{significant(model['residual_sigma_mv'], 3)} mV and a worst value of "
+        f"{model['worst_residual_mv']:+.3f} mV. {model['residual_within_1mv']:,} of {model['seeds']:,} seeds "
+        f"end within the specification's +-1 mV and {model['residual_within_half_mv']:,} within the stretch row's "
+        f"+-0.5 mV, and the final codes run from {int(codes.min())} to {int(codes.max())}. Each seed draws its raw "
+        f"offset and the six bit weights of the DAC independently from normal distributions with the mean and sigma "
+        f"of {model['dac_samples']} dac bench samples at {model['corner']} (LSB {significant(model['lsb_mv'], 3)} mV):",
+        "",
+        table(["Parameter", "Mean (mV)", "Sigma (mV)"],
+              [[f"`{name}`", significant(model["trim_mean"][name] * 1e3, 4),
+                significant(model["trim_sigma"][name] * 1e3, 3)] for name in model["trim_mean"]]),
+        "",
+        "![Trim residual](trim_residual.png)",
+        "",
+        f"These results come from `make model` ({model['run']}), written {model['time']}.",
+        "",
+        "The model bench fits the model at each corner of the manpd sign-off run. The fitted values are these:",
+        "",
+        table(["Corner", "Rf (kOhm)", "Gain-bandwidth (MHz)", "Trim LSB (mV)"],
+              [[corner, significant(context["bench"][corner]["parameters"]["rf"] / 1e3),
+                significant(context["bench"][corner]["parameters"]["gbw"] / 1e6, 3),
+                significant(abs(context["bench"][corner]["parameters"]["trim_bit0"]) * 1e3, 3)] for corner in CORNERS]),
+        "",
+        "## Calibration",
+        "",
+        "Each trial first settles the TIA as a unity-gain follower of `vref` (follow high). S_in then opens and "
+        "S_sh ties the OTA input to `vref` (short high), so the open-loop OTA integrates its residual offset, "
+        "and the latch compares `out` with `vref` at the strobe. The logic keeps the trial bit when cmp is 1.",
+        "",
+        "![Calibration](calibration.png)",
+        "",
+        f"Sample {cal_sample} at typ, from the cal bench of the manpd sign-off run. Its offset after calibration is "
+        f"{cal_offset:+.3f} mV.",
+        "",
+        "### Light during calibration",
+        "",
+        light_text(light, context["crossings_title"], context["offset_row"]),
+        "",
+        "## Not met",
+        "",
+    ]
+
+    open_rows = [f"`{result['row'].name}` ({result['status']})" for run in runs for result in run["rows"]
+                 if result["status"] not in ("met", "stretch met", "reported")]
+    if open_rows:
+        text += ["These rows are not met in the sign-off runs: " + ", ".join(open_rows) + ".", ""]
+    else:
+        text += ["Every row is met in the sign-off runs.", ""]
+    items = [[title, f"`{key}`", reason] for title, entries in context["pending"] for key, reason in entries]
+    if items:
+        text += ["The open items of the project stand as follows.", "", table(["Group", "Item", "Reason"], items), ""]
+    else:
+        text += ["No open item is listed.", ""]
+
+    document = "\n".join(text).rstrip() + "\n"
+    pathlib.Path(path).write_text(document)
+
+
+def conditions(config):
+    supplies = [corner["vdd"] for corner in config["corner"]]
+    temperatures = [corner["temp"] for corner in config["corner"]]
+    return [
+        ["Supply", f"{min(supplies)} to {max(supplies)} V"],
+        ["Temperature", f"{min(temperatures)} to {max(temperatures)} C"],
+        ["Photocurrent", "0.5 to 20 uA"],
+        ["Photodiode", "2 pF, dark current up to 5 nA"],
+        ["Reference (vref)", "0.75 V"],
+        ["Clock (clk)", "1 MHz"],
+        ["Load on out", "1 pF"],
+    ]
+
+
+# MAIN
+def build_datasheet(build, doc, root=ROOT):
+    build, doc = pathlib.Path(build), pathlib.Path(doc)
+    check_pins(root)
+    runs = [read_run(root / "signoff" / "manpd.toml", build, root), read_run(root / "signoff" / "core.toml", build, root)]
+    channel, core = runs
+
+    bench = read_model_bench(channel["folder"])
+    model = read_model_results(build / "model")
+    sample, trace_path = first_trace(channel["folder"] / "spec" / "cal")
+    trace = read_trace(trace_path)
+    offsets = channel["values"].get("offset_trimmed", [])
+    cal_offset = [entry.value for entry in offsets if entry.corner == "typ" and entry.sample == sample]
+    if len(cal_offset) != 1:
+        raise DatasheetError(f"values.csv has no offset_trimmed at typ sample {sample}")
+
+    width, height = gds_size(build / "gds" / "core.gds")
+    signed = core["report"].get("figures", {}).get("core.area_um2")
+    if signed is not None and not math.isclose(width * height, signed, abs_tol=0.5):
+        raise DatasheetError(f"build/gds/core.gds covers {width * height:.1f} um2, but the core sign-off run "
+                             f"measured {signed:.1f} um2; run signoff again")
+    logic_area = flow_area(channel)
+
+    for name in ("core_layout.png", "trim_residual.png"):
+        if not (doc / name).exists():
+            raise DatasheetError(f"{doc / name} is missing; it is written by make {'layout' if 'core' in name else 'model'}")
+    crossings = root / "doc" / "crossings.md"
+    light = read_light_results(crossings)
+    pending = read_pending(root / "signoff" / "pending")
+
+    # Every input is read before anything is written, so a failure leaves the old datasheet whole.
+    plot_dc_transfer(bench, doc / "dc_transfer.png")
+    plot_transimpedance(bench, doc / "transimpedance.png")
+    plot_input_noise(bench, doc / "input_noise.png")
+    plot_calibration(trace, doc / "calibration.png")
+    write_document(doc / "datasheet.md", {
+        "runs": runs, "model": model, "light": light, "bench": bench, "core_size": (width, height),
+        "logic_area": logic_area, "commit": git_commit(root), "cal_sample": sample, "cal_offset": cal_offset[0],
+        "crossings_title": light["title"], "pending": pending, "conditions": conditions(channel["config"]),
+        "offset_row": next(row for row in channel["config"]["rows"] if row.name == "offset_trimmed"),
+    })
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="datasheet.py")
+    parser.add_argument("--build", default=str(ROOT / "build"), help="folder of the sign-off and model results")
+    parser.add_argument("--doc", default=str(ROOT / "doc"), help="folder of the datasheet and its plots")
+    arguments = parser.parse_args(argv)
+    try:
+        build_datasheet(arguments.build, arguments.doc)
+    except DatasheetError as error:
+        sys.exit(f"make datasheet: {error}")
+    print(f"datasheet: wrote {pathlib.Path(arguments.doc) / 'datasheet.md'}")
+
+
+if __name__ == "__main__":
+    main()

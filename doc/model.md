@@ -96,10 +96,12 @@ It writes build/model/results.json, linearity.csv and residual.csv, and doc/trim
 | Seeds within +-1 mV (specification) | 1,000 of 1,000 |
 | Seeds within +-0.5 mV (stretch) | 998 of 1,000 |
 
-The residual is centred 0.125 mV below zero by the dark current through Rf. The two seeds beyond
-the stretch row's +0.5 mV lie 3.8 and 4.1 sigma above the mean. The model carries no latch offset and no
-switch charge, which the transistor-level cal bench includes, so the residual here is the
-search's and the DAC's share alone.
+The residual is centred 0.125 mV below zero by the dark current through Rf. Most seeds spread evenly
+over one LSB about that point. The 21 seeds above that band all end on code 31, where the step to code 32
+(the major carry, which swaps the 31 units of the lower bits for the 32 of bit 5) is longer than the
+mean LSB in that draw. The two seeds beyond the stretch row's +0.5 mV lie 3.8 and 4.1 sigma above
+the mean. The model carries no latch offset and no switch charge, which the transistor-level cal
+bench includes, so the residual here is the search's and the DAC's share alone.
 
 The model bench's own comparison in the sign-off run of 2026-12-25 (`signoff run
 signoff/manpd.toml`, extracted core):
