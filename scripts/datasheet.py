@@ -270,14 +270,21 @@ def read_run(config_path, build, root=ROOT):
     }
 
 
+GENERATED = {"doc/datasheet.md", "doc/dc_transfer.png", "doc/transimpedance.png", "doc/input_noise.png",
+             "doc/calibration.png", "doc/trim_residual.png"}
+
+
 def git_commit(root=ROOT):
     try:
         commit = subprocess.run(["git", "rev-parse", "--short", "HEAD"], cwd=root, capture_output=True,
                                 text=True, check=True).stdout.strip()
-        changed = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True,
-                                 text=True, check=True).stdout.strip()
+        status = subprocess.run(["git", "status", "--porcelain"], cwd=root, capture_output=True,
+                                text=True, check=True).stdout.splitlines()
     except (OSError, subprocess.CalledProcessError):
         return None
+
+    # The datasheet, its plots and the model's histogram are outputs, so they do not count as changes.
+    changed = [line for line in status if line[3:].strip() not in GENERATED]
     return f"{commit} (with uncommitted changes)" if changed else commit
 
 
