@@ -169,7 +169,7 @@ is 0.096 ns, from `cmp` into the code register at the fast corner.
 | `make sim CORNER=slow` | Every bench at one corner (typ, slow or fast) through `signoff sim`. |
 | `make cal SEED=7` | One mismatch sample of the whole channel through calibration at the typical corner. Prints the trim code, the offset before and after trim, and the cycles to done. |
 | `make layout` | Draws the core into build/gds/core.gds and doc/core_layout.png, then prints its size and the measured LU.b and wide-line spaces. Exits with an error when a rule is broken. |
-| `make test` | The Python tests (sizing, scripts, layout rules). |
+| `make test` | The Python tests (sizing, scripts, layout rules, the model fit, the logic bench, the flow and the datasheet parsers). |
 | `make check` | The tests, then `signoff run` on each configuration in signoff/. This is the test command of CI. |
 | `make model CORNER=typ` | Fits the Verilog-A channel at one corner, runs ten dac bench samples there, then the model's full linearity sweep and the trim residual over 1,000 seeds (doc/model.md). Writes build/model/results.json and doc/trim_residual.png. |
 | `make logic` | The logic bench alone: the search around the model in d_cosim, and the reset test in Icarus. |
