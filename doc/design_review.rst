@@ -119,7 +119,8 @@ blocks as schematics.
      - timing of the cal bench at slow, recorded in doc/timing.md
      - Covered. The first cal runs took 4 min 9 s at typ and 3 min 44 s at slow on the schematic, and
        7 min 25 s at typ on the extracted core, one sample on one thread. The clean-clone CI run took
-       22 min 34 s on 8 cores (doc/timing.md).
+       22 min 34 s on 8 cores, and 23 min 18 s with the model, logic and flow benches and four
+       planted faults (doc/timing.md).
    * - 10
      - The slew rate was claimed as 0.5 V/us, but the tail at slow gives 0.35 V/us.
      - low

@@ -42,3 +42,14 @@ gained the drift, stage and reference loop benches, the core's own configuration
 extraction and core_ac in about 40 s) and two planted faults (9 s and 16 s). The clean-clone
 `.ci/run` of 2026-12-25 took 22 min 34 s on 8 cores, of which the channel's benches took 21 min,
 most of it in the 15 cal runs on the extracted core.
+
+The model, logic and flow benches added about 8 CPU-minutes to the channel's benches: the model
+bench takes about 1 min 50 s a corner on one thread (64 s of it in the channel deck's ten
+operating points, each of which falls back to gmin stepping), the logic bench 4 s, and the flow
+about 70 s on two threads. The planted faults went from two to four and now take 3 min: the model
+fault reruns the model bench at three corners, and the logic fault rebuilds the Verilator library
+first. The clean-clone `.ci/run` of 2026-12-25 on commit 0f0aa8f took 23 min 18 s on 8 cores
+(sign-off of the channel 19 min of benches and 3 min of faults, the core about 1 min), against the
+30 minutes allowed.
+
+`make model CORNER=typ` took 5 min 45 s on 8 cores, most of it in the ten dac bench samples.
