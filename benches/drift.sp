@@ -1,6 +1,7 @@
 Offset drift with the trim code held
 .include cells/bias.spice
 .include cells/core.spice
+.include cells/range.spice
 
 * SUPPLY AND BIAS
 vsup vdd 0 {vdd}
@@ -24,6 +25,11 @@ vcal cal vss 0
 * FOLLOWER
 * pd and inn are tied here, as in the follow phase with S_in closed.
 xcore vdd vss inp pd pd out ibp ibz code0 code1 code2 code3 code4 code5 cal trima trimb core
+
+* 200 UA RANGE, OFF
+* The block stays in the circuit because its leakage at 85 C reaches the first stage.
+xrange vdd vss pd out trimb ibp range_off range
+vrange range_off vss 0
 cout out vss 1p
 
 .option method=gear reltol=1e-4
