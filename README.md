@@ -173,8 +173,9 @@ the core was not redrawn.
 
 The range's rows are project rows in signoff/manpd.toml (transimpedance, nonlinearity, bandwidth,
 peaking, phase margin at 0 and 200 uA, noise, trim span, the sinks at slow, drift and the supply
-current). Its drift misses the +-0.5 mV row at slow by about 0.04 mV, because the boost's mirror
-chain drifts against the main sink, and the row stands in signoff/pending with the attempts so far.
+current). Its drift misses the +-0.5 mV row at slow (+0.52 to +0.57 mV over five samples, while
+typ and fast stay within +0.10 and -0.16 mV), because the boost's mirror chain drifts against the
+main sink. The row stands in signoff/pending with the attempts so far.
 The calibration rows in the range (five seeds at every corner) wait for a faster cal bench,
 because fifteen more cal runs would take CI past its 30 minutes. One sample ran by hand
 with the bench that `make cal SEED=7 RANGE=1` runs (cal_range, seed 70001): code 32, +0.33 mV
