@@ -4,6 +4,7 @@ import numpy as np
 from scipy.optimize import least_squares
 
 BOLTZMANN = 1.380649e-23
+DARK_CURRENT = 5e-9     # A, the photodiode's dark current in every channel bench
 SPAN_BELOW_VREF = 0.5   # V of out below vref where gain_bottom applies
 
 
@@ -60,10 +61,15 @@ def code_offset(parameters, code, cal=False):
 
 
 # OTA
+def amplifier(freq, gain, gbw, pole2):
+    """The model's OTA: the first stage's pole set by gain and gbw, then the second pole."""
+    s = 2j * np.pi * np.asarray(freq, dtype=float)
+    return 1 / ((1 / gain + s / (2 * np.pi * gbw)) * (1 + s / (2 * np.pi * pole2)))
+
+
 def loop_response(freq, gain, gbw, pole2, rf, c_pd):
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    amplifier = 1 / ((1 / gain + s / (2 * np.pi * gbw)) * (1 + s / (2 * np.pi * pole2)))
-    return amplifier / (1 + s * rf * c_pd)
+    return amplifier(freq, gain, gbw, pole2) / (1 + s * rf * c_pd)
 
 
 def open_loop(freq, loop_gain, rf, c_pd):
@@ -100,8 +106,8 @@ def open_loop(freq, loop_gain, rf, c_pd):
 def closed_loop(freq, gain, gbw, pole2, rf):
     """Transimpedance per unit of input capacitance, as a function for the capacitance fit."""
     s = 2j * np.pi * np.asarray(freq, dtype=float)
-    amplifier = 1 / ((1 / gain + s / (2 * np.pi * gbw)) * (1 + s / (2 * np.pi * pole2)))
-    return lambda c_in: rf * amplifier / (1 + amplifier + s * rf * c_in)
+    ota = amplifier(freq, gain, gbw, pole2)
+    return lambda c_in: rf * ota / (1 + ota + s * rf * c_in)
 
 
 def input_capacitance(freq, magnitude, gain, gbw, pole2, rf):

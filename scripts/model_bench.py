@@ -19,7 +19,6 @@ TRIM_CODES = (0, 1, 2, 4, 8, 16, 32)
 VREF = 0.75
 C_PD_BENCH = 2e-12 + 15e-15   # photodiode and the pd wire load of the top
 C_PD_LOOP = 2e-12             # photodiode alone in the loop circuit
-DARK_CURRENT = 5e-9
 
 # CHANNEL DECK
 # The same bench runs the transistors and the model. For the model, a subcircuit named manpd
@@ -236,7 +235,7 @@ def fit_parameters(folder, figures, temperature_k, vdd):
     parameters["cin"] = max(c_in - C_PD_BENCH, 0.0)
 
     # Follower offsets carry the dark current through Rf and the loop's finite gain.
-    dark_drop = DARK_CURRENT * rf
+    dark_drop = fit.DARK_CURRENT * rf
     gain = dark["gain"]
     offsets = [(figures[f"offset_code{code}"] + dark_drop) * (1 + 1 / gain) for code in TRIM_CODES]
     parameters.update(fit.trim_weights(TRIM_CODES, offsets))

@@ -17,7 +17,6 @@ from model import fit  # noqa: E402
 OSDI = os.path.join(ROOT, "build", "model", "manpd.osdi")
 OUTPUT = os.path.join(ROOT, "build", "model")
 PICTURE = os.path.join(ROOT, "doc", "trim_residual.png")
-DARK_CURRENT = 5e-9
 TRIM_NAMES = ["vos_zero"] + [f"trim_bit{bit}" for bit in range(6)]
 
 SWEEP = """Model linearity sweep
@@ -107,7 +106,7 @@ def search(parameters):
 
 def residual(parameters, code):
     gain = parameters["gain_top"]
-    return fit.code_offset(parameters, code) * gain / (1 + gain) - DARK_CURRENT * parameters["rf"]
+    return fit.code_offset(parameters, code) * gain / (1 + gain) - fit.DARK_CURRENT * parameters["rf"]
 
 
 def seeds(parameters, mean, sigma, count, seed):
@@ -214,7 +213,7 @@ def main():
     }
     with open(os.path.join(OUTPUT, "results.json"), "w") as handle:
         json.dump(results, handle, indent=1)
-    histogram(rows, lsb_mv, -DARK_CURRENT * parameters["rf"] * 1e3, arguments.corner)
+    histogram(rows, lsb_mv, -fit.DARK_CURRENT * parameters["rf"] * 1e3, arguments.corner)
 
     print(f"corner: {arguments.corner}")
     print(f"linearity, 0.5 to 20 uA in 0.05 uA steps: {gain / 1e3:.3f} kOhm, nonlinearity {nonlinearity:.4f} % of full scale")
