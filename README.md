@@ -142,8 +142,10 @@ dumped to the supply after done, so the residual lies within half an LSB.
 
 The Verilog-A channel (model/manpd.va, doc/model.md) has the ports of the top and is fitted at
 each corner from block runs of the same netlists, the extracted core among them. Against the
-transistors its DC transfer differs by at most 0.007 % of full scale, and its transimpedance,
-bandwidth and noise come within 0.01 %, 4.3 % and 0.7 % at the three corners.
+transistors (extracted core) its DC transfer differs by at most 0.007 % of full scale, and its
+transimpedance, bandwidth and noise come within 0.01 %, 4.3 % and 0.7 % at the three corners
+(model bench of the sign-off run of 2026-12-25 named under the results table). doc/model.md gives
+the results of `make model`.
 
 The logic bench runs the SystemVerilog search in d_cosim around the model for 26 offsets: both
 signs, one beyond each end of the trim span, and pairs 4 % of an LSB either side of nine code
@@ -155,7 +157,8 @@ from the first clock edge after rst_n falls, on a wrong trial sequence, or when 
 
 flow/run_flow.py takes rtl/manpd_cal.sv through OpenROAD-flow-scripts on sg13g2_stdcell with the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and times the routed design with its
-parasitics at each corner alone with a 5 % derate. The logic has 113 cells on 2,083 um2 of
+parasitics at each corner alone with a 5 % derate. In the flow bench of the same sign-off run
+the routed logic has 113 cells on 2,083 um2 of
 standard-cell area in a core of 73.4 x 71.8 um. Its setup slack is set by a 500 ns bound on the
 asynchronous reset input, and the register paths have about 799 ns to spare. The worst hold slack
 is 0.096 ns, from `cmp` into the code register at the fast corner.
