@@ -2,7 +2,8 @@ PYTHON ?= python3
 CONFIG := signoff/manpd.toml
 CORNER ?= typ
 SEED ?= 1
-BENCHES := cal dc ac loop stage noise dac drift supply startup reference_loop
+BENCHES := cal dc ac loop stage noise dac drift supply startup reference_loop \
+  cal_range dc_range ac_range loop_range stage_range noise_range dac_range supply_range
 JOBS ?= $(shell nproc)
 
 .PHONY: all cosim osdi size test check sim cal layout model logic flow datasheet clean
@@ -43,11 +44,16 @@ sim:
 
 # ONE MISMATCH SAMPLE THROUGH CALIBRATION
 # signoff sim takes no fewer than two samples, so seeds SEED*10000+1 and +2 run and the first is reported.
+# RANGE=1 calibrates in the 200 uA range.
+RANGE ?= 0
+CAL_BENCH := $(if $(filter 1,$(RANGE)),cal_range,cal)
+
 cal:
 	@case "$(SEED)" in ''|*[!0-9]*) echo "make cal: SEED must be a whole number, not '$(SEED)'" >&2; exit 2;; esac
+	@case "$(RANGE)" in 0|1) ;; *) echo "make cal: RANGE must be 0 (20 uA) or 1 (200 uA), not '$(RANGE)'" >&2; exit 2;; esac
 	$(MAKE) all
-	signoff sim $(CONFIG) cal --corner typ --samples 2 --seed $(SEED) -j 2 --out build/cal-$(SEED)
-	@$(PYTHON) scripts/cal_report.py build/cal-$(SEED)/spec/cal
+	signoff sim $(CONFIG) $(CAL_BENCH) --corner typ --samples 2 --seed $(SEED) -j 2 --out build/$(CAL_BENCH)-$(SEED)
+	@$(PYTHON) scripts/cal_report.py build/$(CAL_BENCH)-$(SEED)/spec/$(CAL_BENCH)
 
 # DRAWN CORE
 layout:

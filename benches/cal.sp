@@ -4,5 +4,8 @@ manpd power-up calibration
 .include cells/core.spice
 .include cells/calsw.spice
 .include cells/latch.spice
+.include cells/range.spice
+
+.param range_level = 0
 .include benches/cal_body.inc
 .end

@@ -4,6 +4,9 @@ manpd power-up calibration with light until done
 .include cells/core.spice
 .include cells/calsw.spice
 .include cells/latch.spice
+.include cells/range.spice
+
+.param range_level = 0
 .include benches/cal_body.inc
 
 * LIGHT UNTIL DONE

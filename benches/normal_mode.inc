@@ -14,5 +14,6 @@ vcal cal 0 0
 vfollow follow 0 {vdd}
 vshort short 0 0
 vstrobe strobe 0 0
+vrange range 0 {range_level}
 
-xdut vdd 0 vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp manpd
+xdut vdd 0 vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp range manpd

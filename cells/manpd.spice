@@ -1,10 +1,13 @@
-.subckt manpd vdd vss vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp
+.subckt manpd vdd vss vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp range
 
 * REFERENCE
 xbias vdd vss ibp ibz bias
 
 * OTA AND TRIM DAC
 xcore vdd vss vref inn pd out ibp ibz code0_a code1_a code2_a code3_a code4_a code5_a cal_a trima trimb core
+
+* 200 UA RANGE
+xrange vdd vss pd out trimb ibp range_a range
 
 * CALIBRATION SWITCHES
 xsw vdd vss pd inn vref follow_a short_a calsw
@@ -24,6 +27,8 @@ xbuf_cal cal_a cal vdd vss sg13g2_buf_1
 xbuf_follow follow_a follow vdd vss sg13g2_buf_1
 xbuf_short short_a short vdd vss sg13g2_buf_1
 xbuf_strobe strobe_a strobe vdd vss sg13g2_buf_1
+
+xbuf_range range_a range vdd vss sg13g2_buf_1
 
 * ANALOG TO LOGIC
 xbuf_cmp cmp cmp_a vdd vss sg13g2_buf_1
@@ -46,5 +51,6 @@ xw_cal cal_a vss cparasitic c=20f
 xw_follow follow_a vss cparasitic c=20f
 xw_short short_a vss cparasitic c=20f
 xw_strobe strobe_a vss cparasitic c=20f
+xw_range range_a vss cparasitic c=20f
 xw_cmp cmp_a vss cparasitic c=10f
 .ends

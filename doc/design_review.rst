@@ -167,8 +167,11 @@ blocks as schematics.
      - high
      - Boost of about 250 uA from ibp, and the 25 kOhm sink at 33.3 uA or more.
      - loop at slow with 200 uA, printing the sink and M6 currents
-     - Open for the 200 uA range, which is not built yet (range_200ua in signoff/pending). The 25 kOhm
-       sink is 35 uA typical and leaves M6 4.57 uA at slow and 20 uA (project row m6_current_slow).
+     - Covered. The boost (290 fingers of 1 x 4 um, mirrored from ibp in two steps) carries 342 uA in
+       the dark at typical. At slow and 200 uA the two sinks keep 232.8 uA at 0.20 V and M6 with M6b
+       32.8 uA (project row sink_range_slow, at least 204 uA; `signoff sim --corner slow`, extracted
+       core). The 25 kOhm sink is 35 uA typical and leaves M6 4.57 uA at slow and 20 uA (project row
+       m6_current_slow).
    * - 14
      - With 283 uA in the dark M6's Vsg rises by 0.20 to 0.25 V, which is 8 to 10 mV of input offset,
        3 mV of drift and 0.2 V less drain margin for M2. A range change after done leaves the output
@@ -177,7 +180,13 @@ blocks as schematics.
      - A switched section M6b carries the boost at M6's density, and the logic restarts the search
        on each synchronised range edge.
      - cal in the range at every corner, a mode-change bench, dac in the range
-     - Open. The 200 uA range is not built yet (range_200ua in signoff/pending).
+     - Partly covered. M6b has 890 of M6's fingers, so M6 carries 38.8 uA in the dark at typical in
+       both ranges and the dark offset of the two ranges agrees within 0.2 mV at every corner (schematic core, outside
+       CI). The logic restarts the search on every synchronised range edge (logic bench, seven range
+       cases, and the Icarus reset test). The trim span in the range is 17.99 mV at typical (project
+       row trim_span_range). One cal in the range at typical ran by hand (seed 7). The cal rows in
+       the range at every corner and a transistor-level mode-change bench are not built yet
+       (range_cal and range_mode_change in signoff/pending).
    * - 15
      - A drift budget on top of the 3 sigma after-trim budget allows 1.35 mV hot, a DC search cannot
        show the absolute offset, and alterparam with reset may redraw the mismatch.

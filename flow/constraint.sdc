@@ -17,8 +17,8 @@ set_load 0.010 [all_outputs]
 # PORT DELAYS
 source /opt/signoff/sdc.tcl
 set outside [at_mean_arrival clk]
-set_input_delay {*}$outside -max $io_budget [get_ports {cmp rst_n}]
-set_input_delay {*}$outside -min 0.0 [get_ports {cmp rst_n}]
+set_input_delay {*}$outside -max $io_budget [get_ports {cmp range rst_n}]
+set_input_delay {*}$outside -min 0.0 [get_ports {cmp range rst_n}]
 set_output_delay {*}$outside -max $io_budget [all_outputs]
 set_output_delay {*}$outside -min 0.0 [all_outputs]
 

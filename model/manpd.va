@@ -1,9 +1,9 @@
 `include "constants.vams"
 `include "disciplines.vams"
 
-module manpd_channel(vdd, vss, vref, pd, out, code0, code1, code2, code3, code4, code5, cal, follow, short, strobe, cmp);
-  inout vdd, vss, vref, pd, out, code0, code1, code2, code3, code4, code5, cal, follow, short, strobe, cmp;
-  electrical vdd, vss, vref, pd, out, code0, code1, code2, code3, code4, code5, cal, follow, short, strobe, cmp;
+module manpd_channel(vdd, vss, vref, pd, out, code0, code1, code2, code3, code4, code5, cal, follow, short, strobe, cmp, range);
+  inout vdd, vss, vref, pd, out, code0, code1, code2, code3, code4, code5, cal, follow, short, strobe, cmp, range;
+  electrical vdd, vss, vref, pd, out, code0, code1, code2, code3, code4, code5, cal, follow, short, strobe, cmp, range;
   electrical inn, stage1, stage2;
 
   // FEEDBACK RESISTOR
@@ -114,5 +114,6 @@ module manpd_channel(vdd, vss, vref, pd, out, code0, code1, code2, code3, code4,
     // through the strobe cycle, and the logic takes cmp at the strobe's falling edge.
     I(cmp, vss) <+ (V(cmp, vss) - V(vdd, vss) * 0.5 * (1 + tanh((V(out, vref) - latch_offset) / latch_width))) / latch_out;
     I(strobe, vss) <+ 0;
+    I(range, vss) <+ 0;
   end
 endmodule

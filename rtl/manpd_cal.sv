@@ -3,6 +3,7 @@ module manpd_cal (
   input  logic       clk,
   input  logic       rst_n,
   input  logic       cmp,
+  input  logic       range,
   output logic [5:0] code,
   output logic       cal,
   output logic       follow,
@@ -21,6 +22,24 @@ module manpd_cal (
 
   assign reset_n = reset_sync[1];
 
+  // RANGE SYNCHRONISER AND EDGE DETECTOR
+  logic [1:0] range_sync;
+  logic       range_seen;  // synchronised level of the running search
+  logic       range_edge;
+
+  // While the sequencer is held in reset, range_seen loads the first stage rather than the second,
+  // so the level present at reset release is not taken for an edge.
+  always_ff @(posedge clk or negedge rst_n)
+    if (!rst_n) begin
+      range_sync <= 2'b00;
+      range_seen <= 1'b0;
+    end else begin
+      range_sync <= {range_sync[0], range};
+      range_seen <= reset_n ? range_sync[1] : range_sync[0];
+    end
+
+  assign range_edge = range_sync[1] ^ range_seen;
+
   // TRIAL SEQUENCER
   logic [5:0] phase;       // cycle within the trial
   logic [5:0] trial_bit;   // one-hot, bit under test
@@ -30,6 +49,16 @@ module manpd_cal (
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
+      phase     <= 6'd0;
+      trial_bit <= 6'b100000;
+      code      <= 6'b100000;
+      cal       <= 1'b1;
+      follow    <= 1'b1;
+      short     <= 1'b0;
+      strobe    <= 1'b0;
+      done      <= 1'b0;
+    end else if (range_edge) begin
+      // A range change restarts the search at the third rising edge after it, and done follows at the 388th.
       phase     <= 6'd0;
       trial_bit <= 6'b100000;
       code      <= 6'b100000;

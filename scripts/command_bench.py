@@ -3,6 +3,7 @@ import re
 import subprocess
 
 NAMES = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 
 
@@ -47,3 +48,19 @@ def simulate(deck, name, folder, figures):
     if absent:
         raise BenchError(f"ngspice printed no {', '.join(absent)}; see {log_path}")
     return {figure: found[figure] for figure in figures}
+
+
+def kit_cell(name, netlist):
+    """The kit's own subcircuit text, unless the netlist defines it already."""
+    if re.search(rf"^\.subckt\s+{name}\s", netlist, re.IGNORECASE | re.MULTILINE):
+        return ""
+    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
+    try:
+        with open(path) as handle:
+            text = handle.read()
+    except OSError as error:
+        raise BenchError(f"cannot read the kit's cells: {error}")
+    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
+    if not match:
+        raise BenchError(f"the kit has no {name}")
+    return match.group(0) + "\n"

@@ -486,6 +486,8 @@ PINS = [
     ("short", "channel", "input", "Closes S_sh, which ties the OTA input to vref in the short phase"),
     ("strobe", "channel", "input", "Latch strobe, in the last cycle of each trial"),
     ("cmp", "channel", "output", "Latch decision, 1 when out is above vref"),
+    ("range", "channel", "input", "High for the 200 uA range (2.5 kOhm), low for 20 uA (25 kOhm); the logic takes it too "
+     "and calibrates again on every change, which needs the laser off"),
     ("clk", "logic", "input", "1 MHz clock"),
     ("rst_n", "logic", "input", "Active-low reset, synchronised for 2 cycles"),
     ("done", "logic", "output", "High once the trim code is final"),

@@ -1,4 +1,5 @@
 import csv
+import dataclasses
 import math
 import os
 import pathlib
@@ -21,10 +22,28 @@ OSDI = ROOT / "build" / "model" / "manpd.osdi"
 BITS = 6
 TRIM = tuple(f"trim_bit{bit}" for bit in range(BITS))
 PARAMETERS = ("vos_zero",) + TRIM + ("trim_centre",)
-DONE_LIMIT = 400                          # cycles after the reset release
+RANGE_COLUMNS = ("range", "range_edge")
 FIGURES = ("finished", "cycles_to_done", "code", "offset_after_mv")
+RESTART_FIGURES = ("done_before_restart", "done_at_restart", "restart_code", "change_to_done")
 PROCESSES = 2
 TOOLS = ("ngspice", "iverilog", "vvp")
+
+# SEARCH TIMING, IN RISING EDGES
+SYNC_CYCLES = 2                           # reset release to the first trial
+RANGE_CYCLES = 3                          # range change to the restart
+SEARCH_CYCLES = 6 * 64 + 1                # first trial to done
+CYCLES_TO_DONE = SYNC_CYCLES + SEARCH_CYCLES
+CHANGE_TO_DONE = RANGE_CYCLES + SEARCH_CYCLES
+START_CODE = 2 ** (BITS - 1)
+RUN_MARGIN = 18                           # cycles simulated after the last expected done
+
+
+@dataclasses.dataclass(frozen=True)
+class Case:
+    name: str
+    parameters: dict                      # channel model
+    range: int                            # level at the reset release
+    range_edge: int | None                # cycles from the release to the range change
 
 
 # CASES
@@ -38,11 +57,12 @@ def read_cases(path):
     if not rows:
         raise BenchError(f"{path} is empty")
 
+    columns = ("name",) + PARAMETERS + RANGE_COLUMNS
     header = [name.strip() for name in rows[0]]
-    missing = [name for name in ("name",) + PARAMETERS if name not in header]
+    missing = [name for name in columns if name not in header]
     if missing:
         raise BenchError(f"{path} has no column {', '.join(missing)}")
-    unknown = [name for name in header if name not in ("name",) + PARAMETERS]
+    unknown = [name for name in header if name not in columns]
     if unknown or len(set(header)) != len(header):
         raise BenchError(f"{path} has an unknown or repeated column: {', '.join(header)}")
 
@@ -56,8 +76,16 @@ def read_cases(path):
         name = fields.pop("name")
         if not name.isidentifier():
             raise BenchError(f"{path}:{number}: case name {name!r} is not a plain word")
-        if name in (case[0] for case in cases):
+        if name in (case.name for case in cases):
             raise BenchError(f"{path}:{number}: case {name} is listed twice")
+
+        level = fields.pop("range")
+        if level not in ("0", "1"):
+            raise BenchError(f"{path}:{number}: range = {level!r} is neither 0 nor 1")
+        edge = fields.pop("range_edge")
+        if edge and not (edge.isdigit() and int(edge) > 0):
+            raise BenchError(f"{path}:{number}: range_edge = {edge!r} is not a whole number of cycles above 0")
+
         parameters = {}
         for key, text in fields.items():
             try:
@@ -70,7 +98,7 @@ def read_cases(path):
         # The search assumes that a higher code lowers out and the centring unit raises it.
         if any(parameters[key] >= 0 for key in TRIM) or parameters["trim_centre"] <= 0:
             raise BenchError(f"{path}:{number}: trim bits must be negative and trim_centre positive")
-        cases.append((name, parameters))
+        cases.append(Case(name, parameters, int(level), int(edge) if edge else None))
 
     if not cases:
         raise BenchError(f"{path} lists no case")
@@ -89,6 +117,21 @@ def offset(parameters, code, cal):
 def expected_code(parameters):
     above = [code for code in range(2 ** BITS) if offset(parameters, code, 1) > 0]
     return max(above, default=0)
+
+
+# EXPECTED TIMING
+def expected_timing(range_edge):
+    """Cycles from the reset release to the first done, and done's level when a range change takes effect."""
+    if range_edge is None:
+        return CYCLES_TO_DONE, None
+    if range_edge + RANGE_CYCLES <= CYCLES_TO_DONE:
+        return range_edge + CHANGE_TO_DONE, 0
+    return CYCLES_TO_DONE, 1
+
+
+def run_cycles(range_edge):
+    last_done = CYCLES_TO_DONE if range_edge is None else range_edge + CHANGE_TO_DONE
+    return last_done + RUN_MARGIN
 
 
 # FIGURES
@@ -121,26 +164,48 @@ def whole(figures, name):
     return int(value)
 
 
-def judge(name, parameters, figures):
-    want = expected_code(parameters)
+def figures_of(case):
+    return FIGURES + (RESTART_FIGURES if case.range_edge is not None else ())
+
+
+def judge(case, figures):
+    want = expected_code(case.parameters)
+    want_cycles, want_before = expected_timing(case.range_edge)
     finished = whole(figures, "finished")
     cycles = whole(figures, "cycles_to_done")
     code = whole(figures, "code")
-
     if finished not in (0, 1) or not 0 <= code < 2 ** BITS:
-        raise BenchError(f"case {name}: finished = {finished} and code = {code} are out of range")
-    if not finished:
-        verdict = f"MISS, no done within {DONE_LIMIT} cycles"
-    elif cycles > DONE_LIMIT:
-        verdict = f"MISS, done after {cycles} cycles"
-    elif code != want:
-        verdict = f"MISS, code {code} against {want}"
-    else:
-        verdict = "ok"
+        raise BenchError(f"case {case.name}: finished = {finished} and code = {code} are out of range")
 
-    line = (f"{name:18s} vos_zero {parameters['vos_zero'] * 1e3:+8.3f} mV  expected {want:2d}  "
-            f"code {code:2d}  cycles {cycles:3d}  offset after {figures['offset_after_mv']:+7.3f} mV  {verdict}")
-    return verdict != "ok", line
+    misses = []
+    if not finished:
+        misses.append("no done")
+    elif cycles != want_cycles:
+        misses.append(f"done after {cycles} cycles against {want_cycles}")
+    if code != want:
+        misses.append(f"code {code} against {want}")
+
+    change = ""
+    if case.range_edge is not None:
+        before = whole(figures, "done_before_restart")
+        after = whole(figures, "done_at_restart")
+        restart_code = whole(figures, "restart_code")
+        change_to_done = whole(figures, "change_to_done")
+        if before != want_before:
+            misses.append(f"done {before} before the restart against {want_before}")
+        if after != 0:
+            misses.append("done high at the restart")
+        if restart_code != START_CODE:
+            misses.append(f"code {restart_code} at the restart")
+        if change_to_done != CHANGE_TO_DONE:
+            misses.append(f"done {change_to_done} cycles after the range change against {CHANGE_TO_DONE}")
+        change = f" to {1 - case.range} at {case.range_edge}"
+
+    verdict = "MISS, " + ", ".join(misses) if misses else "ok"
+    line = (f"{case.name:18s} vos_zero {case.parameters['vos_zero'] * 1e3:+8.3f} mV  range {case.range}{change:12s}  "
+            f"expected {want:2d}  code {code:2d}  cycles {cycles:3d}  "
+            f"offset after {figures['offset_after_mv']:+7.3f} mV  {verdict}")
+    return bool(misses), line
 
 
 # RUNS
@@ -164,10 +229,12 @@ def check_files():
             raise BenchError(f"{COSIM.relative_to(ROOT)} is older than {source.relative_to(ROOT)}; run make cosim")
 
 
-def case_deck(template, parameters):
+def case_deck(template, case):
     title, body = template.split("\n", 1)
-    values = " ".join(f"{key}={value!r}" for key, value in parameters.items())
-    return f"{title}\n.param {values}\n{body.replace('$ROOT', str(ROOT))}"
+    cycles = run_cycles(case.range_edge)
+    values = dict(case.parameters, range=case.range, range_edge=case.range_edge or cycles, run_cycles=cycles)
+    line = " ".join(f"{key}={value!r}" for key, value in values.items())
+    return f"{title}\n.param {line}\n{body.replace('$ROOT', str(ROOT))}"
 
 
 def run(command, folder, log_name):
@@ -180,14 +247,14 @@ def run(command, folder, log_name):
     return result.stdout, log_path
 
 
-def run_case(name, parameters, template, folder):
-    deck_path = folder / f"{name}.sp"
-    deck_path.write_text(case_deck(template, parameters))
-    output, log_path = run(["ngspice", "-b", str(deck_path)], folder, f"{name}.log")
+def run_case(case, template, folder):
+    deck_path = folder / f"{case.name}.sp"
+    deck_path.write_text(case_deck(template, case))
+    output, log_path = run(["ngspice", "-b", str(deck_path)], folder, f"{case.name}.log")
     try:
-        return read_figures(output, FIGURES)
+        return read_figures(output, figures_of(case))
     except BenchError as error:
-        raise BenchError(f"case {name}: {error}; see {log_path}")
+        raise BenchError(f"case {case.name}: {error}; see {log_path}")
 
 
 def run_reset_test(folder):
@@ -217,11 +284,11 @@ def main():
 
         # SEARCH ON THE CHANNEL MODEL
         with ThreadPoolExecutor(max_workers=PROCESSES) as pool:
-            runs = [pool.submit(run_case, name, parameters, template, folder) for name, parameters in cases]
+            runs = [pool.submit(run_case, case, template, folder) for case in cases]
             results = [job.result() for job in runs]
         logic_failures = 0
-        for (name, parameters), figures in zip(cases, results):
-            missed, line = judge(name, parameters, figures)
+        for case, figures in zip(cases, results):
+            missed, line = judge(case, figures)
             logic_failures += missed
             print(line)
     except BenchError as error:

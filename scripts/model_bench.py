@@ -1,6 +1,5 @@
 import json
 import os
-import re
 import sys
 
 import numpy as np
@@ -8,13 +7,12 @@ import numpy as np
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 sys.path.insert(0, ROOT)
 
-from command_bench import BenchError, inputs, simulate  # noqa: E402
+from command_bench import BenchError, inputs, kit_cell, simulate  # noqa: E402
 from core_roles import NetlistError, core_roles  # noqa: E402
 from stage_currents import StageError, current_sum  # noqa: E402
 from model import fit  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "manpd.osdi")
-KIT_CELLS = "ihp-sg13g2/libs.ref/sg13g2_stdcell/spice/sg13g2_stdcell.spice"
 TRIM_CODES = (0, 1, 2, 4, 8, 16, 32)
 VREF = 0.75
 C_PD_BENCH = 2e-12 + 15e-15   # photodiode and the pd wire load of the top
@@ -25,6 +23,7 @@ C_PD_LOOP = 2e-12             # photodiode alone in the loop circuit
 # wraps the Verilog-A instance, so benches/normal_mode.inc places it unchanged.
 CHANNEL = """{title}
 {includes}
+.param range_level = 0
 .include {root}/benches/normal_mode.inc
 
 iph cathode pd dc 0 ac 1
@@ -94,8 +93,8 @@ if ibias_ua < 0.3
   quit 1
 end"""
 
-WRAPPER = """.subckt manpd vdd vss vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp
-ndut vdd vss vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp channel
+WRAPPER = """.subckt manpd vdd vss vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp range
+ndut vdd vss vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp range channel
 .ends
 .include {card}"""
 
@@ -106,6 +105,7 @@ LOOP = """Model fit, OTA loop and feedback resistor
 .include {header}
 .include {netlist}
 .param iph = 0
+.param range_level = 0
 .include {root}/benches/loop_circuit.inc
 
 .option method=gear reltol=1e-4
@@ -170,22 +170,6 @@ def _numeric(row):
     except ValueError:
         return False
     return True
-
-
-def kit_cell(name, netlist):
-    """The kit's own subcircuit text, unless the netlist defines it already."""
-    if re.search(rf"^\.subckt\s+{name}\s", netlist, re.IGNORECASE | re.MULTILINE):
-        return ""
-    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
-    try:
-        with open(path) as handle:
-            text = handle.read()
-    except OSError as error:
-        raise ModelError(f"cannot read the kit's cells: {error}")
-    match = re.search(rf"^\.subckt {name} .*?^\.ends", text, re.MULTILINE | re.DOTALL)
-    if not match:
-        raise ModelError(f"the kit has no {name}")
-    return match.group(0) + "\n"
 
 
 def offset_steps(vdd):

@@ -22,10 +22,11 @@ TRIM_NAMES = ["vos_zero"] + [f"trim_bit{bit}" for bit in range(6)]
 SWEEP = """Model linearity sweep
 .param vdd={vdd}
 .temp {temperature}
-.subckt manpd vdd vss vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp
-ndut vdd vss vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp channel
+.subckt manpd vdd vss vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp range
+ndut vdd vss vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp range channel
 .ends
 .include {card}
+.param range_level = 0
 .include {root}/benches/normal_mode.inc
 iph cathode pd 0
 .control

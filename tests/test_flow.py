@@ -1,4 +1,5 @@
 import pathlib
+import re
 import sys
 
 import pytest
@@ -103,3 +104,13 @@ def test_garbled_design_report_fails():
 def test_missing_report_fails(tmp_path):
     with pytest.raises(FlowError, match="cannot read"):
         run_flow.read_report(tmp_path / "5_route_drc.rpt")
+
+
+# CONSTRAINTS
+def test_every_data_input_has_port_delays():
+    rtl = (ROOT / "rtl" / "manpd_cal.sv").read_text()
+    inputs = set(re.findall(r"^\s*input\s+logic\s+(?:\[[^\]]*\]\s*)?(\w+)", rtl, re.MULTILINE)) - {"clk"}
+    sdc = (ROOT / "flow" / "constraint.sdc").read_text()
+    for side in ("max", "min"):
+        found = re.findall(rf"^set_input_delay .* -{side} .*\[get_ports \{{([^}}]*)\}}\]", sdc, re.MULTILINE)
+        assert len(found) == 1 and set(found[0].split()) == inputs

@@ -9,14 +9,18 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import logic_bench  # noqa: E402
 from command_bench import BenchError  # noqa: E402
 
-HEADER = "name,vos_zero,trim_bit0,trim_bit1,trim_bit2,trim_bit3,trim_bit4,trim_bit5,trim_centre\n"
-WEIGHTS = ",-0.55e-3,-1.1e-3,-2.2e-3,-4.4e-3,-8.8e-3,-17.6e-3,0.275e-3\n"
+HEADER = "name,vos_zero,trim_bit0,trim_bit1,trim_bit2,trim_bit3,trim_bit4,trim_bit5,trim_centre,range,range_edge\n"
+WEIGHTS = ",-0.55e-3,-1.1e-3,-2.2e-3,-4.4e-3,-8.8e-3,-17.6e-3,0.275e-3,0,\n"
 
 
 def trim(vos_zero):
     parameters = {"vos_zero": vos_zero, "trim_centre": 0.275e-3}
     parameters.update({f"trim_bit{bit}": -0.55e-3 * 2 ** bit for bit in range(6)})
     return parameters
+
+
+def case(vos_zero=17.6e-3, level=0, edge=None):
+    return logic_bench.Case("mid_zero", trim(vos_zero), level, edge)
 
 
 def write_cases(tmp_path, text):
@@ -47,17 +51,52 @@ def test_ends_of_the_span():
 
 
 def test_committed_cases_reach_both_ends():
-    codes = [logic_bench.expected_code(parameters) for _, parameters in logic_bench.read_cases(logic_bench.CASES)]
+    codes = [logic_bench.expected_code(case.parameters) for case in logic_bench.read_cases(logic_bench.CASES)]
     assert 0 in codes and 63 in codes and 31 in codes and 32 in codes
+
+
+# EXPECTED TIMING
+def test_timing_without_range_change():
+    assert logic_bench.expected_timing(None) == (387, None)
+    assert logic_bench.run_cycles(None) == 405
+
+
+def test_range_change_in_the_middle_of_a_search():
+    # A change 200 cycles after the release restarts the search at 203, and done follows at 588.
+    assert logic_bench.expected_timing(200) == (588, 0)
+    assert logic_bench.expected_timing(1) == (389, 0)
+
+
+def test_range_change_after_done():
+    assert logic_bench.expected_timing(400) == (387, 1)
+    assert logic_bench.run_cycles(400) == 806
+
+
+def test_range_change_about_done():
+    # A restart at edge 387 comes before done, and one at 388 ends a done of a single cycle.
+    assert logic_bench.expected_timing(384) == (772, 0)
+    assert logic_bench.expected_timing(385) == (387, 1)
+
+
+def test_committed_cases_cover_range():
+    cases = logic_bench.read_cases(logic_bench.CASES)
+    assert sum(case.range == 0 and case.range_edge is None for case in cases) == 26
+    assert any(case.range == 1 and case.range_edge is None for case in cases)
+    befores = {logic_bench.expected_timing(case.range_edge)[1] for case in cases if case.range_edge}
+    rises = {case.range == 0 for case in cases if case.range_edge}
+    assert befores == {0, 1} and rises == {True, False}
 
 
 # CASES
 def test_cases_are_read(tmp_path):
-    path = write_cases(tmp_path, HEADER + "mid_zero,17.6e-3" + WEIGHTS + "low,-5e-3" + WEIGHTS)
-    cases = logic_bench.read_cases(path)
-    assert [name for name, _ in cases] == ["mid_zero", "low"]
-    assert cases[0][1]["vos_zero"] == pytest.approx(17.6e-3)
-    assert cases[1][1]["trim_bit5"] == pytest.approx(-17.6e-3)
+    text = HEADER + "mid_zero,17.6e-3" + WEIGHTS + "low,-5e-3" + WEIGHTS + "change,-5e-3" + WEIGHTS.replace(",0,", ",1,400")
+    cases = logic_bench.read_cases(write_cases(tmp_path, text))
+    assert [case.name for case in cases] == ["mid_zero", "low", "change"]
+    assert cases[0].parameters["vos_zero"] == pytest.approx(17.6e-3)
+    assert cases[1].parameters["trim_bit5"] == pytest.approx(-17.6e-3)
+    assert (cases[1].range, cases[1].range_edge) == (0, None)
+    assert (cases[2].range, cases[2].range_edge) == (1, 400)
+    assert "range" not in cases[2].parameters
 
 
 @pytest.mark.parametrize("text, message", [
@@ -70,6 +109,12 @@ def test_cases_are_read(tmp_path):
     (HEADER + "mid zero,17.6e-3" + WEIGHTS, "plain word"),
     (HEADER + "twice,17.6e-3" + WEIGHTS + "twice,1e-3" + WEIGHTS, "listed twice"),
     (HEADER + "swapped,17.6e-3" + WEIGHTS.replace("-17.6e-3", "17.6e-3"), "must be negative"),
+    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,", ",2,"), "neither 0 nor 1"),
+    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,", ",high,"), "neither 0 nor 1"),
+    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,", ",0,0"), "above 0"),
+    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,", ",0,-5"), "above 0"),
+    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,", ",0,12.5"), "above 0"),
+    (HEADER.replace(",range_edge", "") + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,", ",0"), "no column range_edge"),
     (HEADER, "no case"),
     ("", "empty"),
 ])
@@ -109,20 +154,69 @@ def test_bad_figures_fail(text, message):
         logic_bench.read_figures(text, logic_bench.FIGURES)
 
 
+RESTART = """done_before_restart = 1
+done_at_restart = 0
+restart_code = 32
+change_to_done = 388
+"""
+
+
+def test_restart_figures_are_read_only_for_a_range_change():
+    assert logic_bench.figures_of(case()) == logic_bench.FIGURES
+    figures = logic_bench.read_figures(OUTPUT + RESTART, logic_bench.figures_of(case(edge=400)))
+    assert figures["change_to_done"] == 388 and figures["done_before_restart"] == 1
+    with pytest.raises(BenchError, match="no restart_code"):
+        logic_bench.read_figures(OUTPUT + RESTART.replace("restart_code = 32\n", ""), logic_bench.figures_of(case(edge=400)))
+
+
 def test_fractional_code_fails():
     figures = logic_bench.read_figures(OUTPUT.replace("code = 32", "code = 32.5"), logic_bench.FIGURES)
     with pytest.raises(BenchError, match="whole number"):
-        logic_bench.judge("mid_zero", trim(17.6e-3), figures)
+        logic_bench.judge(case(), figures)
 
 
 # VERDICT
+FIGURES = {"finished": 1, "cycles_to_done": 387, "code": 32, "offset_after_mv": -0.125}
+AFTER_DONE = dict(FIGURES, done_before_restart=1, done_at_restart=0, restart_code=32, change_to_done=388)
+MID_SEARCH = dict(AFTER_DONE, cycles_to_done=588, done_before_restart=0)
+
+
 def test_verdicts():
-    figures = {"finished": 1, "cycles_to_done": 387, "code": 32, "offset_after_mv": -0.125}
-    assert logic_bench.judge("mid_zero", trim(17.6e-3), figures)[0] is False
-    assert logic_bench.judge("mid_zero", trim(17.6e-3), dict(figures, code=31))[0] is True
-    assert logic_bench.judge("mid_zero", trim(17.6e-3), dict(figures, cycles_to_done=401))[0] is True
-    missed, line = logic_bench.judge("mid_zero", trim(17.6e-3), dict(figures, finished=0, cycles_to_done=0))
+    assert logic_bench.judge(case(), FIGURES)[0] is False
+    assert logic_bench.judge(case(level=1), FIGURES)[0] is False
+    assert logic_bench.judge(case(), dict(FIGURES, code=31))[0] is True
+    assert logic_bench.judge(case(), dict(FIGURES, cycles_to_done=386))[0] is True
+    assert logic_bench.judge(case(), dict(FIGURES, cycles_to_done=388))[0] is True
+    missed, line = logic_bench.judge(case(), dict(FIGURES, finished=0, cycles_to_done=0))
     assert missed and "no done" in line
+
+
+def test_verdicts_after_a_range_change():
+    assert logic_bench.judge(case(edge=400), AFTER_DONE)[0] is False
+    assert logic_bench.judge(case(level=1, edge=200), MID_SEARCH)[0] is False
+    assert logic_bench.judge(case(edge=200), AFTER_DONE)[0] is True
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"done_before_restart": 0}, "done 0 before the restart against 1"),
+    ({"done_at_restart": 1}, "done high at the restart"),
+    ({"restart_code": 35}, "code 35 at the restart"),
+    ({"change_to_done": 387}, "done 387 cycles after the range change against 388"),
+    ({"change_to_done": 0}, "done 0 cycles after"),
+])
+def test_missed_restarts(change, message):
+    missed, line = logic_bench.judge(case(edge=400), dict(AFTER_DONE, **change))
+    assert missed and message in line
+
+
+def test_case_deck_places_the_change():
+    template = "title\n.include $ROOT/x\n"
+    held = logic_bench.case_deck(template, case())
+    changed = logic_bench.case_deck(template, case(level=1, edge=200))
+    assert held.splitlines()[0] == "title"
+    assert "range=0 range_edge=405 run_cycles=405" in held
+    assert "range=1 range_edge=200 run_cycles=606" in changed
+    assert "$ROOT" not in changed
 
 
 # TOOLS AND FILES

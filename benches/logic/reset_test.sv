@@ -4,9 +4,12 @@ module reset_test;
 
   localparam int PERIOD = 1000;           // ns, 1 MHz
   localparam int SYNC_CYCLES = 2;
+  localparam int RANGE_SYNC_CYCLES = 2;   // from the edge that first sees a range change to the restart
   localparam int TRIAL_CYCLES = 64;
   localparam int TRIALS = 6;
-  localparam int CYCLES_TO_DONE = 387;
+  localparam int SEARCH_CYCLES = TRIALS * TRIAL_CYCLES + 1;
+  localparam int CYCLES_TO_DONE = SYNC_CYCLES + SEARCH_CYCLES;
+  localparam int RANGE_TO_DONE = 1 + RANGE_SYNC_CYCLES + SEARCH_CYCLES;
   localparam int DONE_LIMIT = 400;
   localparam int CYCLES_AFTER_DONE = 40;
 
@@ -17,7 +20,7 @@ module reset_test;
   localparam int DONE_CYCLE = 3;
   localparam int CHECKS = 4;
 
-  logic       clk, rst_n, cmp;
+  logic       clk, rst_n, cmp, range;
   logic [5:0] code;
   logic       cal, follow, short, strobe, done;
   logic [10:0] outputs;
@@ -29,6 +32,7 @@ module reset_test;
     .clk    (clk),
     .rst_n  (rst_n),
     .cmp    (cmp),
+    .range  (range),
     .code   (code),
     .cal    (cal),
     .follow (follow),
@@ -40,13 +44,17 @@ module reset_test;
   string       scenario = "power_up";
   logic [CHECKS-1:0] failed;              // checks already failed in this scenario
   int          failures = 0;
-  int          seed = 1;                  // fixed, so every run draws the same cmp
+  int          seed = 1;                  // fixed, so every run draws the same cmp and range edges
   bit          armed = 0;                 // outputs must be known
   bit          reset_pending = 0;         // rst_n fell, no clock edge yet
   bit          released = 0;
   bit          done_seen = 0;
   bit          cmp_random = 0;
   int          edges = 0;                 // rising edges since the release
+  int          start_edge;                // edge that starts trial cycle 0 of the running search
+  int          change_edge;               // edge that first saw the last range change, 0 for none
+  logic        range_sampled;             // range at the previous rising edge
+  logic [RANGE_SYNC_CYCLES-1:0] changes;  // range changes seen at the last edges, latest in bit 0
   logic [TRIALS-1:0] decisions;           // cmp taken at each strobe, first trial first
 
   task automatic fail(input int check, input string message);
@@ -98,9 +106,20 @@ module reset_test;
       reset_pending = 0;
     end
 
+    // The level that the first edge after the release sees is no change.
     if (released) begin
       edges++;
-      cycle = edges - 1 - SYNC_CYCLES;    // trial cycle that this edge ends
+      if (changes[RANGE_SYNC_CYCLES - 1]) begin
+        start_edge = edges;
+        done_seen = 0;
+        decisions = 'x;
+      end
+      changes = {changes[RANGE_SYNC_CYCLES - 2:0], edges > 1 && range !== range_sampled};
+      if (changes[0])
+        change_edge = edges;
+      range_sampled = range;
+
+      cycle = edges - 1 - start_edge;     // trial cycle that this edge ends
       if (cycle >= 0 && cycle < TRIALS * TRIAL_CYCLES && cycle % TRIAL_CYCLES == TRIAL_CYCLES - 1)
         decisions[cycle / TRIAL_CYCLES] = cmp;
     end
@@ -115,7 +134,7 @@ module reset_test;
         fail(RESET_VALUE, $sformatf("in reset: code %0d cal %b follow %b short %b strobe %b done %b",
                                     code, cal, follow, short, strobe, done));
     end else begin
-      cycle = edges - SYNC_CYCLES;        // trial cycle that starts here
+      cycle = edges - start_edge;         // trial cycle that starts here
       if (cycle < 0) begin
         want_code = 6'd32;
         {want_cal, want_follow, want_short, want_strobe, want_done} = 5'b11000;
@@ -128,7 +147,7 @@ module reset_test;
         want_done = 1'b0;
       end else begin
         want_code = code_of(TRIALS);
-        want_done = edges >= CYCLES_TO_DONE;
+        want_done = cycle >= SEARCH_CYCLES;
         want_cal = !want_done;
         {want_follow, want_short, want_strobe} = 3'b100;
       end
@@ -139,31 +158,44 @@ module reset_test;
 
       if (done === 1'b1 && !done_seen) begin
         done_seen = 1;
-        $display("%s: done after %0d cycles, code %0d", scenario, edges, code);
-        if (edges != CYCLES_TO_DONE)
-          fail(DONE_CYCLE, $sformatf("done rose at cycle %0d, not %0d", edges, CYCLES_TO_DONE));
+        if (start_edge == SYNC_CYCLES) begin
+          $display("%s: done after %0d cycles, code %0d", scenario, edges, code);
+          if (edges != CYCLES_TO_DONE)
+            fail(DONE_CYCLE, $sformatf("done rose at cycle %0d, not %0d", edges, CYCLES_TO_DONE));
+        end else begin
+          $display("%s: done %0d cycles after the range change, code %0d", scenario, edges - change_edge + 1, code);
+          if (edges - change_edge + 1 != RANGE_TO_DONE)
+            fail(DONE_CYCLE, $sformatf("done rose %0d cycles after the range change, not %0d",
+                                       edges - change_edge + 1, RANGE_TO_DONE));
+        end
       end
-      if (!done_seen && edges == DONE_LIMIT)
+      if (!done_seen && edges - start_edge == DONE_LIMIT - SYNC_CYCLES)
         fail(DONE_CYCLE, $sformatf("no done within %0d cycles", DONE_LIMIT));
     end
   end
 
   // RESET AND RELEASE
-  task automatic assert_reset(input string name);
+  // range is unknown in reset unless a level is given, which tests that the synchroniser is held too.
+  task automatic assert_reset(input string name, input logic level = 1'bx);
     scenario = name;
     failed = '0;
     $display("%s: rst_n falls at %0t", name, $time);
     rst_n = 1'b0;
     cmp = 1'bx;
+    range = level;
     cmp_random = 0;
     released = 0;
     reset_pending = 1;
   endtask
 
-  task automatic release_reset();
+  task automatic release_reset(input logic level);
     rst_n = 1'b1;
+    range = level;
     cmp_random = 1;
     edges = 0;
+    start_edge = SYNC_CYCLES;
+    change_edge = 0;
+    changes = '0;
     done_seen = 0;
     decisions = 'x;
     released = 1;
@@ -171,6 +203,17 @@ module reset_test;
 
   task automatic run_to_done();
     repeat (CYCLES_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+  endtask
+
+  // range moves between a falling edge and the next rising edge, away from both.
+  task automatic change_range(input string name, input int cycles);
+    repeat (cycles) @(posedge clk);
+    @(negedge clk);
+    #(10 + {$random(seed)} % 450);
+    scenario = name;
+    failed = '0;
+    range = !range;
+    $display("%s: range goes to %b at %0t", name, range, $time);
   endtask
 
   // Every reset edge lies at least 100 ns from a rising clock edge (700 ns + n us), so none races the clock.
@@ -182,27 +225,45 @@ module reset_test;
     // POWER-UP, INPUTS AND STATE UNKNOWN
     rst_n = 1'bx;
     cmp = 1'bx;
-    #2345 assert_reset("power_up");
-    #3210 release_reset();
+    range = 1'bx;
+    #2345 assert_reset("power_up_high");
+    #3210 release_reset(1'b1);
     run_to_done();
 
-    // RESET AFTER DONE
-    #137 assert_reset("after_done");
-    #1550 release_reset();
+    // RANGE EDGES AFTER DONE AND IN THE MIDDLE OF A SEARCH
+    change_range("range_fall_after_done", 0);
+    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+    change_range("range_rise_after_done", 0);
+    change_range("range_fall_mid_search", 3 + {$random(seed)} % 370);
+    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
 
-    // RESET IN THE MIDDLE OF A SEARCH
+    // RANGE PULSE OF ONE CYCLE, TWO RESTARTS
+    change_range("range_pulse", 0);
+    change_range("range_pulse", 0);
+    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+
+    // RESET AFTER DONE, THEN IN THE MIDDLE OF A SEARCH, RANGE LOW
+    #137 assert_reset("after_done_low");
+    #1550 release_reset(1'b0);
     cycles = 3 + {$random(seed)} % 370;
     offset = 100 + {$random(seed)} % 450;
     repeat (cycles) @(posedge clk);
-    #offset assert_reset("mid_search");
-    #(2 * PERIOD + 330) release_reset();
-    run_to_done();
+    #offset assert_reset("mid_search_low");
+    #(2 * PERIOD + 330) release_reset(1'b0);
+    change_range("range_rise_mid_search", 3 + {$random(seed)} % 370);
+    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
 
-    // RESET SHORTER THAN A CYCLE
+    // RANGE EDGE BETWEEN THE FIRST TWO EDGES AFTER THE RELEASE
+    #137 assert_reset("range_at_release", 1'b1);
+    #1550 release_reset(1'b1);
+    change_range("range_at_release", 0);
+    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+
+    // RESET SHORTER THAN A CYCLE, RANGE LOW
     cycles = 3 + {$random(seed)} % 370;
     repeat (cycles) @(posedge clk);
-    #250 assert_reset("short_pulse");
-    #300 release_reset();
+    #250 assert_reset("short_pulse_low", 1'b0);
+    #300 release_reset(1'b0);
     run_to_done();
 
     $display("reset_failures = %0d", failures);

@@ -1,0 +1,11 @@
+manpd supply current, 200 uA range
+.include cells/manpd.spice
+.include cells/bias.spice
+.include cells/core.spice
+.include cells/calsw.spice
+.include cells/latch.spice
+.include cells/range.spice
+
+.param range_level = {vdd}
+.include benches/supply_body.inc
+.end

@@ -1,0 +1,32 @@
+.subckt range vdd vss pd out trimb ibp range
+
+* COMPLEMENT
+XIR range_n range vdd vss sg13g2_inv_1
+
+* SECOND FEEDBACK BRANCH
+* The switch sits at the pd end, where the loop holds 0.75 V, so its gate drive does not move
+* with the signal. Its well is tied to pd to keep the body effect and the supply out of its resistance.
+XR2 out branch vss rppd w=4u l=42.4u b=0                   ; 2.74 kOhm, with the switch 2.78 kOhm against Rf for 2.5 kOhm
+XMSP pd range_n branch pd sg13_lv_pmos w=120u l=0.13u ng=24  ; 26 to 55 Ohm over corners, +-0.5 % of the branch
+XMSN pd range branch vss sg13_lv_nmos w=20u l=0.13u ng=4     ; helps the PMOS at low supply
+
+* SINK BOOST
+* Two mirrors take ibp to a short-channel sink, so the boost stays PTAT like the main sink.
+XMB1 boost_p ibp boost_s vss sg13_lv_nmos w=16u l=8u ng=16   ; 4 uA, the core's ibp diode finger
+XMBS boost_s range vss vss sg13_lv_nmos w=4u l=0.13u ng=2    ; enable
+XMB2 boost_p boost_p vdd vdd sg13_lv_pmos w=4u l=2u ng=4     ; diode
+XMB3 boost_n boost_p vdd vdd sg13_lv_pmos w=4u l=2u ng=4     ; 1:1
+XMB4 boost_n boost_n vss vss sg13_lv_nmos w=4u l=4u ng=4     ; diode, 1 uA a finger
+XMBO boost_n range_n vss vss sg13_lv_nmos w=1u l=0.13u       ; holds the sink off in the 25 kOhm range
+XMB5 out boost_n vss vss sg13_lv_nmos w=290u l=4u ng=290      ; 290 uA typical, 204 uA left at slow after allowances
+
+* SECOND-STAGE SECTION
+* M6b has M6's 1u x 2u finger and as many fingers as the boost is times the sink (8.8), so M6
+* keeps its own current and Vsg6 stays where it is in the 25 kOhm range.
+XM6B out m6b_gate vdd vdd sg13_lv_pmos w=890u l=2u ng=890
+* The gate switch is long, because its leakage flows into the first-stage output, where 12 nA
+* shifts the offset by 0.5 mV.
+XGN trimb range m6b_gate vss sg13_lv_nmos w=2u l=0.5u         ; joins the gate to the first stage
+XGP trimb range_n m6b_gate vdd sg13_lv_pmos w=4u l=0.5u
+XGOFF m6b_gate range vdd vdd sg13_lv_pmos w=0.5u l=1u         ; pulls the gate up in the 25 kOhm range
+.ends

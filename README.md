@@ -68,10 +68,11 @@ sign-off run named under the table.
 | Routed logic, worst setup and hold slack at slow and fast Liberty, 5 % derate (ns) | at least 0 | 299.3, 0.096 | | | met |
 | Routed logic, detailed-route violations | 0 | 0 | | | met |
 
-Run: `signoff run signoff/manpd.toml` and `signoff run signoff/core.toml` on 2026-12-25. Both
-verdicts are SIGNOFF PASS, the core's with zero DRC errors and LVS matched. The 200 uA range is
-not built yet and stands in signoff/pending. doc/datasheet.md lists every figure with its source
-and run. Where a bench runs more than once at a
+Run: `signoff run signoff/manpd.toml` and `signoff run signoff/core.toml` on 2026-12-25, before
+the 200 uA range was added. Both verdicts were SIGNOFF PASS, the core's with zero DRC errors and
+LVS matched. With the range the channel reads SIGNOFF OPEN, because the drift row in the range
+stands in signoff/pending with the range's other open items (see 200 uA range below).
+doc/datasheet.md lists every figure of that run with its source. Where a bench runs more than once at a
 corner (phase margin at 0 and 20 uA, start-up on two ramps), the worst value is given. The drift
 row is the change of offset from the calibration temperature with the trim code held, so a part
 calibrated at -20 C and run at 85 C moves by at most 0.36 mV on top of its residual.
@@ -102,8 +103,9 @@ which CI prints.
 | Core (OTA and DAC) | cells/core.spice | vdd vss inp inn pd out ibp ibz code0..code5 cal trima trimb |
 | Calibration switches | cells/calsw.spice | vdd vss pd inn vref follow short |
 | Latch | cells/latch.spice | vdd vss inp inm strobe cmp |
-| Top | cells/manpd.spice | vdd vss vref pd out code0..code5 cal follow short strobe cmp |
-| Logic | rtl/manpd_cal.sv | clk rst_n cmp code[5:0] cal follow short strobe done |
+| 200 uA range | cells/range.spice | vdd vss pd out trimb ibp range |
+| Top | cells/manpd.spice | vdd vss vref pd out code0..code5 cal follow short strobe cmp range |
+| Logic | rtl/manpd_cal.sv | clk rst_n cmp range code[5:0] cal follow short strobe done |
 
 The core is drawn by layout/core.py from the kit's PCells, with the sizes read from the netlists at
 each run.
@@ -138,6 +140,61 @@ The latch compares `out` with `vref` on the strobe, and the logic takes `cmp` at
 A centring unit of half an LSB sinks from the output side of the load during the search and is
 dumped to the supply after done, so the residual lies within half an LSB.
 
+The range is a calibration state of its own. `range` passes two synchronising flops, and every
+change of its level, rising or falling, restarts the search as a reset release does. The restart
+takes effect at the third rising clock edge after the change, and done rises at the 388th. The
+level present at reset release is not counted as a change, so done rises at cycle 387 in either
+range. The analog range switch acts at once, so the old search runs on for up to 2.5 cycles in the
+new range, and the restart discards any decision taken then. A range change recalibrates the
+channel, so it must be made with the laser off, and the output is valid again only when done
+rises.
+
+## 200 uA range
+
+With `range` high, cells/range.spice joins a second rppd branch R2 from `out` to `pd` in parallel
+with Rf, for 2.5 kOhm and 200 uA of full scale. It is a block of its own beside the drawn core, so
+the core was not redrawn.
+
+- The branch's switch sits at the `pd` end, where the loop holds 0.75 V, so its gate drive does not
+  move with the signal. It is a 120 um PMOS with its well on `pd`, which keeps the body effect and
+  the supply out of its resistance, beside a 20 um NMOS. Its resistance runs from 26 to 55 Ohm over
+  the corners, within +-0.5 % of the 2.78 kOhm branch.
+- A sink boost of 342 uA at typical (290 fingers of 1 x 4 um) is mirrored from ibp in two steps, so
+  it stays PTAT like the main sink. At the slow corner and 200 uA the two sinks keep 233 uA at
+  0.20 V.
+- M6b (890 fingers of M6's 1 x 2 um finger) is switched in beside M6 with the boost, so M6 keeps
+  its own current (38.8 uA in the dark at typical in both ranges) and Vsg6 does not move. Its gate
+  joins the first-stage output through a long transmission gate (0.5 um), because that switch's
+  leakage at 85 C flows into the first stage, where 12 nA moves the offset by 0.5 mV.
+- With `range` low the block's parasitics cost the 25 kOhm loop about 1.5 degrees of margin
+  (65.6 degrees at slow and 20 uA, `signoff sim` on the extracted core), and its leakage moves the
+  offset at the fast corner (85 C) by 0.14 mV (schematic core, outside CI). The calibration and the
+  drift bench include the block.
+
+The range's rows are project rows in signoff/manpd.toml (transimpedance, nonlinearity, bandwidth,
+peaking, phase margin at 0 and 200 uA, noise, trim span, the sinks at slow, drift and the supply
+current). Its drift misses the +-0.5 mV row at slow (+0.52 to +0.57 mV over five samples, while
+typ and fast stay within +0.10 and -0.16 mV), because the boost's mirror chain drifts against the
+main sink. The row stands in signoff/pending with the attempts so far.
+The calibration rows in the range (five seeds at every corner) wait for a faster cal bench,
+because fifteen more cal runs would take CI past its 30 minutes. One sample ran by hand
+with the bench that `make cal SEED=7 RANGE=1` runs (cal_range, seed 70001): code 32, +0.33 mV
+before and +0.03 mV after trim, done at cycle 387.
+
+| Figure, 200 uA range | Limit (own rows) | typ | slow | fast |
+|---|---|---|---|---|
+| Transimpedance, 5 to 200 uA (kOhm) | 2.45 to 2.55 at typ, 2.2 to 2.8 | 2.510 | 2.749 | 2.278 |
+| Nonlinearity (% of full scale) | at most 0.5 | 0.026 | 0.083 | 0.016 |
+| -3 dB bandwidth (kHz) | at least 150 | 1147 | 888 | 1735 |
+| Peaking (dB) | below 1 | 0 | 0 | 0.04 |
+| Phase margin at 0 and 200 uA (deg) | at least 60 | 89.1 | 86.2 | 88.1 |
+| Input noise, 1 to 150 kHz (nA rms, from .noise) | at most 15 | 10.9 | 10.1 | 12.1 |
+| Sinks at 200 uA and 0.20 V (uA) | at least 204 at slow | | 232.8 | |
+| Supply current at zero input (uA) | reported | 395.7 | | |
+
+These come from `signoff sim signoff/manpd.toml` at each corner on 2026-12-25, with the core
+extracted and the range block as a schematic. The trim span in the range is 17.99 mV at typical.
+
 ## Model, logic bench and flow
 
 The Verilog-A channel (model/manpd.va, doc/model.md) has the ports of the top and is fitted at
@@ -150,18 +207,21 @@ the results of `make model`.
 The logic bench runs the SystemVerilog search in d_cosim around the model for 26 offsets: both
 signs, one beyond each end of the trim span, and pairs 4 % of an LSB either side of nine code
 boundaries. Each search must end on the largest code whose offset with the centring unit is still
-positive. The reset test in Icarus asserts reset at power-up with every input unknown, after done,
-in the middle of a search and as a pulse shorter than a cycle, and fails on any unknown output
-from the first clock edge after rst_n falls, on a wrong trial sequence, or when done misses cycle
-387.
+positive, and done must rise at cycle 387. Seven more cases hold `range` high from power-up or
+change it after done and in the middle of a search, and check the restart at code 32 and done 388
+cycles after the change. The reset test in Icarus asserts reset at power-up with every input
+unknown, after done, in the middle of a search and as a pulse shorter than a cycle, with `range`
+unknown during reset, held at either level, changed after done, in a search and as a one-cycle
+pulse. It fails on any unknown output from the first clock edge after rst_n falls, on a wrong trial
+sequence, or when done misses its cycle.
 
 flow/run_flow.py takes rtl/manpd_cal.sv through OpenROAD-flow-scripts on sg13g2_stdcell with the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and times the routed design with its
 parasitics at each corner alone with a 5 % derate. In the flow bench of the same sign-off run
-the routed logic has 113 cells on 2,083 um2 of
-standard-cell area in a core of 73.4 x 71.8 um. Its setup slack is set by a 500 ns bound on the
+the routed logic has 149 cells on 2,473 um2 of
+standard-cell area in a core of 79.2 x 75.6 um. Its setup slack is set by a 500 ns bound on the
 asynchronous reset input, and the register paths have about 799 ns to spare. The worst hold slack
-is 0.096 ns, from `cmp` into the code register at the fast corner.
+is 0.116 ns, from `code[1]` to its output port at the fast corner.
 
 ## Make targets
 
@@ -170,7 +230,7 @@ is 0.096 ns, from `cmp` into the code register at the fast corner.
 | `make` | Builds the calibration logic for ngspice's d_cosim through Verilator (build/cosim), compiles the Verilog-A channel with OpenVAF (build/model/manpd.osdi) and draws the core. |
 | `make size` | gm/ID tables of sg13_lv from ngspice, then the lowest-current OTA that meets the slew-rate, GBW, phase-margin and noise constraints. Prints gm/ID, ID/(W/L), W and L of each device and writes cells/ota_sizes.spice, which cells/ota.spice must match. |
 | `make sim CORNER=slow` | Every bench at one corner (typ, slow or fast) through `signoff sim`. |
-| `make cal SEED=7` | One mismatch sample of the whole channel through calibration at the typical corner. Prints the trim code, the offset before and after trim, and the cycles to done. |
+| `make cal SEED=7` | One mismatch sample of the whole channel through calibration at the typical corner. Prints the trim code, the offset before and after trim, and the cycles to done. `RANGE=1` calibrates in the 200 uA range. |
 | `make layout` | Draws the core into build/gds/core.gds and doc/core_layout.png, then prints its size and the measured LU.b and wide-line spaces. Exits with an error when a rule is broken. |
 | `make test` | The Python tests (sizing, scripts, layout rules, the model fit, the logic bench, the flow and the datasheet parsers). |
 | `make check` | The tests, then `signoff run` on each configuration in signoff/. This is the test command of CI. |

@@ -38,13 +38,12 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **The dac bench needed gmin stepping at every code.** Each point of a DC sweep over the 64 codes fell back to dynamic gmin stepping, so a run took 45 s to 10 minutes, and one slow sample converged only through ngspice's transient operating point. A first transient version with slow code ramps stopped with a timestep too small, which ngspice laid at the reference's d1 node. The reference was not the cause: its local loop has 57 to 64 degrees of margin, and the failure stayed with ideal bias sources. Both symptoms went away when the DAC's complement inverters were replaced by ideal ones in a trial copy, so they come from the inverters sitting mid-rail. The bench now counts the code up in time with 2 ns edges, as the logic drives it. It gives the DC sweep's figures to four digits (step error 0.2326 LSB at slow, seed 2) in 36 s a run.
 - **Loop and noise benches lost their device probes on the extracted core.** Magic names the drawn devices X0, X1 and so on, so `@n.xcore.xota.xm6...` no longer existed and the noise shares found no device of the pair. The shares and the M6 and sink currents now find their devices by connection (scripts/core_roles.py): the pair by its gates on inn and inp, M6 by its gate on trimb and drain on out, and Rf as the rppd chain from pd to out, which the layout folds into two strips. The currents moved to the stage command bench, which writes its own operating-point deck from the netlist that signoff hands it.
 
-## 200 uA range (first cut, taken out again)
+## 200 uA range
 
-A first cut of the range block (R2 with a PMOS switch at the pd end, a boost from ibp, M6b on a transmission gate) met its transimpedance, nonlinearity, bandwidth, peaking, margin, noise, trim span and sink rows at three corners in `signoff sim`, and the logic restarted the search on every synchronised range change. It stands in the history and was taken out of main for these failures:
-
+- **The range block moved the 25 kOhm offset by 0.54 mV at 85 C.** With `range` low, the fast corner's dark output sat 0.54 mV below the same circuit without the block, and typical and slow did not move. The transmission gate that joins M6b's gate to the first-stage output (8 and 4 um at L = 0.13 um) leaked from M6b's gate, pulled to vdd, into that high-impedance node, where 12 nA is 0.5 mV at the input. At L = 0.5 um (4 and 2 um) the shift fell to 0.14 mV. These are operating points of the schematic core outside CI.
+- **M6 carried more current in the range than in the 25 kOhm range.** With 750 M6b fingers against a boost that came out at 342 uA (the sink's Early rise in the dark), M6 took 45 uA against 38.9 uA, so Vsg6 and the offset moved between the ranges. M6b now has 890 fingers, as many times M6's as the boost is times the sink, and M6 takes 38.8 uA in both.
+- **The offset in the 200 uA range drifted by 0.5 mV at slow.** With the code held, the offset moved by +0.52 mV from -20 to 85 C at the nominal sample (+0.54 mV for seed 30001), against +0.24 mV in the 25 kOhm range. The boost fell 1.4 % against the main sink over temperature, and M6 with it against the tail. We tried the boost's mirror chain four other ways (operating points of the schematic core at ss and 1.08 V, outside CI): NMOS at L = 8 um +0.65 mV, PMOS and NMOS at L = 8 um +0.88 mV, every device at the main sink's 0.25 uA finger with 1000 sink fingers of 1 x 8 um -0.04 mV, and that chain at four times its current +0.54 mV. The density-matched chain holds the drift, but its 8000 um2 of sink gate slows the boost's gate node, which gave 1.10 dB of peaking at fast (1.18 dB at four times the current, 1.49 dB with 200 pF more on the node), and its sink leaks 2.7 uA at 85 C in the 25 kOhm range. The block keeps the first chain, and the row stands in signoff/pending.
 - **Cal bench stopped at slow.** With the block in the top and `range` low, the cal bench at slow, sample 4, stopped with a timestep too small at 133.5 us, during the third trial. The other 14 runs passed. Not yet analysed.
-- **Drift in the range at slow.** +0.52 to +0.57 mV over five samples against +-0.5 mV. The boost fell 1.4 % against the main sink from -20 to 85 C. A chain with every device at the main sink's 0.25 uA finger held the drift (-0.04 mV) but gave 1.10 dB of peaking at fast and leaked 2.7 uA at 85 C in the 25 kOhm range.
-- **Gate-switch leakage.** The transmission gate on M6b's gate leaked into the first-stage output and moved the 25 kOhm offset by 0.54 mV at 85 C with 0.13 um devices, and by 0.14 mV at 0.5 um.
 - **Planted model fault lost its figure.** With the block in the top, the model bench on the copy with inn and pd swapped printed no open-loop swing at slow, so the fault gave an error there and no row went from pass to fail.
 - **CI time.** The range rows without the cal runs in the range took the clean-clone CI to 30 min 7 s, so the fifteen cal runs in the range need a faster cal bench first.
 
