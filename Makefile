@@ -2,13 +2,13 @@ PYTHON ?= python3
 CONFIG := signoff/manpd.toml
 CORNER ?= typ
 SEED ?= 1
-BENCHES := cal dc ac loop stage noise dac drift supply startup reference_loop \
+BENCHES := cal dc ac loop stage noise dac drift supply startup reference_loop mode_change \
   cal_range dc_range ac_range loop_range stage_range noise_range dac_range supply_range
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim osdi size test check sim cal layout model logic flow datasheet clean
+.PHONY: all cosim osdi size test check sim cal layout extract model logic flow datasheet clean
 
-all: cosim osdi layout
+all: cosim osdi layout extract
 
 # LOGIC FOR D_COSIM
 cosim: build/cosim/manpd_cal_cosim.so
@@ -58,6 +58,15 @@ cal:
 # DRAWN CORE
 layout:
 	KLAYOUT_PATH=$${PDK_ROOT:?PDK_ROOT must name the folder that holds ihp-sg13g2}/ihp-sg13g2/libs.tech/klayout klayout -zz -r layout/core.py
+
+# EXTRACTED CORE FOR THE CHANNEL BENCHES
+# Magic's netlist (from the core's own configuration) has a device for every finger and dummy.
+# The channel benches take it with parallel fingers merged, which halves the devices and the
+# run time of every bench on the core.
+extract: layout
+	signoff extract signoff/core.toml core
+	cp build/extracted/core.spice build/extracted/core_magic.spice
+	$(PYTHON) scripts/reduce_extracted.py build/extracted/core_magic.spice build/extracted/core_reduced.spice
 
 # MODEL: FIT AT ONE CORNER, LINEARITY AND TRIM RESIDUAL
 # The trim's spread comes from ten dac bench samples at the same corner (seeds 90001 to 90010).

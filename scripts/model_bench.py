@@ -27,6 +27,7 @@ CHANNEL = """{title}
 .include {root}/benches/normal_mode.inc
 
 iph cathode pd dc 0 ac 1
+rhold pd vref 1e12
 .option method=gear reltol=1e-4 sparse
 
 .control
@@ -36,10 +37,14 @@ op
 {bias}
 {offsets}
 * OUTPUT SWING
-* With the loop open and inn on vref, the offset at code 0 or 63 drives out to a limit.
+* With the loop open and inn on vref, the offset at code 0 or 63 drives out to a limit. pd is
+* held near vref through 10 MOhm, because a wiring with the OTA input on pd alone leaves that
+* input floating and the operating point without a solution; 50 nA at most flows in Rf.
 alter @vfollow[dc] = 0
 alter @vshort[dc] = {vdd}
+alter @rhold[resistance] = 10meg
 {swing}
+alter @rhold[resistance] = 1e12
 alter @vfollow[dc] = {vdd}
 alter @vshort[dc] = 0
 alter @vcode0[dc] = 0
