@@ -678,6 +678,44 @@ def rows_table(runs, locked):
     return table(["Row", "Figure", "Limit", "typ", "slow", "fast", "Status", "Source", "Run"], lines)
 
 
+RANGE_PAIRS = [
+    ("Transimpedance at typ", "transimpedance_typ", "transimpedance_range_typ"),
+    ("Transimpedance over the corners", "transimpedance_corners", "transimpedance_range"),
+    ("Nonlinearity", "nonlinearity", "nonlinearity_range"),
+    ("-3 dB bandwidth", "bandwidth", "bandwidth_range"),
+    ("Peaking", "peaking", "peaking_range"),
+    ("Phase margin at zero and full scale", "phase_margin", "phase_margin_range"),
+    ("Input noise, 1 to 150 kHz, from .noise", "noise", "noise_range"),
+    ("Trim span, half range", "trim_span", "trim_span_range"),
+    ("Offset after calibration", "offset_trimmed", "offset_trimmed_range"),
+    ("Cycles to done", "cal_cycles", "cal_cycles_range"),
+    ("Offset drift, code held", "offset_drift", "offset_drift_range"),
+    ("Supply current at zero input", "supply_current", "supply_current_range"),
+]
+
+
+def range_table(run):
+    """Each figure over every corner and sample, in the 25 kOhm range and in the 200 uA range."""
+    results = {result["row"].name: result for result in run["rows"]}
+    lines = []
+    for label, *names in RANGE_PAIRS:
+        cells = []
+        unit = None
+        for name in names:
+            if name not in results:
+                raise DatasheetError(f"the range table needs row {name}, which the configuration lacks")
+            row = results[name]["row"]
+            entries = run["values"].get(name, [])
+            if not entries:
+                raise DatasheetError(f"the range table needs values of {name}")
+            if unit not in (None, row.unit):
+                raise DatasheetError(f"{names[0]} is in {unit} and {name} in {row.unit}")
+            unit = row.unit
+            cells.append(f"{corner_cell(row, [entry.value for entry in entries])} ({limit_text(row)})")
+        lines.append([label, unit, *cells])
+    return table(["Figure", "Unit", "25 kOhm range, 0.5 to 20 uA", "200 uA range, 5 to 200 uA"], lines)
+
+
 def corner_table(config):
     lines = []
     for corner in config["corner"]:
@@ -777,6 +815,14 @@ def write_document(path, context):
         "### Project rows",
         "",
         rows_table(runs, locked=False),
+        "",
+        "### The two ranges",
+        "",
+        "`range` selects the full scale. Each cell gives the worst value over the three corners and the mismatch "
+        "samples against a one-sided limit, and the spread otherwise, with the row's limit in parentheses. The "
+        "200 uA range's limits are the project's own rows.",
+        "",
+        range_table(channel),
         "",
         "### DC transfer",
         "",

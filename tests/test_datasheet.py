@@ -159,3 +159,17 @@ def test_light_figures_of_a_known_note():
 def test_crossings_note_reads():
     light = datasheet.read_light_results(ROOT / "doc" / "crossings.md")
     assert set(light["slopes"]) == {"typ", "slow", "fast"}
+
+
+# RANGE TABLE
+def test_range_table_needs_every_pair():
+    run = datasheet.read_run(CONFIG, CASES / "run")
+    with pytest.raises(DatasheetError, match="needs row transimpedance_typ"):
+        datasheet.range_table(run)
+
+
+def test_channel_configuration_holds_every_range_pair():
+    config = datasheet.read_config(ROOT / "signoff" / "manpd.toml")
+    names = {entry.name for entry in config["rows"]}
+    for _, *pair in datasheet.RANGE_PAIRS:
+        assert set(pair) <= names
