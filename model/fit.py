@@ -40,6 +40,20 @@ def resistor(across, current):
     return {"rf": r0, "rf_c1": r1 / r0, "rf_c2": r2 / r0}
 
 
+def branch_resistor(across, current, rf, rf_c1, rf_c2):
+    """r2, r2_c1, r2_c2 of a branch in parallel with a known Rf, from the voltage across both and their total current."""
+    across, current = _vectors(across, current, least=3)
+    branch = current - across / (rf * (1 + rf_c1 * across + rf_c2 * across ** 2))
+    result = resistor(across, branch)
+    return {"r2": result["rf"], "r2_c1": result["rf_c1"], "r2_c2": result["rf_c2"]}
+
+
+def parallel(*resistances):
+    if any(resistance <= 0 for resistance in resistances):
+        raise FitError("resistances must be positive")
+    return 1 / sum(1 / resistance for resistance in resistances)
+
+
 # TRIM DAC
 def trim_weights(codes, offsets):
     """vos_zero and the six bit weights of a binary DAC, by least squares over the codes given."""
@@ -134,13 +148,14 @@ def gain_bottom(gain_top, gain_low_out, drop):
     return gain_top * (gain_low_out / gain_top) ** (SPAN_BELOW_VREF / drop)
 
 
-def load_terms(current, error, swing, gain_top, gain_bottom):
+def load_terms(current, error, swing, gain_top, gain_bottom, rout=0.0):
     """load_r1 and load_r2 from the input error of the closed loop as photocurrent flows into out.
 
-    The error left after the voltage gain's share is -vos + r1 i + r2 i^2."""
+    The error left after the voltage gain's share is -vos + r1 i + r2 i^2. With rout given, the
+    drop of the model's output resistance is taken off the swing that the first stage must make."""
     current, error, swing = _vectors(current, error, swing, least=4)
     gain = gain_top * np.exp(np.log(gain_bottom / gain_top) * -swing / SPAN_BELOW_VREF)
-    rest = error - swing / gain
+    rest = error - (swing - rout * current) / gain
     (_, r1, r2), *_ = np.linalg.lstsq(np.column_stack([np.ones(len(current)), current, current ** 2]), rest, rcond=None)
     return {"load_r1": r1, "load_r2": r2}
 
@@ -160,6 +175,22 @@ def input_noise(freq, density, rf, c_in, temperature):
     if white <= 0:
         raise FitError("the fitted white noise is not positive")
     return {"noise_white": math.sqrt(white), "noise_corner": max(flicker, 0.0) / white}
+
+
+def stage2_noise(freq, density, rf, c_in, temperature, noise_white, noise_corner, gain, gbw):
+    """noise_stage2, a white voltage at the second stage's input, from the input current noise the
+    OTA's input noise leaves unexplained. It reaches the input through the first stage's gain, so
+    it rises with frequency as that gain falls."""
+    freq, density = _vectors(freq, density, least=4)
+    if np.any(freq <= 0) or np.any(density <= 0):
+        raise FitError("frequencies and densities must be positive")
+    admittance = np.abs(1 / rf + 2j * np.pi * freq * c_in) ** 2
+    measured = density ** 2
+    known = 4 * BOLTZMANN * temperature / rf + noise_white ** 2 * (1 + noise_corner / freq) * admittance
+    shape = np.abs(1 / gain + 1j * freq / gbw) ** 2 * admittance
+    weights = shape / measured
+    psd = np.sum((measured - known) / measured * weights) / np.sum(weights ** 2)
+    return {"noise_stage2": math.sqrt(max(psd, 0.0))}
 
 
 # DC TRANSFER

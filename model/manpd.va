@@ -47,7 +47,24 @@ module manpd_channel(vdd, vss, vref, pd, out, code0, code1, code2, code3, code4,
   parameter real latch_width = 1e-3 from (0:inf);    // V of out - vref for most of the swing
   parameter real latch_out = 1e3 from (0:inf);
 
+  // 200 UA RANGE
+  parameter real r2 = 2.8e3 from (0:inf);            // ohm, second branch with its switch
+  parameter real r2_c1 = 0.0;                        // 1/V, against V(pd, out)
+  parameter real r2_c2 = 0.0;                        // 1/V^2
+  parameter real boost = 300e-6 from [0:inf);        // A, added to sink
+  parameter real vos_range = 0.0;                    // V, added to the code offset
+  parameter real load_r1_range = 0.0;                // ohm
+  parameter real load_r2_range = 0.0;                // ohm/A
+  parameter real gain_top_range = 1000 from (0:inf);
+  parameter real gain_bottom_range = 1000 from (0:inf);
+  parameter real gbw_range = 1e6 from (0:inf);       // Hz
+  parameter real pole2_range = 5e6 from (0:inf);     // Hz
+  parameter real headroom_low_range = 0.05 from [0:inf);
+  parameter real headroom_high_range = 0.1 from [0:inf);
+  parameter real noise_stage2 = 0.0 from [0:inf);    // V/sqrt(Hz), mostly the boost's mirrored bias noise
+
   real threshold, code_offset, error, gain, target, low, high, across, drive, load;
+  real wide, limit, load_r1_now, load_r2_now, gain_top_now, gain_bottom_now, gbw_now, pole2_now;
 
   analog function real level;
     input value, threshold;
@@ -67,12 +84,24 @@ module manpd_channel(vdd, vss, vref, pd, out, code0, code1, code2, code3, code4,
   analog begin
     threshold = 0.5 * V(vdd, vss);
 
+    // RANGE SELECTION
+    // Every range parameter enters as x + wide * (x_range - x). wide is exactly 0 with range
+    // low, so the 25 kOhm range computes the same numbers as a model without the range.
+    wide = level(V(range, vss), threshold);
+    load_r1_now = load_r1 + wide * (load_r1_range - load_r1);
+    load_r2_now = load_r2 + wide * (load_r2_range - load_r2);
+    gain_top_now = gain_top + wide * (gain_top_range - gain_top);
+    gain_bottom_now = gain_bottom + wide * (gain_bottom_range - gain_bottom);
+    gbw_now = gbw + wide * (gbw_range - gbw);
+    pole2_now = pole2 + wide * (pole2_range - pole2);
+    limit = sink + wide * boost;
+
     // TRIM CODE
     code_offset = vos_zero
       + trim_bit0 * level(V(code0, vss), threshold) + trim_bit1 * level(V(code1, vss), threshold)
       + trim_bit2 * level(V(code2, vss), threshold) + trim_bit3 * level(V(code3, vss), threshold)
       + trim_bit4 * level(V(code4, vss), threshold) + trim_bit5 * level(V(code5, vss), threshold)
-      + trim_centre * level(V(cal, vss), threshold);
+      + trim_centre * level(V(cal, vss), threshold) + wide * vos_range;
 
     // CALIBRATION SWITCHES
     I(pd, inn) <+ V(pd, inn) * (level(V(follow, vss), threshold) / switch_on + 1 / switch_off);
@@ -84,30 +113,35 @@ module manpd_channel(vdd, vss, vref, pd, out, code0, code1, code2, code3, code4,
     I(pd, out) <+ across / (rf * (1 + rf_c1 * across + rf_c2 * across * across));
     I(pd, out) <+ white_noise(4 * `P_K * $temperature / rf, "rf");
 
+    // SECOND BRANCH
+    I(pd, out) <+ wide * across / (r2 * (1 + r2_c1 * across + r2_c2 * across * across));
+    I(pd, out) <+ white_noise(wide * 4 * `P_K * $temperature / r2, "r2");
+
     // OUTPUT SWING AND SINK
     target = V(vref, vss) + V(stage2, vss);
-    low = headroom_low;
-    high = V(vdd, vss) - headroom_high;
+    low = headroom_low + wide * (headroom_low_range - headroom_low);
+    high = V(vdd, vss) - (headroom_high + wide * (headroom_high_range - headroom_high));
     target = low + softplus(target - low, knee) - softplus(target - high, knee);
     drive = (V(out, vss) - target) / rout;
-    load = drive - softplus(drive - sink, 0.02 * sink);
+    load = drive - softplus(drive - limit, 0.02 * limit);
     I(out, vss) <+ load;
 
     // FIRST STAGE
     // The DC gain falls as out drops towards the sink while the unity-gain frequency holds,
     // so the stage is written as V/gain + dV/dt/(2 pi gbw) = error. The current that out
     // takes from Rf moves M6's gate, which the load terms refer to the input.
-    error = V(vref, inn) + code_offset - load_r1 * load - load_r2 * load * load;
-    gain = gain_top * exp(ln(gain_bottom / gain_top) * V(vref, out) / 0.5);
+    error = V(vref, inn) + code_offset - load_r1_now * load - load_r2_now * load * load;
+    gain = gain_top_now * exp(ln(gain_bottom_now / gain_top_now) * V(vref, out) / 0.5);
     I(stage1, vss) <+ V(stage1, vss) / gain - error;
-    I(stage1, vss) <+ ddt(V(stage1, vss)) / (2 * `M_PI * gbw);
+    I(stage1, vss) <+ ddt(V(stage1, vss)) / (2 * `M_PI * gbw_now);
     I(stage1, vss) <+ softplus(V(stage1, vss) - stage_limit, knee) - softplus(-V(stage1, vss) - stage_limit, knee);
     I(stage1, vss) <+ white_noise(noise_white * noise_white, "ota");
     I(stage1, vss) <+ flicker_noise(noise_white * noise_white * noise_corner, 1.0, "ota_flicker");
 
     // SECOND POLE
     I(stage2, vss) <+ V(stage2, vss) - V(stage1, vss);
-    I(stage2, vss) <+ ddt(V(stage2, vss)) / (2 * `M_PI * pole2);
+    I(stage2, vss) <+ ddt(V(stage2, vss)) / (2 * `M_PI * pole2_now);
+    I(stage2, vss) <+ white_noise(wide * noise_stage2 * noise_stage2, "stage2");
 
     // LATCH
     // A continuous comparator is enough because out moves away from vref monotonically

@@ -17,13 +17,18 @@ TRIM_CODES = (0, 1, 2, 4, 8, 16, 32)
 VREF = 0.75
 C_PD_BENCH = 2e-12 + 15e-15   # photodiode and the pd wire load of the top
 C_PD_LOOP = 2e-12             # photodiode alone in the loop circuit
+ROUT = 1e3                    # the model's output resistance, not fitted
+NORMAL = {"range_level": "0", "sweep": "0.5u 20u 0.25u", "ac_stop": "30meg"}
+WIDE = {"range_level": "{vdd}", "sweep": "5u 200u 2.5u", "ac_stop": "100meg"}
+LOOP_NORMAL = {"range_level": "0", "sweep": "0.5u 20u 0.5u", "full": "20u"}
+LOOP_WIDE = {"range_level": "{vdd}", "sweep": "5u 200u 5u", "full": "200u"}
 
 # CHANNEL DECK
 # The same bench runs the transistors and the model. For the model, a subcircuit named manpd
 # wraps the Verilog-A instance, so benches/normal_mode.inc places it unchanged.
 CHANNEL = """{title}
 {includes}
-.param range_level = 0
+.param range_level = {range_level}
 .include {root}/benches/normal_mode.inc
 
 iph cathode pd dc 0 ac 1
@@ -56,11 +61,11 @@ alter @vcode5[dc] = {vdd}
 alter @vcal[dc] = 0
 
 * DC TRANSFER
-dc iph 0.5u 20u 0.25u
+dc iph {sweep}
 wrdata transfer.txt v(out)
 
 * TRANSIMPEDANCE RESPONSE
-ac dec 20 100 30meg
+ac dec 20 100 {ac_stop}
 let zt = db(v(out))
 let corner_level = zt[0] - 3
 meas ac f3db when zt = corner_level fall = 1
@@ -110,7 +115,7 @@ LOOP = """Model fit, OTA loop and feedback resistor
 .include {header}
 .include {netlist}
 .param iph = 0
-.param range_level = 0
+.param range_level = {range_level}
 .include {root}/benches/loop_circuit.inc
 
 .option method=gear reltol=1e-4
@@ -129,19 +134,21 @@ let loop_real = real(loop)
 let loop_imag = imag(loop)
 wrdata loop_dark.txt loop_real loop_imag
 
-dc iph 0.5u 20u 0.5u
+dc iph {sweep}
 let across = v(pd) - v(out)
 let error = v(inp) - v(inn)
 let level = v(out)
 wrdata sweep.txt across error level
 
-alterparam iph = 20u
+alterparam iph = {full}
 reset
 op
 let out_full = v(out)
 let i_sink = {sink}
+let i_boost = abs(@n.xrange.xmb5.nsg13_lv_nmos[ids])
 echo "out_full = $&out_full"
 echo "i_sink = $&i_sink"
+echo "i_boost = $&i_boost"
 ac dec 10 10 30meg
 let loop = -v(pd) / v(inn)
 let loop_real = real(loop)
@@ -197,9 +204,13 @@ def offset_names():
     return [f"offset_code{code}" for code in TRIM_CODES] + ["offset_centre"]
 
 
-def channel_deck(title, includes, preamble, bias, vdd):
+def channel_deck(title, includes, preamble, bias, vdd, setting=NORMAL):
     return CHANNEL.format(title=title, includes=includes, root=ROOT, preamble=preamble, bias=bias,
-                          offsets=offset_steps(vdd), swing=swing_steps(vdd), vdd=vdd)
+                          offsets=offset_steps(vdd), swing=swing_steps(vdd), vdd=vdd, **setting)
+
+
+def loop_deck(header, netlist_path, sink, setting=LOOP_NORMAL):
+    return LOOP.format(header=header, netlist=netlist_path, root=ROOT, sink=sink, **setting)
 
 
 # FIT
@@ -238,6 +249,42 @@ def fit_parameters(folder, figures, temperature_k, vdd):
     return parameters, {"loop_fit_rms_dark": dark["fit_rms"], "loop_fit_rms_full": full["fit_rms"]}
 
 
+def fit_range(folder, figures, parameters, temperature_k, vdd):
+    """The 200 uA range's own parameters, on top of those of the 25 kOhm range."""
+    wide = {}
+
+    current, across, error, level = columns(os.path.join(folder, "sweep.txt"), 4)
+    wide.update(fit.branch_resistor(across, current, parameters["rf"], parameters["rf_c1"], parameters["rf_c2"]))
+    resistance = fit.parallel(parameters["rf"], wide["r2"])
+
+    freq, real, imag = columns(os.path.join(folder, "loop_dark.txt"), 3)
+    dark = fit.open_loop(freq, real + 1j * imag, resistance, C_PD_LOOP)
+    freq, real, imag = columns(os.path.join(folder, "loop_full.txt"), 3)
+    full = fit.open_loop(freq, real + 1j * imag, resistance, C_PD_LOOP)
+    wide.update(gain_top_range=dark["gain"], gbw_range=dark["gbw"], pole2_range=dark["pole2"],
+                gain_bottom_range=fit.gain_bottom(dark["gain"], full["gain"], VREF - figures["out_full"]))
+    # The range's load terms take rout's drop (0.2 V at 200 uA) off the swing that the first stage
+    # makes. The 25 kOhm fit leaves it in, unchanged, to hold its figures.
+    load = fit.load_terms(current, error, level - VREF, wide["gain_top_range"], wide["gain_bottom_range"], ROUT)
+    wide.update(load_r1_range=load["load_r1"], load_r2_range=load["load_r2"])
+
+    # The model's sink stays on in the range, so boost is what the range adds to it.
+    wide["boost"] = figures["i_sink"] + figures["i_boost"] - parameters["sink"]
+
+    # Trim is searched again in the range, so only code 32's shift against the 25 kOhm fit is kept.
+    follower = (figures["offset_code32"] + fit.DARK_CURRENT * resistance) * (1 + 1 / dark["gain"])
+    wide["vos_range"] = follower - fit.code_offset(parameters, 32)
+
+    freq, density = columns(os.path.join(folder, "noise.txt"), 2)
+    wide.update(fit.stage2_noise(freq, density, resistance, parameters["cin"] + C_PD_BENCH, temperature_k,
+                                 parameters["noise_white"], parameters["noise_corner"], dark["gain"], dark["gbw"]))
+
+    wide["headroom_low_range"] = max(figures["out_low"], 0.0)
+    wide["headroom_high_range"] = max(vdd - figures["out_high"], 0.0)
+    wide["rout"] = ROUT
+    return wide, {"loop_fit_rms_dark_range": dark["fit_rms"], "loop_fit_rms_full_range": full["fit_rms"]}
+
+
 def model_card(parameters):
     values = " ".join(f"{name}={value:.8g}" for name, value in sorted(parameters.items()))
     return f".model channel manpd_channel {values}\n"
@@ -254,11 +301,13 @@ def main():
             raise ModelError("SIGNOFF_VDD and SIGNOFF_TEMP must be numbers")
 
         # TRANSISTOR RUNS
-        loop = simulate(LOOP.format(header=header, netlist=netlist_path, root=ROOT,
-                                sink=current_sum(core_roles(netlist), "sink")),
-                        "loop", folder, ("ibias_ua", "out_full", "i_sink"))
         transistors = os.path.join(folder, "transistors")
-        os.makedirs(transistors, exist_ok=True)
+        transistors_range = os.path.join(transistors, "range")
+        os.makedirs(transistors_range, exist_ok=True)
+        sink = current_sum(core_roles(netlist), "sink")
+        loop = simulate(loop_deck(header, netlist_path, sink), "loop", folder, ("ibias_ua", "out_full", "i_sink"))
+        loop_range = simulate(loop_deck(header, netlist_path, sink, LOOP_WIDE), "loop", transistors_range,
+                              ("ibias_ua", "out_full", "i_sink", "i_boost"))
         cells = os.path.join(transistors, "kit_cells.spice")
         with open(cells, "w") as handle:
             handle.write(kit_cell("sg13g2_buf_1", netlist))
@@ -267,11 +316,18 @@ def main():
         channel_figures = ("ibias_ua", "out_high", "out_low", "bw_khz", "in_rms_na", *offset_names())
         reference = simulate(channel_deck("Model fit, channel on transistors", includes, "", TRANSISTOR_BIAS, vdd),
                              "channel", transistors, channel_figures)
+        reference_range = simulate(channel_deck("Model fit, channel on transistors, 200 uA range", includes, "",
+                                                TRANSISTOR_BIAS, vdd, WIDE),
+                                   "channel", transistors_range, channel_figures)
 
         # FIT
         for name in ("loop_dark.txt", "loop_full.txt", "sweep.txt"):
             os.replace(os.path.join(folder, name), os.path.join(transistors, name))
         parameters, quality = fit_parameters(transistors, {**reference, **loop}, temperature + 273.15, vdd)
+        wide, quality_range = fit_range(transistors_range, {**reference_range, **loop_range}, parameters,
+                                        temperature + 273.15, vdd)
+        parameters.update(wide)
+        quality.update(quality_range)
         card = os.path.join(folder, "channel.model")
         with open(card, "w") as handle:
             handle.write(model_card(parameters))
@@ -280,10 +336,14 @@ def main():
 
         # MODEL RUN
         modelled = os.path.join(folder, "model")
-        os.makedirs(modelled, exist_ok=True)
+        modelled_range = os.path.join(modelled, "range")
+        os.makedirs(modelled_range, exist_ok=True)
         includes = f".param vdd={vdd}\n.temp {temperature}\n" + WRAPPER.format(card=card)
         model = simulate(channel_deck("Model fit, channel as the Verilog-A model", includes, f"pre_osdi {OSDI}", "", vdd),
                          "channel", modelled, channel_figures[1:])
+        model_range = simulate(channel_deck("Model fit, channel as the Verilog-A model, 200 uA range", includes,
+                                            f"pre_osdi {OSDI}", "", vdd, WIDE),
+                               "channel", modelled_range, channel_figures[1:])
 
         # COMPARISON
         current, out_reference = columns(os.path.join(transistors, "transfer.txt"), 2)
@@ -291,6 +351,11 @@ def main():
         if not np.allclose(current, current_model):
             raise ModelError("the two DC sweeps differ in their currents")
         error = fit.dc_error_pct(current, out_model, out_reference)
+        current_range, out_reference_range = columns(os.path.join(transistors_range, "transfer.txt"), 2)
+        current_model_range, out_model_range = columns(os.path.join(modelled_range, "transfer.txt"), 2)
+        if not np.allclose(current_range, current_model_range):
+            raise ModelError("the two DC sweeps in the range differ in their currents")
+        error_range = fit.dc_error_pct(current_range, out_model_range, out_reference_range)
     except (BenchError, ModelError, NetlistError, StageError, fit.FitError) as failure:
         sys.exit(f"model_bench: {failure}")
 
@@ -305,6 +370,18 @@ def main():
         print(f"{name}_model = {model[name]:.6g}")
     print(f"offset_code32_mv = {reference['offset_code32'] * 1e3:.6g}")
     print(f"offset_code32_mv_model = {model['offset_code32'] * 1e3:.6g}")
+
+    # 200 UA RANGE
+    print(f"model_agreement_range = {error_range:.6g}")
+    print(f"gain_kohm_range = {-np.polyfit(current_range, out_reference_range, 1)[0] / 1e3:.6g}")
+    print(f"gain_kohm_range_model = {-np.polyfit(current_range, out_model_range, 1)[0] / 1e3:.6g}")
+    print(f"nonlinearity_pct_range = {fit.nonlinearity_pct(current_range, out_reference_range):.6g}")
+    print(f"nonlinearity_pct_range_model = {fit.nonlinearity_pct(current_range, out_model_range):.6g}")
+    for name in ("bw_khz", "in_rms_na", "out_low", "out_high"):
+        print(f"{name}_range = {reference_range[name]:.6g}")
+        print(f"{name}_range_model = {model_range[name]:.6g}")
+    print(f"offset_code32_mv_range = {reference_range['offset_code32'] * 1e3:.6g}")
+    print(f"offset_code32_mv_range_model = {model_range['offset_code32'] * 1e3:.6g}")
     for name, value in quality.items():
         print(f"{name} = {value:.4g}")
 

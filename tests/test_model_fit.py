@@ -43,6 +43,28 @@ def test_resistor_garbled_input_fails(current):
         fit.resistor(np.linspace(0.0125, 0.5, 40), current)
 
 
+def test_branch_in_parallel_with_rf_is_found_again():
+    across = np.linspace(0.0125, 0.5, 40)
+    rf = 25e3 * (1 - 6e-5 * across + 9e-5 * across ** 2)
+    branch = 2.8e3 * (1 + 0.004 * across - 0.005 * across ** 2)
+    result = fit.branch_resistor(across, across / rf + across / branch, 25e3, -6e-5, 9e-5)
+    assert result["r2"] == pytest.approx(2.8e3, rel=1e-9)
+    assert result["r2_c1"] == pytest.approx(0.004, rel=1e-6)
+    assert result["r2_c2"] == pytest.approx(-0.005, rel=1e-6)
+
+
+def test_branch_without_its_current_fails():
+    across = np.linspace(0.0125, 0.5, 40)
+    with pytest.raises(fit.FitError, match="wrong sign"):
+        fit.branch_resistor(across, across / 25e3 * 0.9, 25e3, 0.0, 0.0)
+
+
+def test_parallel_resistance():
+    assert fit.parallel(25e3, 25e3 / 9) == pytest.approx(2.5e3)
+    with pytest.raises(fit.FitError, match="positive"):
+        fit.parallel(25e3, 0.0)
+
+
 # OTA
 def test_known_loop_is_found_again():
     measured = fit.loop_response(FREQ, 1500, 1.0e6, 8e6, 25e3, 2e-12)
@@ -83,6 +105,16 @@ def test_load_terms_of_a_known_stage():
     assert result["load_r2"] == pytest.approx(2e5, rel=1e-6)
 
 
+def test_load_terms_leave_out_the_output_resistance():
+    current = np.linspace(5e-6, 200e-6, 40)
+    swing = -2.5e3 * current
+    gain, rout = 1500.0, 1e3
+    error = (swing - rout * current) / gain + 5e-5 - 6 * current - 3e3 * current ** 2
+    result = fit.load_terms(current, error, swing, gain, gain, rout)
+    assert result["load_r1"] == pytest.approx(-6, rel=1e-6)
+    assert result["load_r2"] == pytest.approx(-3e3, rel=1e-5)
+
+
 # TRIM
 def test_trim_weights_of_a_known_dac():
     weights = [-0.55e-3 * 2 ** bit for bit in range(6)]
@@ -115,6 +147,28 @@ def test_noise_below_the_resistor_fails():
     freq = np.logspace(3, 5, 10)
     with pytest.raises(fit.FitError, match="below the feedback resistor"):
         fit.input_noise(freq, np.full(10, 1e-13), 25e3, 2e-12, 300.0)
+
+
+RANGE_NOISE = {"rf": 2.52e3, "c_in": 2.0e-12, "temperature": 300.0, "noise_white": 47e-9, "noise_corner": 1.1e4,
+               "gain": 1570.0, "gbw": 0.93e6}
+
+
+def range_density(stage2):
+    freq = np.logspace(3, np.log10(150e3), 40)
+    admittance = np.abs(1 / RANGE_NOISE["rf"] + 2j * np.pi * freq * RANGE_NOISE["c_in"]) ** 2
+    psd = (4 * fit.BOLTZMANN * RANGE_NOISE["temperature"] / RANGE_NOISE["rf"]
+           + RANGE_NOISE["noise_white"] ** 2 * (1 + RANGE_NOISE["noise_corner"] / freq) * admittance
+           + stage2 ** 2 * np.abs(1 / RANGE_NOISE["gain"] + 1j * freq / RANGE_NOISE["gbw"]) ** 2 * admittance)
+    return freq, np.sqrt(psd)
+
+
+def test_second_stage_noise_is_found_again():
+    result = fit.stage2_noise(*range_density(0.5e-6), **RANGE_NOISE)
+    assert result["noise_stage2"] == pytest.approx(0.5e-6, rel=1e-6)
+
+
+def test_no_second_stage_noise_gives_zero():
+    assert fit.stage2_noise(*range_density(0.0), **RANGE_NOISE)["noise_stage2"] == pytest.approx(0.0, abs=1e-12)
 
 
 # DC TRANSFER
@@ -159,6 +213,15 @@ def test_dac_offsets_as_ngspice_prints_them():
 def test_dac_offsets_short_of_codes_fail():
     with pytest.raises(model_sweep.SweepError, match="all 64 codes"):
         model_sweep.dac_offsets(CASES / "loop.txt")
+
+
+def test_decks_of_the_two_ranges():
+    normal = model_bench.channel_deck("title", "", "", "", 1.2)
+    wide = model_bench.channel_deck("title", "", "", "", 1.2, model_bench.WIDE)
+    assert ".param range_level = 0\n" in normal and "dc iph 0.5u 20u 0.25u" in normal
+    assert ".param range_level = {vdd}\n" in wide and "dc iph 5u 200u 2.5u" in wide
+    loop = model_bench.loop_deck("header", "netlist", "0", model_bench.LOOP_WIDE)
+    assert "dc iph 5u 200u 5u" in loop and "alterparam iph = 200u" in loop
 
 
 # SEARCH

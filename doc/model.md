@@ -59,7 +59,8 @@ among them, and then runs the transistors and the model through the same DC tran
 The bench prints `dc_error_pct`, the largest difference of the two DC transfers over 0.5 to
 20 uA in % of the transistors' full-scale swing, against the specification's 0.5 %. It also
 prints the transimpedance, the nonlinearity, the bandwidth, the noise, the swing and the offset at
-code 32 of both, for comparison. These are not rows.
+code 32 of both, for comparison. These are not rows. The same figures for the 200 uA range carry
+the suffix `_range` (see below).
 
 A binary-weighted DAC adds its groups' currents, so the six bit weights give every code's step,
 and one sample's own steps load as six parameters.
@@ -113,3 +114,82 @@ signoff/manpd.toml`, extracted core):
 | Nonlinearity, transistors and model (%) | 0.026, 0.024 | 0.065, 0.055 | 0.015, 0.014 |
 | Bandwidth, transistors and model (kHz) | 1440, 1431 | 1107, 1136 | 1867, 1787 |
 | Input noise, transistors and model (nA rms) | 0.901, 0.899 | 0.819, 0.813 | 1.019, 1.019 |
+
+## 200 uA range
+
+With `range` high, the range cell places R2 (rppd with its PMOS switch at the pd end) in parallel
+with Rf, adds the boost sink at `out`, and joins M6b to M6's gate. The model follows with a
+level `wide` taken from `V(range)` like the other logic inputs, and each range parameter enters as
+
+    x_now = x + wide * (x_range - x)
+
+With `range` low, `wide` is exactly zero, so the 25 kOhm range computes the same numbers as before
+the range was added. We checked this by comparing the model's transfer, response and noise files
+at all three corners against a run without the range, and they are identical.
+
+In the range the model adds:
+
+- R2 from `out` to `pd` as `R2 = r2 (1 + r2_c1 v + r2_c2 v^2)`, with its thermal noise.
+- `boost` to the sink limit, which becomes `sink + boost`.
+- `vos_range` to the code offset. Trim is searched again after a range change, so only the shift
+  at code 32 is fitted, and the bit weights are shared.
+- Its own load terms, `load_r1_range` and `load_r2_range`. M6 and M6b share the output current,
+  so the gate moves about ten times less per ampere than in the 25 kOhm range.
+- Its own `gain_top_range`, `gain_bottom_range`, `gbw_range` and `pole2_range`, because M6b's
+  gate loads the first stage.
+- `headroom_low_range` and `headroom_high_range`.
+- `noise_stage2`, a white voltage at the second stage's input. The boost mirrors the reference's
+  current into `out`, and its noise reaches the input through the first stage's gain, so it rises
+  with frequency. It makes 40 % of the range's input noise power at typ.
+
+| Parameter | Block run |
+|---|---|
+| r2, r2_c1, r2_c2 | Loop circuit with `range_level = vdd`, photocurrent swept 5 to 200 uA. Rf's current, from the 25 kOhm fit, is taken off before the fit. |
+| gain_top_range, gain_bottom_range, gbw_range, pole2_range | The same circuit, loop broken at the OTA gate, AC at 0 and 200 uA, with Rf parallel R2 as the feedback |
+| load_r1_range, load_r2_range | The input error of the range's sweep, less the voltage gain's share and less the drop of `rout` (1 kOhm, 0.2 V at 200 uA) that the first stage makes up |
+| boost | Main sink plus boost sink at 200 uA, less `sink` |
+| vos_range | Follower offset of the channel in the range at code 32, less the 25 kOhm fit's code offset at 32 |
+| headroom_low_range, headroom_high_range | The channel in the range with the loop open, at codes 63 and 0 |
+| noise_stage2 | The channel's input current noise in the range, 1 to 150 kHz, less R2, Rf and the OTA's input noise of the 25 kOhm fit |
+
+In the 25 kOhm fit the load terms take no account of `rout`. At 20 uA it drops 20 mV, which is
+at most 30 uV at the input. That fit was kept unchanged to hold its figures.
+
+The bench runs the range's loop circuit and one more channel deck on each side (the DC transfer
+over 5 to 200 uA, the AC response to 100 MHz, the noise and the swing). This adds about 25 s to
+each corner. It prints `model_agreement_range`, the largest DC difference in % of the range's
+full-scale swing, and the transistor and model values of the transimpedance, nonlinearity,
+bandwidth, input noise, swing and offset at code 32, each with the suffix `_range` or
+`_range_model`. None of these is a row.
+
+Fitted values (`signoff sim signoff/manpd.toml model --corner CORNER`, extracted core, on the
+working tree over commit 30aeb05):
+
+| Parameter | typ | slow | fast |
+|---|---|---|---|
+| r2 (Ohm) | 2803 | 3073 | 2542 |
+| r2_c1 (1/V), r2_c2 (1/V^2) | 5.1e-4, -5.3e-4 | 8.1e-4, -5.7e-4 | 1.5e-3, -2.4e-3 |
+| boost (uA) | 302.9 | 208.2 | 436.8 |
+| vos_range (uV) | -38 | +56 | -50 |
+| load_r1_range (Ohm), load_r2_range (Ohm/A) | -5.86, 1995 | -7.44, 25576 | -5.61, 3883 |
+| gain_top_range, gain_bottom_range | 1568, 657 | 1543, 345 | 1531, 693 |
+| gbw_range (MHz) | 0.927 | 0.768 | 1.123 |
+| noise_stage2 (nV/sqrt(Hz)) | 531 | 457 | 618 |
+
+Model against transistors in the same runs:
+
+| Figure | typ | slow | fast |
+|---|---|---|---|
+| DC error, % of full scale | 0.0028 | 0.0125 | 0.0039 |
+| Transimpedance, transistors and model (kOhm) | 2.5104, 2.5104 | 2.7494, 2.7493 | 2.2782, 2.2782 |
+| Nonlinearity, transistors and model (%) | 0.026, 0.025 | 0.083, 0.092 | 0.016, 0.019 |
+| Bandwidth, transistors and model (kHz) | 1148, 1202 | 888, 953 | 1738, 1734 |
+| Input noise, transistors and model (nA rms) | 10.93, 10.96 | 10.08, 10.11 | 12.09, 12.12 |
+| Low swing, transistors and model (mV) | 0.02, 0.10 | 0.02, 0.10 | 0.44, 0.52 |
+| High swing, transistors and model (V) | 1.1761, 1.1761 | 1.0576, 1.0576 | 1.2903, 1.2902 |
+| Offset at code 32, transistors and model (mV) | -0.155, -0.155 | -0.103, -0.103 | -0.233, -0.233 |
+
+The model's bandwidth in the range is 5 % high at typ and 7 % high at slow. Above the crossing,
+the transistors' response dips and then rises again to about the low-frequency level near
+7 MHz. The two-pole model does not reproduce this, and the loop fit stops before that region.
+We take it for feedforward around the OTA, probably through M6b, but have not traced it.
