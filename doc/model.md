@@ -163,7 +163,7 @@ bandwidth, input noise, swing and offset at code 32, each with the suffix `_rang
 `_range_model`. None of these is a row.
 
 Fitted values (`signoff sim signoff/manpd.toml model --corner CORNER`, extracted core, on the
-working tree over commit 30aeb05):
+commit dd8f8d3):
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
