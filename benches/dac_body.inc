@@ -23,7 +23,7 @@ vcal cal vss 0
 * FOLLOWER
 * pd and inn are tied here, as in the follow phase with S_in closed.
 xcore vdd vss inp pd pd out ibp ibz code0 code1 code2 code3 code4 code5 cal trima trimb core
-xrange vdd vss pd out trimb ibp range_sig range
+xrange vdd vss inp pd out trimb ibp range_sig range
 vrange range_sig vss {range_level}
 cout out vss 1p
 

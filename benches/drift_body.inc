@@ -23,7 +23,7 @@ xcore vdd vss inp pd pd out ibp ibz code0 code1 code2 code3 code4 code5 cal trim
 
 * 200 UA RANGE
 * In the 25 kOhm range the block stays in the circuit, because its leakage at 85 C reaches the first stage.
-xrange vdd vss pd out trimb ibp range_sig range
+xrange vdd vss inp pd out trimb ibp range_sig range
 vrange range_sig vss {range_level}
 cout out vss 1p
 

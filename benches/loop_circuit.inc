@@ -27,7 +27,7 @@ vcal cal vss 0
 xcore vdd vss inp inn pd out ibp ibz code0 code1 code2 code3 code4 code5 cal trima trimb core
 
 * 200 UA RANGE
-xrange vdd vss pd out trimb ibp range_sig range
+xrange vdd vss inp pd out trimb ibp range_sig range
 vrange range_sig vss {range_level}
 cout out vss 1p
 

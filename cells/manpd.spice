@@ -7,7 +7,7 @@ xbias vdd vss ibp ibz bias
 xcore vdd vss vref inn pd out ibp ibz code0_a code1_a code2_a code3_a code4_a code5_a cal_a trima trimb core
 
 * 200 UA RANGE
-xrange vdd vss pd out trimb ibp range_a range
+xrange vdd vss vref pd out trimb ibp range_a range
 
 * CALIBRATION SWITCHES
 xsw vdd vss pd inn vref follow_a short_a calsw

@@ -1,4 +1,4 @@
-.subckt range vdd vss pd out trimb ibp range
+.subckt range vdd vss vref pd out trimb ibp range
 
 * COMPLEMENT
 XIR range_n range vdd vss sg13g2_inv_1
@@ -11,19 +11,25 @@ XMSP pd range_n branch pd sg13_lv_pmos w=120u l=0.13u ng=24  ; 26 to 55 Ohm over
 XMSN pd range branch vss sg13_lv_nmos w=20u l=0.13u ng=4     ; helps the PMOS at low supply
 
 * SINK BOOST
-* Two mirrors take ibp to a short-channel sink, so the boost stays PTAT like the main sink.
-XMB1 boost_p ibp boost_s vss sg13_lv_nmos w=16u l=8u ng=16   ; 4 uA, the core's ibp diode finger
-XMBS boost_s range vss vss sg13_lv_nmos w=4u l=0.13u ng=2    ; enable
-XMB2 boost_p boost_p vdd vdd sg13_lv_pmos w=4u l=2u ng=4     ; diode
-XMB3 boost_n boost_p vdd vdd sg13_lv_pmos w=4u l=2u ng=4     ; 1:1
+* Two mirrors take ibp to a short-channel sink. The last pair stays at L = 4 um because its Early
+* error falls with temperature as the main sink's does, so the boost keeps the sink's PTAT slope.
+* MB1 is cascoded from vref, so its drain sits near the ibp diode's voltage rather than following
+* the supply. Without the cascode the boost moved by 10 % between the slow and fast corners.
+* Less boost current peaks the loop at fast (0.4 dB at 8 % less), so MB5 keeps about 340 uA typical.
+XMB1 mb1_d ibp vss vss sg13_lv_nmos w=16u l=8u ng=16       ; 4 uA, the core's ibp diode finger
+XMBC boost_p vref mb1_d vss sg13_lv_nmos w=4u l=1u ng=2    ; cascode, kept off pd, whose loop signal it would feed to the boost
+XMBS boost_v range_n vdd vdd sg13_lv_pmos w=8u l=0.13u ng=2  ; enable, common to both sides of the mirror
+XMB2 boost_p boost_p boost_v vdd sg13_lv_pmos w=8u l=4u ng=8  ; diode, long for a low Early error
+XMB3 boost_n boost_p boost_v vdd sg13_lv_pmos w=8u l=4u ng=8  ; 1:1
 XMB4 boost_n boost_n vss vss sg13_lv_nmos w=4u l=4u ng=4     ; diode, 1 uA a finger
 XMBO boost_n range_n vss vss sg13_lv_nmos w=1u l=0.13u       ; holds the sink off in the 25 kOhm range
-XMB5 out boost_n vss vss sg13_lv_nmos w=290u l=4u ng=290      ; 290 uA typical, 204 uA left at slow after allowances
+XMB5 out boost_n vss vss sg13_lv_nmos w=305u l=4u ng=305      ; 340 uA typical, 235 uA with the main sink at slow full scale
 
 * SECOND-STAGE SECTION
-* M6b has M6's 1u x 2u finger and as many fingers as the boost is times the sink (8.8), so M6
-* keeps its own current and Vsg6 stays where it is in the 25 kOhm range.
-XM6B out m6b_gate vdd vdd sg13_lv_pmos w=890u l=2u ng=890
+* M6b has M6's 1u x 2u finger and as many fingers as the boost is times the sink (8.6 at the
+* slow corner, 8.8 typical), so M6 keeps its own current and Vsg6 stays where it is in the 25 kOhm
+* range. The count follows the slow corner, where the offset is most sensitive to Vsg6 when hot.
+XM6B out m6b_gate vdd vdd sg13_lv_pmos w=873u l=2u ng=873
 * The gate switch is long, because its leakage flows into the first-stage output, where 12 nA
 * shifts the offset by 0.5 mV.
 XGN trimb range m6b_gate vss sg13_lv_nmos w=2u l=0.5u         ; joins the gate to the first stage
