@@ -305,3 +305,42 @@ mismatch spread.
 - The short benches ran on the nominal sample. Only cal used mismatch, with two seeds.
 - sf and fs MOS, tt MOS with either passive corner, and ss MOS at 1.32 V were not run.
 - The light bench ran at typ, slow and fast, not at the crossings.
+
+## 200 uA range
+
+The range block (cells/range.spice) ran its shortest benches at the same eleven corners: dc_range,
+ac_range, loop_range at 0 and 200 uA, stage_range for the two sinks at 200 uA and dac_range. The
+25 kOhm benches loop, stage, dc, dac and ac ran again beside them, because the block now sits in
+every deck with `range` low. signoff/crossings/crossings.toml lists the block as a cell and holds
+the range's rows with the limits of its project rows, plus the 0.19 V output floor at 200 uA. Each
+crossing ran as
+
+```
+signoff sim signoff/crossings/crossings.toml dc_range ac_range loop_range stage_range dac_range loop stage dc dac ac --corner NAME -j 2 --out build/crossings_range/NAME
+```
+
+on the schematic at commit 3e049ab, on 2026-12-25. The cal benches did not run at the crossings in
+this round. Every figure met its limit at every crossing. The worst value of each row is this:
+
+| Row | Limit | Worst | Crossing |
+|---|---|---|---|
+| transimpedance_range (kOhm) | 2.2 to 2.8 | 2.241 and 2.788 | fast_cold, slow_hot |
+| nonlinearity_range (%) | at most 0.5 | 0.080 | slow |
+| output_full_scale_range (V) | at least 0.19 | 0.1926 | slow_hot |
+| bandwidth_range (kHz) | at least 150 | 760 | slow_hot |
+| peaking_range (dB) | at most 1 | 0.357 | fast |
+| phase_margin_range at 0 and 200 uA (deg) | at least 60 | 85.5 | slow_hot |
+| sink_range at 200 uA (uA) | at least 204 | 234.5 | slow |
+| trim_span_range (mV) | at least 15 | 15.46 | ffwcs_cold |
+| transimpedance (kOhm) | 22 to 28 | 22.24 and 27.68 | ssbcs_cold, ffwcs_hot_high |
+| output_full_scale (V) | at least 0.19 | 0.1961 | ffwcs_hot_high |
+| bandwidth (kHz) | at least 150 | 957 | slow_hot |
+| phase_margin at 0 and 20 uA (deg) | at least 60 | 69.5 | fast_cold |
+| m6_current at 20 uA (uA) | at least 4 | 4.58 | slow |
+| trim_span (mV) | at least 15 | 15.46 | ffwcs_cold |
+
+The thinnest margin of the range is the output at 200 uA at slow_hot, 2.6 mV above the floor,
+where the branch is 2.788 kOhm. The trim span is the same in both ranges, because the dac bench closes
+the OTA as a follower, where R2 carries no current. With the block in place and `range` low, M6 keeps
+4.58 uA at slow and 20 uA as before, and the margin at slow and 20 uA is 69.9 deg against the
+71.7 deg of the table above, so the block's parasitics take about 2 degrees there.
