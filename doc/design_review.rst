@@ -167,11 +167,12 @@ blocks as schematics.
      - high
      - Boost of about 250 uA from ibp, and the 25 kOhm sink at 33.3 uA or more.
      - loop at slow with 200 uA, printing the sink and M6 currents
-     - Covered. The boost (290 fingers of 1 x 4 um, mirrored from ibp in two steps) carries 342 uA in
-       the dark at typical. At slow and 200 uA the two sinks keep 232.8 uA at 0.20 V and M6 with M6b
-       32.8 uA (project row sink_range_slow, at least 204 uA; `signoff sim --corner slow`, extracted
-       core). The 25 kOhm sink is 35 uA typical and leaves M6 4.57 uA at slow and 20 uA (project row
-       m6_current_slow).
+     - Covered. The boost is mirrored from ibp in two steps, with the first mirror cascoded from
+       vref, and its 305 fingers of 1 x 4 um carry about 340 uA in the dark at typical. At slow and
+       200 uA the two sinks keep 234.5 uA (project row sink_range_slow, at least 204 uA). The 25 kOhm
+       sink is 35 uA typical and leaves M6 4.57 uA at slow and 20 uA (project row m6_current_slow).
+       The range block's crossings keep at least 234.5 uA (doc/crossings.md). Sign-off run of
+       2026-12-25 at commit 7966f64.
    * - 14
      - With 283 uA in the dark M6's Vsg rises by 0.20 to 0.25 V, which is 8 to 10 mV of input offset,
        3 mV of drift and 0.2 V less drain margin for M2. A range change after done leaves the output
@@ -180,13 +181,17 @@ blocks as schematics.
      - A switched section M6b carries the boost at M6's density, and the logic restarts the search
        on each synchronised range edge.
      - cal in the range at every corner, a mode-change bench, dac in the range
-     - Partly covered. M6b has 890 of M6's fingers, so M6 carries 38.8 uA in the dark at typical in
-       both ranges and the dark offset of the two ranges agrees within 0.2 mV at every corner (schematic core, outside
-       CI). The logic restarts the search on every synchronised range edge (logic bench, seven range
-       cases, and the Icarus reset test). The trim span in the range is 17.99 mV at typical (project
-       row trim_span_range). One cal in the range at typical ran by hand (seed 7). The cal rows in
-       the range at every corner and a transistor-level mode-change bench are not built yet
-       (range_cal and range_mode_change in signoff/pending).
+     - Covered. M6b has 873 of M6's fingers, the boost-to-sink ratio at slow. The ratio stays within
+       -1.2 to +4.3 % of M6b's over the corners (operating points of the nominal sample on the
+       drift deck, outside CI), so M6 keeps close to its 25 kOhm current. The logic restarts the search on
+       every synchronised range edge (logic bench and Icarus reset test). In the sign-off run of
+       2026-12-25 at commit 7966f64: a power-up calibration in the range leaves -0.27 to +0.24 mV
+       over five seeds at each corner, done at cycle 387 (project rows offset_trimmed_range and
+       cal_cycles_range); the mode-change bench (benches/mode_change.sp) calibrates in the 25 kOhm
+       range, changes to the 200 uA range with the laser off, and the new search ends 387 cycles
+       after the change at -0.20 to +0.25 mV over the three corners (offset_after_range_change,
+       cycles_after_range_change); the drift in the range is -0.16 to +0.44 mV (offset_drift_range)
+       and the trim span in the range 17.3 to 19.4 mV (trim_span_range).
    * - 15
      - A drift budget on top of the 3 sigma after-trim budget allows 1.35 mV hot, a DC search cannot
        show the absolute offset, and alterparam with reset may redraw the mismatch.

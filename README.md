@@ -45,37 +45,38 @@ sign-off run named under the table.
 
 | Figure | Specification | typ | slow | fast | Status |
 |---|---|---|---|---|---|
-| Offset after calibration, 5 seeds each (mV) | within +-1 (stretch +-0.5) | -0.29 to +0.20 | -0.36 to +0.16 | -0.21 to +0.24 | met, stretch met |
-| Offset before trim, 5 seeds each (mV) | reported | -0.62 to +1.46 | -0.70 to +1.46 | -0.55 to +1.48 | |
+| Offset after calibration, 5 seeds each (mV) | within +-1 (stretch +-0.5) | -0.21 to -0.01 | -0.29 to +0.03 | -0.32 to -0.10 | met, stretch met |
+| Offset before trim, 5 seeds each (mV) | reported | -1.04 to +0.65 | -1.05 to +0.61 | -1.16 to +0.57 | |
 | Cycles to done | at most 400 | 387 | 387 | 387 | met |
 | Transimpedance, 0.5 to 20 uA (kOhm) | 24.5 to 25.5 at typ, 22 to 28 | 24.96 | 27.23 | 22.73 | met |
 | Nonlinearity (% of full scale) | at most 0.5 | 0.026 | 0.065 | 0.015 | met |
-| -3 dB bandwidth, 2 pF source (kHz) | at least 150 | 1441 | 1107 | 1866 | met |
-| Peaking (dB) | below 1 | 0 | 0 | 0.01 | met |
-| Phase margin at 0 and 20 uA (deg) | at least 60 | 70.5 | 67.3 | 69.0 | met |
+| -3 dB bandwidth, 2 pF source (kHz) | at least 150 | 1468 | 1131 | 1889 | met |
+| Peaking (dB) | below 1 | 0 | 0 | 0.02 | met |
+| Phase margin at 0 and 20 uA (deg) | at least 60 | 69.0 | 65.7 | 67.7 | met |
 | Input noise, 1 to 150 kHz (nA rms, from .noise) | below 1.5 | 0.90 | 0.82 | 1.02 | met |
 | Trim span, half range (mV) | at least 15 | 18.0 | 19.4 | 17.3 | met |
-| DAC worst step error, 5 seeds each (LSB) | at most 0.5 (own row) | 0.25 | 0.31 | 0.20 | met |
-| Offset drift to -20 and 85 C, code held, 5 seeds each (mV) | within +-0.5 (own row) | +0.06 to +0.07 | +0.29 to +0.36 | -0.15 to -0.10 | met |
+| DAC worst step error, 5 seeds each (LSB) | at most 0.5 (own row) | 0.16 | 0.19 | 0.13 | met |
+| Offset drift to -20 and 85 C, code held, 5 seeds each (mV) | within +-0.5 (own row) | -0.13 to +0.10 | -0.05 to +0.36 | -0.14 to +0.27 | met |
 | Reference settling, 1 us and 1 ms ramps (us) | at most 20 | 0.91 | 1.12 | 0.29 | met |
 | Reference local loop margin (deg) | at least 45 (own row) | 59.5 | 63.6 | 56.6 | met |
 | Supply current at zero input (uA) | below 60 (stretch 35) | 44.9 | | | met, stretch missed |
 | M6 current at 20 uA (uA) | at least 4 at slow (own row) | | 4.57 | | met |
-| Phase margin and M6 current, fast MOS with high-sheet rppd at 1.08 V, 20 uA | at least 60 deg and 4 uA (own rows) | | | 69.2 deg, 16.95 uA | met |
+| Phase margin and M6 current, fast MOS with high-sheet rppd at 1.08 V, 20 uA | at least 60 deg and 4 uA (own rows) | | | 68.0 deg, 17.86 uA | met |
 | Core bandwidth, extracted core alone (kHz) | at least 150 | 1441 | 1107 | 1866 | met |
-| Model against transistors, DC transfer (% of full scale) | within 0.5 | 0.0032 | 0.0071 | 0.0038 | met |
+| Model against transistors, DC transfer (% of full scale) | within 0.5 | 0.0032 | 0.0072 | 0.0033 | met |
 | Logic bench, searches on the wrong code and reset failures | 0 | 0 | | | met |
-| Routed logic, worst setup and hold slack at slow and fast Liberty, 5 % derate (ns) | at least 0 | 299.3, 0.096 | | | met |
+| Routed logic, worst setup and hold slack at slow and fast Liberty, 5 % derate (ns) | at least 0 | 299.2, 0.116 | | | met |
 | Routed logic, detailed-route violations | 0 | 0 | | | met |
 
-Run: `signoff run signoff/manpd.toml` and `signoff run signoff/core.toml` on 2026-12-25, before
-the 200 uA range was added. Both verdicts were SIGNOFF PASS, the core's with zero DRC errors and
-LVS matched. With the range the channel reads SIGNOFF OPEN, because the drift row in the range
-stands in signoff/pending with the range's other open items (see 200 uA range below).
+Run: `signoff run signoff/manpd.toml` and `signoff run signoff/core.toml` on 2026-12-25 at commit
+7966f64, with the 200 uA range in place. Both verdicts were SIGNOFF PASS, the core's with zero DRC
+errors and LVS matched. The channel's benches take the extracted core with its parallel fingers
+merged (scripts/reduce_extracted.py, see doc/timing.md), which simulates as Magic's netlist does.
 doc/datasheet.md lists every figure of that run with its source. Where a bench runs more than once at a
 corner (phase margin at 0 and 20 uA, start-up on two ramps), the worst value is given. The drift
 row is the change of offset from the calibration temperature with the trim code held, so a part
-calibrated at -20 C and run at 85 C moves by at most 0.36 mV on top of its residual.
+calibrated at -20 C and run at 85 C moves by at most 0.36 mV on top of its residual (0.44 mV in
+the 200 uA range).
 
 The core measures 237.8 x 93.2 um (22,156 um2). Its layout (doc/core_layout.png, written by
 layout/core.py) has the largest N+ distance to a substrate tie at 12.98 um against the 20 um of
@@ -159,41 +160,47 @@ the core was not redrawn.
   move with the signal. It is a 120 um PMOS with its well on `pd`, which keeps the body effect and
   the supply out of its resistance, beside a 20 um NMOS. Its resistance runs from 26 to 55 Ohm over
   the corners, within +-0.5 % of the 2.78 kOhm branch.
-- A sink boost of 342 uA at typical (290 fingers of 1 x 4 um) is mirrored from ibp in two steps, so
-  it stays PTAT like the main sink. At the slow corner and 200 uA the two sinks keep 233 uA at
-  0.20 V.
-- M6b (890 fingers of M6's 1 x 2 um finger) is switched in beside M6 with the boost, so M6 keeps
-  its own current (38.8 uA in the dark at typical in both ranges) and Vsg6 does not move. Its gate
-  joins the first-stage output through a long transmission gate (0.5 um), because that switch's
-  leakage at 85 C flows into the first stage, where 12 nA moves the offset by 0.5 mV.
-- With `range` low the block's parasitics cost the 25 kOhm loop about 1.5 degrees of margin
-  (65.6 degrees at slow and 20 uA, `signoff sim` on the extracted core), and its leakage moves the
-  offset at the fast corner (85 C) by 0.14 mV (schematic core, outside CI). The calibration and the
-  drift bench include the block.
+- A sink boost of about 340 uA at typical (305 fingers of 1 x 4 um) is mirrored from ibp in two
+  steps, so it stays PTAT like the main sink. The first mirror is cascoded from `vref`, because
+  with its drain following the supply the boost moved 10 % against the main sink between the slow
+  and fast corners, and that spread turned into offset drift in the range. At the slow corner and
+  200 uA the two sinks keep 234.5 uA.
+- M6b (873 fingers of M6's 1 x 2 um finger, the boost-to-sink ratio at slow) is switched in beside
+  M6 with the boost, so M6 keeps about its own current and Vsg6 does not move. Its gate joins the
+  first-stage output through a long transmission gate (0.5 um), because that switch's leakage at
+  85 C flows into the first stage, where 12 nA moves the offset by 0.5 mV.
+- With `range` low the block's parasitics cost the 25 kOhm loop about 2 degrees of margin (65.7
+  degrees at slow, extracted core), and the off boost leaks about 1.3 uA at 85 C (an operating
+point at the fast corner, outside CI), which moves the dark offset by 0.015 mV. Every channel
+  bench includes the block.
 
-The range's rows are project rows in signoff/manpd.toml (transimpedance, nonlinearity, bandwidth,
-peaking, phase margin at 0 and 200 uA, noise, trim span, the sinks at slow, drift and the supply
-current). Its drift misses the +-0.5 mV row at slow (+0.52 to +0.57 mV over five samples, while
-typ and fast stay within +0.10 and -0.16 mV), because the boost's mirror chain drifts against the
-main sink. The row stands in signoff/pending with the attempts so far.
-The calibration rows in the range (five seeds at every corner) wait for a faster cal bench,
-because fifteen more cal runs would take CI past its 30 minutes. One sample ran by hand
-with the bench that `make cal SEED=7 RANGE=1` runs (cal_range, seed 70001): code 32, +0.33 mV
-before and +0.03 mV after trim, done at cycle 387.
+The range's rows are project rows in signoff/manpd.toml, with the specification's 25 kOhm limits
+scaled to the range where the row is a current. All of them are met at the three corners in the
+sign-off run named above (commit 7966f64):
 
 | Figure, 200 uA range | Limit (own rows) | typ | slow | fast |
 |---|---|---|---|---|
 | Transimpedance, 5 to 200 uA (kOhm) | 2.45 to 2.55 at typ, 2.2 to 2.8 | 2.510 | 2.749 | 2.278 |
-| Nonlinearity (% of full scale) | at most 0.5 | 0.026 | 0.083 | 0.016 |
-| -3 dB bandwidth (kHz) | at least 150 | 1147 | 888 | 1735 |
-| Peaking (dB) | below 1 | 0 | 0 | 0.04 |
-| Phase margin at 0 and 200 uA (deg) | at least 60 | 89.1 | 86.2 | 88.1 |
-| Input noise, 1 to 150 kHz (nA rms, from .noise) | at most 15 | 10.9 | 10.1 | 12.1 |
-| Sinks at 200 uA and 0.20 V (uA) | at least 204 at slow | | 232.8 | |
-| Supply current at zero input (uA) | reported | 395.7 | | |
+| Nonlinearity (% of full scale) | at most 0.5 | 0.027 | 0.080 | 0.016 |
+| -3 dB bandwidth (kHz) | at least 150 | 1140 | 877 | 1727 |
+| Peaking (dB) | below 1 | 0 | 0 | 0.05 |
+| Phase margin at 0 and 200 uA (deg) | at least 60 | 89.4 | 86.8 | 88.5 |
+| Input noise, 1 to 150 kHz (nA rms, from .noise) | at most 15 | 11.0 | 10.2 | 12.2 |
+| Offset after calibration in the range, 5 seeds each (mV) | within +-1 | -0.23 to +0.00 | -0.21 to +0.16 | -0.27 to +0.24 |
+| Cycles to done, 5 seeds each | at most 400 | 387 | 387 | 387 |
+| Offset after a change from the 25 kOhm range (mV) | within +-1 | -0.20 | -0.16 | +0.25 |
+| Cycles from the range change to done | at most 400 | 387 | 387 | 387 |
+| Offset drift to -20 and 85 C, code held, 5 seeds each (mV) | within +-0.5 | -0.11 to +0.12 | +0.03 to +0.44 | -0.16 to +0.24 |
+| Trim span, half range (mV) | at least 15 | 18.0 | 19.4 | 17.3 |
+| Sinks at 200 uA and 0.20 V (uA) | at least 204 at slow | | 234.5 | |
+| Model against transistors, DC transfer, 5 to 200 uA (% of full scale) | within 0.5 | 0.0028 | 0.0137 | 0.0039 |
+| Supply current at zero input (uA) | reported | 395.4 | 289.4 | 548.7 |
 
-These come from `signoff sim signoff/manpd.toml` at each corner on 2026-12-25, with the core
-extracted and the range block as a schematic. The trim span in the range is 17.99 mV at typical.
+The mode-change bench (benches/mode_change.sp) powers up in the 25 kOhm range, waits for done,
+then raises `range` with the laser off. The logic restarts the search at the third clock edge
+after the change and asserts done 387 cycles after it. A range change must be made with the laser
+off, because the new search takes any photocurrent for offset. The range block's benches also ran
+at the crossings of doc/crossings.md, where every row held.
 
 ## Model, logic bench and flow
 

@@ -44,7 +44,7 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **M6 carried more current in the range than in the 25 kOhm range.** With 750 M6b fingers against a boost that came out at 342 uA (the sink's Early rise in the dark), M6 took 45 uA against 38.9 uA, so Vsg6 and the offset moved between the ranges. M6b now has 890 fingers, as many times M6's as the boost is times the sink, and M6 takes 38.8 uA in both.
 - **The offset in the 200 uA range drifted by 0.5 mV at slow.** With the code held, the offset moved by +0.52 mV from -20 to 85 C at the nominal sample (+0.54 mV for seed 30001), against +0.24 mV in the 25 kOhm range. The boost fell 1.4 % against the main sink over temperature, and M6 with it against the tail. We tried the boost's mirror chain four other ways (operating points of the schematic core at ss and 1.08 V, outside CI): NMOS at L = 8 um +0.65 mV, PMOS and NMOS at L = 8 um +0.88 mV, every device at the main sink's 0.25 uA finger with 1000 sink fingers of 1 x 8 um -0.04 mV, and that chain at four times its current +0.54 mV. The density-matched chain holds the drift, but its 8000 um2 of sink gate slows the boost's gate node, which gave 1.10 dB of peaking at fast (1.18 dB at four times the current, 1.49 dB with 200 pF more on the node), and its sink leaks 2.7 uA at 85 C in the 25 kOhm range. These runs held M6b at 890 fingers whatever the chain gave, which is likely why the long chains did worse.
 - **The boost's ratio to the main sink moved between corners.** A later look at each mirror stage (drift_range's deck on the extracted core at a fixed code) found that the offset in the range follows M6's share of the second-stage current, 0.018 mV per % of boost-to-sink ratio error at -20 C and 0.059 mV per % at 85 C at slow, so a fixed ratio error at slow turns into drift. The ratio against M6b's 890/101 was -4.1 and -5.5 % at slow (-20 and 85 C), +1.4 and -1.5 % at typ and +5.9 and +1.5 % at fast. Most of that spread came from MB1, whose drain sat at vdd less a PMOS Vsg (0.50 to 0.81 V over the corners) while the ibp diode sits at 0.28 to 0.34 V, and 1 to 2 % came from the enable switch in MB1's source. MB1 now has a cascode with its gate on vref, the enable is a PMOS in the common source of the PMOS mirror, that mirror is 4 um long, MB5 has 305 fingers so the boost stays near 340 uA, and M6b has 873 fingers, the ratio at slow. The spread fell to -1.2 to +4.3 %, and the drift at slow to +0.24 mV at the nominal sample. The density-matched chain of the entry above, rerun on the same deck, gave +0.49 mV and 0.70 dB, not the -0.04 mV of the schematic operating points.
-- **Cal bench stopped at slow.** With the block in the top and `range` low, the cal bench at slow, sample 4, stopped with a timestep too small at 133.5 us, during the third trial. The other 14 runs passed. Not yet analysed.
+- **The cal bench stopped at slow.** With the first cut of the block in the top and `range` low, the cal bench at slow, sample 4, stopped with a timestep too small at 133.5 us, during the third trial, and the other 14 runs passed. The cause was not found. The stop did not come back in the 30 cal runs of the sign-off run at commit 3e049ab, whose netlist differs (the merged extraction draws other mismatch samples, and the boost chain changed).
 - **The planted model fault lost its figure.** With the block in the top, the model bench on the copy with inn and pd swapped printed no open-loop swing at slow, so the fault gave an error there and no row went from pass to fail. In that wiring the OTA input sits on pd alone, and with S_in open in the swing step nothing holds it, so the operating point has no solution. The swing step now holds pd near vref through 10 MOhm, which moves no figure of the real wiring (model_agreement 0.0032 % at typ before and after) and gives the faulted copy a failing figure (113.6 % at slow).
 - **CI time.** The range rows without the cal runs in the range took the clean-clone CI to 30 min 7 s. Magic writes every finger and every dummy of the drawn core as a device of its own (945 MOS devices against 407 in the schematic), and the PSP evaluation of those devices took 85 % of a cal run. The benches now take the extraction with parallel fingers merged into one device with m set to their count and the 212 dummies whose four terminals share one net dropped (scripts/reduce_extracted.py, 422 devices). The transimpedance bandwidth at typ is 1464.17 kHz with either netlist, and a cal run at slow fell from about 6 minutes to under 3 with eight runs sharing the machine.
 - **A faster cal bench made the latch decide wrongly.** With the clock as a smooth square wave (tanh of a sine) and chgtol at 0.1 pC, a cal run at typ took 94 s against 370 s and gave the same code and offsets. At slow, sample 2, the search then ended on code 36 and -2.67 mV: at the fourth strobe `out` was 366 mV below `vref` and the latch still returned 1. chgtol had taken the latch's femtofarad nodes out of the step control, and gear with a step far above the regeneration time constant can settle an unstable node on the wrong side. With the default chgtol the same run gave code 32. The bench keeps its 2 ns clock edges and the default chgtol.

@@ -53,3 +53,26 @@ first. The clean-clone `.ci/run` of 2026-12-25 on commit 0f0aa8f took 23 min 18 
 30 minutes allowed.
 
 `make model CORNER=typ` took 5 min 45 s on 8 cores, most of it in the ten dac bench samples.
+
+## 200 uA range and the merged extraction
+
+The range brought fifteen more cal runs, a mode-change run of 796 us at each corner, and the
+range's dc, ac, loop, noise, stage, dac, drift and supply benches. On Magic's netlist of the core
+that would have taken the sign-off past its 30 minutes. ngspice's own accounting of a cal run
+(`rusage all`, first 40 us at typ) put 31.6 of 37 s into loading the device matrix, that is into
+evaluating the PSP transistors, against 2.2 s for factoring and solving. Magic writes every finger
+and every dummy of the core as a device, 945 MOS devices against 407 in the schematic.
+
+scripts/reduce_extracted.py, run by `make all`, merges fingers that share all four nets into one
+device with m set to their count and drops the 212 dummies whose four terminals share one net. The
+channel's cal deck then holds 480 MOS devices instead of 1003. The transimpedance bandwidth at typ
+is 1464.17 kHz on both netlists, and a cal run at slow took 160 to 190 s with eight runs sharing
+the machine, against about 6 minutes before.
+
+Two faster cal benches were tried and dropped. A 2 ns pulse clock with chgtol raised to 0.1 pC
+took 240 s against 370 s, and a smooth clock (tanh of a sine) with the same chgtol 94 s. With the
+raised chgtol the latch's nodes leave the step control, and one sample at slow ended on the wrong
+code (doc/failures.md).
+
+`signoff run signoff/manpd.toml -j 8` with the range took 20 min 36 s (116 CPU-minutes) on commit
+3e049ab.
