@@ -212,5 +212,5 @@ blocks as schematics.
        transistors.
      - core_ac at three corners in signoff/core.toml
      - Covered. core_ac is the channel's transimpedance bench (benches/ac.sp) with the reference,
-       switches and latch as schematics around the extracted core. Bandwidth 1107 kHz at slow, the
+       switches and latch as schematics around the extracted core. Bandwidth 1131 kHz at slow, the
        row's worst (`signoff run signoff/core.toml`, 2026-12-25).

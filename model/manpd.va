@@ -64,7 +64,7 @@ module manpd_channel(vdd, vss, vref, pd, out, code0, code1, code2, code3, code4,
   parameter real noise_stage2 = 0.0 from [0:inf);    // V/sqrt(Hz), mostly the boost's mirrored bias noise
 
   real threshold, code_offset, error, gain, target, low, high, across, drive, load;
-  real wide, limit, load_r1_now, load_r2_now, gain_top_now, gain_bottom_now, gbw_now, pole2_now;
+  real wide, limit, load_r1_now, load_r2_now, gain_top_now, gain_bottom_now, speed1, speed2;
 
   analog function real level;
     input value, threshold;
@@ -92,8 +92,8 @@ module manpd_channel(vdd, vss, vref, pd, out, code0, code1, code2, code3, code4,
     load_r2_now = load_r2 + wide * (load_r2_range - load_r2);
     gain_top_now = gain_top + wide * (gain_top_range - gain_top);
     gain_bottom_now = gain_bottom + wide * (gain_bottom_range - gain_bottom);
-    gbw_now = gbw + wide * (gbw_range - gbw);
-    pole2_now = pole2 + wide * (pole2_range - pole2);
+    speed1 = 1 + wide * (gbw_range / gbw - 1);
+    speed2 = 1 + wide * (pole2_range / pole2 - 1);
     limit = sink + wide * boost;
 
     // TRIM CODE
@@ -132,16 +132,19 @@ module manpd_channel(vdd, vss, vref, pd, out, code0, code1, code2, code3, code4,
     // takes from Rf moves M6's gate, which the load terms refer to the input.
     error = V(vref, inn) + code_offset - load_r1_now * load - load_r2_now * load * load;
     gain = gain_top_now * exp(ln(gain_bottom_now / gain_top_now) * V(vref, out) / 0.5);
-    I(stage1, vss) <+ V(stage1, vss) / gain - error;
-    I(stage1, vss) <+ ddt(V(stage1, vss)) / (2 * `M_PI * gbw_now);
-    I(stage1, vss) <+ softplus(V(stage1, vss) - stage_limit, knee) - softplus(-V(stage1, vss) - stage_limit, knee);
-    I(stage1, vss) <+ white_noise(noise_white * noise_white, "ota");
-    I(stage1, vss) <+ flicker_noise(noise_white * noise_white * noise_corner, 1.0, "ota_flicker");
+    // The range's own gbw and pole2 scale the static terms, not the ddt terms. A ddt whose
+    // factor depends on V(range) made ngspice take 13 million iterations on a run with out on
+    // its rail, and the scaled form is the same equation.
+    I(stage1, vss) <+ speed1 * (V(stage1, vss) / gain - error);
+    I(stage1, vss) <+ ddt(V(stage1, vss)) / (2 * `M_PI * gbw);
+    I(stage1, vss) <+ speed1 * (softplus(V(stage1, vss) - stage_limit, knee) - softplus(-V(stage1, vss) - stage_limit, knee));
+    I(stage1, vss) <+ white_noise(speed1 * speed1 * noise_white * noise_white, "ota");
+    I(stage1, vss) <+ flicker_noise(speed1 * speed1 * noise_white * noise_white * noise_corner, 1.0, "ota_flicker");
 
     // SECOND POLE
-    I(stage2, vss) <+ V(stage2, vss) - V(stage1, vss);
-    I(stage2, vss) <+ ddt(V(stage2, vss)) / (2 * `M_PI * pole2_now);
-    I(stage2, vss) <+ white_noise(wide * noise_stage2 * noise_stage2, "stage2");
+    I(stage2, vss) <+ speed2 * (V(stage2, vss) - V(stage1, vss));
+    I(stage2, vss) <+ ddt(V(stage2, vss)) / (2 * `M_PI * pole2);
+    I(stage2, vss) <+ white_noise(speed2 * speed2 * wide * noise_stage2 * noise_stage2, "stage2");
 
     // LATCH
     // A continuous comparator is enough because out moves away from vref monotonically

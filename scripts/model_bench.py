@@ -214,6 +214,16 @@ def loop_deck(header, netlist_path, sink, setting=LOOP_NORMAL):
 
 
 # FIT
+def loop_fits(folder, resistance, out_full):
+    """Broken-loop fits in the dark and at full scale, and the DC gain at the bottom of the swing."""
+    fits = []
+    for name in ("loop_dark.txt", "loop_full.txt"):
+        freq, real, imag = columns(os.path.join(folder, name), 3)
+        fits.append(fit.open_loop(freq, real + 1j * imag, resistance, C_PD_LOOP))
+    dark, full = fits
+    return dark, full, fit.gain_bottom(dark["gain"], full["gain"], VREF - out_full)
+
+
 def fit_parameters(folder, figures, temperature_k, vdd):
     parameters = {}
 
@@ -221,12 +231,8 @@ def fit_parameters(folder, figures, temperature_k, vdd):
     parameters.update(fit.resistor(across, current))
     rf = parameters["rf"]
 
-    freq, real, imag = columns(os.path.join(folder, "loop_dark.txt"), 3)
-    dark = fit.open_loop(freq, real + 1j * imag, rf, C_PD_LOOP)
-    freq, real, imag = columns(os.path.join(folder, "loop_full.txt"), 3)
-    full = fit.open_loop(freq, real + 1j * imag, rf, C_PD_LOOP)
-    parameters.update(gain_top=dark["gain"], gbw=dark["gbw"], pole2=dark["pole2"],
-                      gain_bottom=fit.gain_bottom(dark["gain"], full["gain"], VREF - figures["out_full"]))
+    dark, full, gain_bottom = loop_fits(folder, rf, figures["out_full"])
+    parameters.update(gain_top=dark["gain"], gbw=dark["gbw"], pole2=dark["pole2"], gain_bottom=gain_bottom)
     parameters.update(fit.load_terms(current, error, level - VREF, parameters["gain_top"], parameters["gain_bottom"]))
     parameters["sink"] = figures["i_sink"]
 
@@ -257,12 +263,9 @@ def fit_range(folder, figures, parameters, temperature_k, vdd):
     wide.update(fit.branch_resistor(across, current, parameters["rf"], parameters["rf_c1"], parameters["rf_c2"]))
     resistance = fit.parallel(parameters["rf"], wide["r2"])
 
-    freq, real, imag = columns(os.path.join(folder, "loop_dark.txt"), 3)
-    dark = fit.open_loop(freq, real + 1j * imag, resistance, C_PD_LOOP)
-    freq, real, imag = columns(os.path.join(folder, "loop_full.txt"), 3)
-    full = fit.open_loop(freq, real + 1j * imag, resistance, C_PD_LOOP)
+    dark, full, gain_bottom = loop_fits(folder, resistance, figures["out_full"])
     wide.update(gain_top_range=dark["gain"], gbw_range=dark["gbw"], pole2_range=dark["pole2"],
-                gain_bottom_range=fit.gain_bottom(dark["gain"], full["gain"], VREF - figures["out_full"]))
+                gain_bottom_range=gain_bottom)
     # The range's load terms take rout's drop (0.2 V at 200 uA) off the swing that the first stage
     # makes. The 25 kOhm fit leaves it in, unchanged, to hold its figures.
     load = fit.load_terms(current, error, level - VREF, wide["gain_top_range"], wide["gain_bottom_range"], ROUT)

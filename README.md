@@ -62,8 +62,8 @@ sign-off run named under the table.
 | Supply current at zero input (uA) | below 60 (stretch 35) | 44.9 | | | met, stretch missed |
 | M6 current at 20 uA (uA) | at least 4 at slow (own row) | | 4.57 | | met |
 | Phase margin and M6 current, fast MOS with high-sheet rppd at 1.08 V, 20 uA | at least 60 deg and 4 uA (own rows) | | | 68.0 deg, 17.86 uA | met |
-| Core bandwidth, extracted core alone (kHz) | at least 150 | 1441 | 1107 | 1866 | met |
-| Model against transistors, DC transfer (% of full scale) | within 0.5 | 0.0032 | 0.0072 | 0.0033 | met |
+| Core bandwidth, extracted core alone (kHz) | at least 150 | 1468 | 1131 | 1889 | met |
+| Model against transistors, DC transfer (% of full scale) | within 0.5 | 0.0032 | 0.0072 | 0.0035 | met |
 | Logic bench, searches on the wrong code and reset failures | 0 | 0 | | | met |
 | Routed logic, worst setup and hold slack at slow and fast Liberty, 5 % derate (ns) | at least 0 | 299.2, 0.116 | | | met |
 | Routed logic, detailed-route violations | 0 | 0 | | | met |
@@ -193,7 +193,7 @@ sign-off run named above (commit 7966f64):
 | Offset drift to -20 and 85 C, code held, 5 seeds each (mV) | within +-0.5 | -0.11 to +0.12 | +0.03 to +0.44 | -0.16 to +0.24 |
 | Trim span, half range (mV) | at least 15 | 18.0 | 19.4 | 17.3 |
 | Sinks at 200 uA and 0.20 V (uA) | at least 204 at slow | | 234.5 | |
-| Model against transistors, DC transfer, 5 to 200 uA (% of full scale) | within 0.5 | 0.0028 | 0.0137 | 0.0039 |
+| Model against transistors, DC transfer, 5 to 200 uA (% of full scale) | within 0.5 | 0.0029 | 0.0137 | 0.0038 |
 | Supply current at zero input (uA) | reported | 395.4 | 289.4 | 548.7 |
 
 The mode-change bench (benches/mode_change.sp) powers up in the 25 kOhm range, waits for done,

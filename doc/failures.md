@@ -54,3 +54,4 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **The model's first stage wound up before the first clock edge.** In the logic bench the operating point has follow and short low, so the model's input hung on its 1 TOhm off switches, and ngspice's gmin of 1 pS pulled it to a third of pd plus vref. The unclamped first stage sat at about 150 V, the first follow phase could not unwind it, and 14 of 26 searches ended on code 32. The first stage is now clamped at +-2 V, as the real stage is bounded by its rails.
 - **The model's DC transfer lost 0.3 % of gain against the transistors.** Fitted with the small-signal voltage gain from the broken loop (1554 in the dark, 687 at 20 uA), the model gave 25.04 kOhm against 24.98 kOhm. The broken loop carries no current in Rf at low frequency, while the closed loop forces the photocurrent into `out`, and M6's gate must move to take it. The model refers that shift to the input as a function of the output current, fitted from the DC sweep of the closed loop, and the DC error fell to 0.003 % of full scale at typical.
 - **The loop fit was degenerate above the crossing.** With the capacitance at pd free, the second pole ran off to infinity and the capacitance took its place, and past the crossing the broken loop shows feedforward around the OTA that the model leaves out. The fit now holds the photodiode's 2 pF, stops where the loop gain falls below 0.2, and takes the input capacitance from the closed-loop response.
+- **The planted logic fault took eight minutes.** With the SAR fault in the copy, the logic bench ran 476 s against 4 s, because some cases with `out` on a rail took 13 million Newton iterations. The model's range form had written the first stage as dV/dt/(2 pi gbw_now), where gbw_now depends on V(range), and the same for the second pole. A model with the range's gbw held constant ran the case in 0.2 s. The stages now keep a constant factor on the ddt term and scale the static terms and the noise by gbw_now/gbw instead, which is the same equation; the model bench gives the same figures to every printed digit.
