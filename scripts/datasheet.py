@@ -770,7 +770,8 @@ def write_document(path, context):
         "# manpd datasheet",
         "",
         "manpd is a transimpedance channel for the monitor photodiode of a laser driver, in IHP SG13G2 with "
-        "sg13_lv devices. It converts 0.5 to 20 uA of photocurrent into a voltage with a gain of 25 kOhm.",
+        "sg13_lv devices. It converts 0.5 to 20 uA of photocurrent into a voltage with a gain of 25 kOhm, "
+        "or 5 to 200 uA with 2.5 kOhm when `range` is high.",
         "The photodiode's cathode is tied to the supply and its anode to `pd`. A two-stage Miller OTA holds `pd` "
         "at the 0.75 V reference through the rppd feedback resistor, so `out` falls from 0.75 V in the dark to "
         "0.25 V at full scale.",
@@ -927,7 +928,7 @@ def conditions(config):
     return [
         ["Supply", f"{min(supplies)} to {max(supplies)} V"],
         ["Temperature", f"{min(temperatures)} to {max(temperatures)} C"],
-        ["Photocurrent", "0.5 to 20 uA"],
+        ["Photocurrent", "0.5 to 20 uA (range low), 5 to 200 uA (range high)"],
         ["Photodiode", "2 pF, dark current up to 5 nA"],
         ["Reference (vref)", "0.75 V"],
         ["Clock (clk)", "1 MHz"],
