@@ -69,7 +69,8 @@ sign-off run named under the table.
 | Routed logic, detailed-route violations | 0 | 0 | | | met |
 
 Run: `signoff run signoff/manpd.toml` and `signoff run signoff/core.toml` on 2026-12-25 at commit
-7966f64, with the 200 uA range in place. Both verdicts were SIGNOFF PASS, the core's with zero DRC
+7966f64, with the 200 uA range in place. The clean-clone CI run at commit 1511e94 gave every
+figure of the channel again to the printed digits. Both verdicts were SIGNOFF PASS, the core's with zero DRC
 errors and LVS matched. The channel's benches take the extracted core with its parallel fingers
 merged (scripts/reduce_extracted.py, see doc/timing.md), which simulates as Magic's netlist does.
 doc/datasheet.md lists every figure of that run with its source. Where a bench runs more than once at a
@@ -207,9 +208,11 @@ at the crossings of doc/crossings.md, where every row held.
 The Verilog-A channel (model/manpd.va, doc/model.md) has the ports of the top and is fitted at
 each corner from block runs of the same netlists, the extracted core among them. Against the
 transistors (extracted core) its DC transfer differs by at most 0.007 % of full scale, and its
-transimpedance, bandwidth and noise come within 0.01 %, 4.3 % and 0.7 % at the three corners
-(model bench of the sign-off run of 2026-12-25 named under the results table). doc/model.md gives
-the results of `make model`.
+transimpedance, bandwidth and noise come within 0.01 %, 2.7 % and 0.6 % at the three corners. In
+the 200 uA range, where it adds R2, the boost and the range's own stage and load terms, the DC
+transfer differs by at most 0.014 % and the bandwidth by up to 8 % (model bench of the clean-clone
+CI run at commit 1511e94). doc/model.md gives the equations, the fits and the results of
+`make model`.
 
 The logic bench runs the SystemVerilog search in d_cosim around the model for 26 offsets: both
 signs, one beyond each end of the trim span, and pairs 4 % of an LSB either side of nine code
@@ -234,7 +237,7 @@ is 0.116 ns, from `code[1]` to its output port at the fast corner.
 
 | Target | What it does |
 |---|---|
-| `make` | Builds the calibration logic for ngspice's d_cosim through Verilator (build/cosim), compiles the Verilog-A channel with OpenVAF (build/model/manpd.osdi) and draws the core. |
+| `make` | Builds the calibration logic for ngspice's d_cosim through Verilator (build/cosim), compiles the Verilog-A channel with OpenVAF (build/model/manpd.osdi), draws the core, extracts it with Magic through `signoff extract` and writes the netlist with merged fingers that the channel's benches simulate (build/extracted/core_reduced.spice). |
 | `make size` | gm/ID tables of sg13_lv from ngspice, then the lowest-current OTA that meets the slew-rate, GBW, phase-margin and noise constraints. Prints gm/ID, ID/(W/L), W and L of each device and writes cells/ota_sizes.spice, which cells/ota.spice must match. |
 | `make sim CORNER=slow` | Every bench at one corner (typ, slow or fast) through `signoff sim`. |
 | `make cal SEED=7` | One mismatch sample of the whole channel through calibration at the typical corner. Prints the trim code, the offset before and after trim, and the cycles to done. `RANGE=1` calibrates in the 200 uA range. |

@@ -82,38 +82,39 @@ It writes build/model/results.json, linearity.csv and residual.csv, and doc/trim
 
 ## Results
 
-`make model CORNER=typ` on 2026-12-25 (model fitted by the model bench at typ, ten dac samples,
-1,000 seeds from generator seed 1, 5 min 45 s on 8 cores, most of it the dac samples):
+`make model CORNER=typ` on 2026-12-25 at commit 1511e94 in a clean clone, after its CI run (model
+fitted by the model bench at typ, ten dac samples, 1,000 seeds from generator seed 1, 1 min 52 s on
+8 cores):
 
 | Figure | Value |
 |---|---|
 | Transimpedance, 0.5 to 20 uA | 24.955 kOhm |
 | Nonlinearity, 0.05 uA steps | 0.024 % of full scale |
-| LSB, mean of the ten dac samples | 0.571 mV |
-| Raw offset at code 32, sigma of the ten dac samples | 0.90 mV |
-| Final codes | 28 to 38 |
-| Residual after trim, mean and sigma | -0.144 mV, 0.179 mV |
-| Residual after trim, range | -0.426 to +0.587 mV |
+| LSB, mean of the ten dac samples | 0.574 mV |
+| Raw offset at code 0, sigma of the ten dac samples | 1.02 mV |
+| Final codes | 26 to 37 |
+| Residual after trim, mean and sigma | -0.151 mV, 0.167 mV |
+| Residual after trim, range | -0.425 to +0.332 mV |
 | Seeds within +-1 mV (specification) | 1,000 of 1,000 |
-| Seeds within +-0.5 mV (stretch) | 998 of 1,000 |
+| Seeds within +-0.5 mV (stretch) | 1,000 of 1,000 |
 
-The residual is centred 0.125 mV below zero by the dark current through Rf. Most seeds spread evenly
-over one LSB about that point. The 21 seeds above that band all end on code 31, where the step to code 32
-(the major carry, which swaps the 31 units of the lower bits for the 32 of bit 5) is longer than the
-mean LSB in that draw. The two seeds beyond the stretch row's +0.5 mV lie 3.8 and 4.1 sigma above
-the mean. The model carries no latch offset and no switch charge, which the transistor-level cal
-bench includes, so the residual here is the search's and the DAC's share alone.
+The residual is centred about 0.15 mV below zero by the dark current through Rf, and the seeds
+spread over one LSB about that point. An earlier run of 2026-12-25, before the 200 uA range and the
+merged extraction, gave -0.426 to +0.587 mV with two seeds beyond +0.5 mV, both on code 31, where
+the major carry was longer than the mean LSB in that draw. The model carries no latch offset and
+no switch charge, which the transistor-level cal bench includes, so the residual here is the
+search's and the DAC's share alone.
 
-The model bench's own comparison in the sign-off run of 2026-12-25 (`signoff run
-signoff/manpd.toml`, extracted core):
+The model bench's own comparison in the sign-off run of the clean-clone CI at commit 1511e94
+(`signoff run signoff/manpd.toml`, extracted core, 2026-12-25):
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| DC error, % of full scale | 0.0032 | 0.0071 | 0.0038 |
+| DC error, % of full scale | 0.0032 | 0.0072 | 0.0035 |
 | Transimpedance, transistors and model (kOhm) | 24.956, 24.955 | 27.234, 27.231 | 22.725, 22.724 |
-| Nonlinearity, transistors and model (%) | 0.026, 0.024 | 0.065, 0.055 | 0.015, 0.014 |
-| Bandwidth, transistors and model (kHz) | 1440, 1431 | 1107, 1136 | 1867, 1787 |
-| Input noise, transistors and model (nA rms) | 0.901, 0.899 | 0.819, 0.813 | 1.019, 1.019 |
+| Nonlinearity, transistors and model (%) | 0.026, 0.024 | 0.065, 0.055 | 0.014, 0.012 |
+| Bandwidth, transistors and model (kHz) | 1468, 1429 | 1130, 1134 | 1888, 1839 |
+| Input noise, transistors and model (nA rms) | 0.901, 0.898 | 0.818, 0.813 | 1.018, 1.018 |
 
 ## 200 uA range
 
@@ -162,34 +163,33 @@ full-scale swing, and the transistor and model values of the transimpedance, non
 bandwidth, input noise, swing and offset at code 32, each with the suffix `_range` or
 `_range_model`. None of these is a row.
 
-Fitted values (`signoff sim signoff/manpd.toml model --corner CORNER`, extracted core, on the
-commit dd8f8d3):
+Fitted values and the comparison come from the same sign-off run (commit 1511e94):
 
 | Parameter | typ | slow | fast |
 |---|---|---|---|
 | r2 (Ohm) | 2803 | 3073 | 2542 |
-| r2_c1 (1/V), r2_c2 (1/V^2) | 5.1e-4, -5.3e-4 | 8.1e-4, -5.7e-4 | 1.5e-3, -2.4e-3 |
-| boost (uA) | 302.9 | 208.2 | 436.8 |
-| vos_range (uV) | -38 | +56 | -50 |
-| load_r1_range (Ohm), load_r2_range (Ohm/A) | -5.86, 1995 | -7.44, 25576 | -5.61, 3883 |
-| gain_top_range, gain_bottom_range | 1568, 657 | 1543, 345 | 1531, 693 |
-| gbw_range (MHz) | 0.927 | 0.768 | 1.123 |
-| noise_stage2 (nV/sqrt(Hz)) | 531 | 457 | 618 |
+| r2_c1 (1/V), r2_c2 (1/V^2) | 5.1e-4, -5.3e-4 | 8.0e-4, -5.5e-4 | 1.5e-3, -2.4e-3 |
+| boost (uA) | 302.4 | 209.9 | 436.5 |
+| vos_range (uV) | -83 | +3 | -104 |
+| load_r1_range (Ohm), load_r2_range (Ohm/A) | -5.90, 2064 | -7.31, 24146 | -5.63, 3714 |
+| gain_top_range, gain_bottom_range | 1538, 646 | 1514, 350 | 1503, 690 |
+| gbw_range (MHz) | 0.928 | 0.769 | 1.125 |
+| noise_stage2 (nV/sqrt(Hz)) | 540 | 468 | 628 |
 
-Model against transistors in the same runs:
+Model against transistors in the same run:
 
 | Figure | typ | slow | fast |
 |---|---|---|---|
-| DC error, % of full scale | 0.0028 | 0.0125 | 0.0039 |
-| Transimpedance, transistors and model (kOhm) | 2.5104, 2.5104 | 2.7494, 2.7493 | 2.2782, 2.2782 |
-| Nonlinearity, transistors and model (%) | 0.026, 0.025 | 0.083, 0.092 | 0.016, 0.019 |
-| Bandwidth, transistors and model (kHz) | 1148, 1202 | 888, 953 | 1738, 1734 |
-| Input noise, transistors and model (nA rms) | 10.93, 10.96 | 10.08, 10.11 | 12.09, 12.12 |
-| Low swing, transistors and model (mV) | 0.02, 0.10 | 0.02, 0.10 | 0.44, 0.52 |
-| High swing, transistors and model (V) | 1.1761, 1.1761 | 1.0576, 1.0576 | 1.2903, 1.2902 |
-| Offset at code 32, transistors and model (mV) | -0.155, -0.155 | -0.103, -0.103 | -0.233, -0.233 |
+| DC error, % of full scale | 0.0029 | 0.0137 | 0.0038 |
+| Transimpedance, transistors and model (kOhm) | 2.5103, 2.5103 | 2.7494, 2.7494 | 2.2781, 2.2781 |
+| Nonlinearity, transistors and model (%) | 0.027, 0.025 | 0.080, 0.091 | 0.016, 0.019 |
+| Bandwidth, transistors and model (kHz) | 1141, 1203 | 878, 951 | 1731, 1731 |
+| Input noise, transistors and model (nA rms) | 11.01, 11.04 | 10.18, 10.21 | 12.15, 12.18 |
+| Low swing, transistors and model (mV) | 0.02, 0.10 | 0.02, 0.10 | 0.43, 0.51 |
+| High swing, transistors and model (V) | 1.1757, 1.1756 | 1.0569, 1.0569 | 1.2897, 1.2896 |
+| Offset at code 32, transistors and model (mV) | -0.199, -0.199 | -0.156, -0.156 | -0.291, -0.291 |
 
-The model's bandwidth in the range is 5 % high at typ and 7 % high at slow. Above the crossing,
+The model's bandwidth in the range is 5 % high at typ and 8 % high at slow. Above the crossing,
 the transistors' response dips and then rises again to about the low-frequency level near
 7 MHz. The two-pole model does not reproduce this, and the loop fit stops before that region.
 We take it for feedforward around the OTA, probably through M6b, but have not traced it.

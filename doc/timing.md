@@ -76,3 +76,9 @@ code (doc/failures.md).
 
 `signoff run signoff/manpd.toml -j 8` with the range took 20 min 36 s (116 CPU-minutes) on commit
 3e049ab.
+
+The clean-clone `.ci/run` with an empty HOME on commit 1511e94 (2026-12-25) took 18 min 31 s on
+8 cores and passed: the channel's 38 rows in 964 s, its four planted faults in 93 s, and the core's
+configuration. The SAR fault's logic bench had taken 476 s in the run before, because the model's
+range form slowed its cases with `out` on a rail (doc/failures.md), and takes 4 s since.
+`make model CORNER=typ` took 1 min 52 s in the same clone afterwards.
