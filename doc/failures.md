@@ -41,7 +41,7 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 ## 200 uA range
 
 - **The range block moved the 25 kOhm offset by 0.54 mV at 85 C.** With `range` low, the fast corner's dark output sat 0.54 mV below the same circuit without the block, and typical and slow did not move. The transmission gate that joins M6b's gate to the first-stage output (8 and 4 um at L = 0.13 um) leaked from M6b's gate, pulled to vdd, into that high-impedance node, where 12 nA is 0.5 mV at the input. At L = 0.5 um (4 and 2 um) the shift fell to 0.14 mV. These are operating points of the schematic core outside CI.
-- **M6 carried more current in the range than in the 25 kOhm range.** With 750 M6b fingers against a boost that came out at 342 uA (the sink's Early rise in the dark), M6 took 45 uA against 38.9 uA, so Vsg6 and the offset moved between the ranges. M6b now has 890 fingers, as many times M6's as the boost is times the sink, and M6 takes 38.8 uA in both.
+- **M6 carried more current in the range than in the 25 kOhm range.** With 750 M6b fingers against a boost that came out at 342 uA (the sink's Early rise in the dark), M6 took 45 uA against 38.9 uA, so Vsg6 and the offset moved between the ranges. M6b then got 890 fingers, as many times M6's as the boost was times the sink at typical, and M6 took 38.8 uA in both. After the boost chain changed (below), M6b has 873 fingers, the ratio at the slow corner.
 - **The offset in the 200 uA range drifted by 0.5 mV at slow.** With the code held, the offset moved by +0.52 mV from -20 to 85 C at the nominal sample (+0.54 mV for seed 30001), against +0.24 mV in the 25 kOhm range. The boost fell 1.4 % against the main sink over temperature, and M6 with it against the tail. We tried the boost's mirror chain four other ways (operating points of the schematic core at ss and 1.08 V, outside CI): NMOS at L = 8 um +0.65 mV, PMOS and NMOS at L = 8 um +0.88 mV, every device at the main sink's 0.25 uA finger with 1000 sink fingers of 1 x 8 um -0.04 mV, and that chain at four times its current +0.54 mV. The density-matched chain holds the drift, but its 8000 um2 of sink gate slows the boost's gate node, which gave 1.10 dB of peaking at fast (1.18 dB at four times the current, 1.49 dB with 200 pF more on the node), and its sink leaks 2.7 uA at 85 C in the 25 kOhm range. These runs held M6b at 890 fingers whatever the chain gave, which is likely why the long chains did worse.
 - **The boost's ratio to the main sink moved between corners.** A later look at each mirror stage (drift_range's deck on the extracted core at a fixed code) found that the offset in the range follows M6's share of the second-stage current, 0.018 mV per % of boost-to-sink ratio error at -20 C and 0.059 mV per % at 85 C at slow, so a fixed ratio error at slow turns into drift. The ratio against M6b's 890/101 was -4.1 and -5.5 % at slow (-20 and 85 C), +1.4 and -1.5 % at typ and +5.9 and +1.5 % at fast. Most of that spread came from MB1, whose drain sat at vdd less a PMOS Vsg (0.50 to 0.81 V over the corners) while the ibp diode sits at 0.28 to 0.34 V, and 1 to 2 % came from the enable switch in MB1's source. MB1 now has a cascode with its gate on vref, the enable is a PMOS in the common source of the PMOS mirror, that mirror is 4 um long, MB5 has 305 fingers so the boost stays near 340 uA, and M6b has 873 fingers, the ratio at slow. The spread fell to -1.2 to +4.3 %, and the drift at slow to +0.24 mV at the nominal sample. The density-matched chain of the entry above, rerun on the same deck, gave +0.49 mV and 0.70 dB, not the -0.04 mV of the schematic operating points.
 - **The cal bench stopped at slow.** With the first cut of the block in the top and `range` low, the cal bench at slow, sample 4, stopped with a timestep too small at 133.5 us, during the third trial, and the other 14 runs passed. The cause was not found. The stop did not come back in the 30 cal runs of the sign-off run at commit 3e049ab, whose netlist differs (the merged extraction draws other mismatch samples, and the boost chain changed).
