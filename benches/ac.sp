@@ -7,5 +7,6 @@ manpd transimpedance bandwidth
 .include cells/range.spice
 
 .param range_level = 0
+.param iph_full = 20u
 .include benches/ac_body.inc
 .end

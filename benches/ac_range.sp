@@ -7,5 +7,6 @@ manpd transimpedance bandwidth, 200 uA range
 .include cells/range.spice
 
 .param range_level = {vdd}
+.param iph_full = 200u
 .include benches/ac_body.inc
 .end

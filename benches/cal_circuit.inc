@@ -1,5 +1,7 @@
 * SUPPLY
-vsupply vdd 0 {vdd}
+* The channel powers up with the bench: a 4 us ramp, then reset is released 1 us after the
+* supply reaches its level.
+vsupply vdd 0 pwl(0 0 4u {vdd})
 
 .include benches/channel_sources.inc
 

@@ -3,7 +3,8 @@ vref_source vref_in 0 0.75
 rref vref_in vref 1k
 
 * PHOTODIODE, 2 PF AND 5 NA DARK CURRENT
-vcathode cathode 0 {vdd}
+* The cathode sits on the supply and follows its ramp.
+vcathode cathode vdd 0
 cdiode cathode pd 2p
 idark cathode pd 5n
 

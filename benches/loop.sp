@@ -1,6 +1,8 @@
 TIA loop gain broken at inn
 .include cells/bias.spice
 .include cells/core.spice
+.include cells/calsw.spice
+.include cells/latch.spice
 .include cells/range.spice
 
 .param range_level = 0

@@ -5,7 +5,7 @@ let ibias_ua = i(vibp) * 1e6
 echo "ibias_ua = $&ibias_ua"
 
 ac dec 50 1k 100meg
-let gain = -v(pd) / v(inn)
+let gain = -v(inn_return) / v(inn)
 let gain_db = db(gain)
 let phase_deg = 180 / pi * cph(gain)
 meas ac gbw_hz when gain_db=0

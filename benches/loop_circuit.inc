@@ -11,9 +11,13 @@ vref vref_src vss 0.75
 rref vref_src inp 1k
 
 * LOOP BREAK
-* A series source at the gate keeps the DC path, and the gate draws no current, so
-* -v(pd)/v(inn) is the loop gain.
-vinj inn pd dc 0 ac 1
+* A series source at the OTA gate keeps the DC path, and the gate draws no current, so
+* -v(inn_return)/v(inn) is the loop gain. S_in stays in the return path, closed as in the
+* follow phase and after calibration.
+xsw vdd vss pd inn_return inp follow short calsw
+vfollow follow vss {vdd}
+vshort short vss 0
+vinj inn inn_return dc 0 ac 1
 
 * CODE 32, CALIBRATION DONE
 vcode5 code5 vss {vdd}
@@ -29,7 +33,19 @@ xcore vdd vss inp inn pd out ibp ibz code0 code1 code2 code3 code4 code5 cal tri
 * 200 UA RANGE
 xrange vdd vss inp pd out trimb ibp range_sig range
 vrange range_sig vss {range_level}
+
+* LOADS OF THE TOP
+* The latch's 50 kOhm and 1 pF input network hangs on out, and the wire loads are those of
+* cells/manpd.spice.
+xlatch vdd vss out inp strobe cmp latch
+vstrobe strobe vss 0
 cout out vss 1p
+xw_out out vss cparasitic c=30f
+xw_vref inp vss cparasitic c=30f
+xw_pd pd vss cparasitic c=15f
+xw_inn inn_return vss cparasitic c=10f
+xw_ibp ibp vss cparasitic c=10f
+xw_ibz ibz vss cparasitic c=10f
 
 * RPPD SHEET
 * A row may set rsh_rppd to hold the fast MOS corner against high-sheet resistors.

@@ -1,16 +1,24 @@
 manpd reference start-up
 .include cells/bias.spice
+.include cells/core.spice
+.include cells/range.spice
 
 * SUPPLY
 * The dc value serves the operating point and the sweeps, the ramp serves the transient.
 vsupply vdd 0 dc {vdd} pwl(0 0 {ramp} {vdd})
 
-* REFERENCE AND CORE DIODES
+* REFERENCE INTO THE CORE
+* ibp and ibz feed the core's own diodes, with the gates of the tail, the sink, the DAC units and
+* the range's boost mirror on them, as in the channel. The OTA runs as a follower of the bench
+* reference, as after calibration.
 xbias vdd 0 ibp ibz bias
-xload_ibp ibp ibp 0 0 sg13_lv_nmos w=4u l=4u
-xload_ibz ibz ibz 0 0 sg13_lv_nmos w=4u l=4u
+xcore vdd 0 inp pd pd out ibp ibz 0 0 0 0 0 vdd 0 trima trimb core
+xrange vdd 0 inp pd out trimb ibp 0 range
+vref_source vref_in 0 0.75
+rref vref_in inp 1k
 xw_ibp ibp 0 cparasitic c=10f
 xw_ibz ibz 0 cparasitic c=10f
+cload out 0 1p
 
 * ZERO-CURRENT STATE
 .nodeset v(xbias.pg)={vdd} v(xbias.pc)={vdd} v(xbias.ng)=0 v(xbias.d1)=0 v(xbias.ns)=0 v(ibp)=0 v(ibz)=0

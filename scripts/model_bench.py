@@ -129,7 +129,7 @@ if ibias_ua < 0.3
   quit 1
 end
 ac dec 10 10 30meg
-let loop = -v(pd) / v(inn)
+let loop = -v(inn_return) / v(inn)
 let loop_real = real(loop)
 let loop_imag = imag(loop)
 wrdata loop_dark.txt loop_real loop_imag
@@ -150,7 +150,7 @@ echo "out_full = $&out_full"
 echo "i_sink = $&i_sink"
 echo "i_boost = $&i_boost"
 ac dec 10 10 30meg
-let loop = -v(pd) / v(inn)
+let loop = -v(inn_return) / v(inn)
 let loop_real = real(loop)
 let loop_imag = imag(loop)
 wrdata loop_full.txt loop_real loop_imag

@@ -13,6 +13,8 @@ DECK = """Second-stage and sink currents in the TIA loop
 .include {header}
 .include {netlist}
 {kit}.include {bias}
+.include {calsw}
+.include {latch}
 .include {range}
 .param range_level = {level}
 .include {circuit}
@@ -55,8 +57,10 @@ def current_sum(roles, role, instance="xcore"):
 def deck(header, netlist_path, netlist, wide_range=False):
     roles = core_roles(netlist)
     return DECK.format(header=header, netlist=netlist_path, bias=os.path.join(ROOT, "cells", "bias.spice"),
+                       calsw=os.path.join(ROOT, "cells", "calsw.spice"),
+                       latch=os.path.join(ROOT, "cells", "latch.spice"),
                        range=os.path.join(ROOT, "cells", "range.spice"), level="{vdd}" if wide_range else "0",
-                       kit=kit_cell("sg13g2_inv_1", netlist),
+                       kit=kit_cell("sg13g2_inv_1", netlist) + kit_cell("sg13g2_nand2_1", netlist),
                        circuit=os.path.join(ROOT, "benches", "loop_circuit.inc"),
                        m6=current_sum(roles, "m6"), sink=current_sum(roles, "sink"))
 
