@@ -13,7 +13,8 @@ from collections import namedtuple
 import numpy as np
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-CORNERS = ("typ", "slow", "fast")
+CORNERS = ("typ", "slow", "fast", "skew")
+LIGHT_CORNERS = ("typ", "slow", "fast")  # the crossings note measured light at these
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SPECIAL_SOURCES = {"model": "model vs extracted core", "logic": "RTL", "flow": "routed logic"}
 DPI = 100
@@ -344,9 +345,17 @@ def nonlinearity(current, out):
 
 
 # MODEL BENCH
-def read_model_bench(run_folder):
+def run_corners(config):
+    names = tuple(corner["name"] for corner in config["corner"])
+    unknown = [name for name in names if name not in CORNERS]
+    if unknown:
+        raise DatasheetError(f"the datasheet has no column for corner {', '.join(unknown)}")
+    return tuple(corner for corner in CORNERS if corner in names)
+
+
+def read_model_bench(run_folder, names=CORNERS):
     corners = {}
-    for corner in CORNERS:
+    for corner in names:
         folder = run_folder / "spec" / "model" / corner
         transistors = folder / "transistors"
         corners[corner] = {
@@ -540,7 +549,7 @@ def read_light_results(path):
         raise DatasheetError(f"{path}: the input-referred shift per uA at typ, slow and fast is not found")
     return {
         "title": title.group(1).strip(),
-        "slopes": dict(zip(CORNERS, (float(value) for value in slopes.groups()))),
+        "slopes": dict(zip(LIGHT_CORNERS, (float(value) for value in slopes.groups()))),
         "still": sorted({light for _, _, light, _, _ in lit if light < (moved[0] if moved else math.inf)}),
         "moved": moved,
         "step": max(steps),
@@ -589,7 +598,7 @@ def save(figure, path):
 def plot_dc_transfer(bench, path):
     plt = pyplot()
     figure, (top, bottom) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True, height_ratios=(3, 2))
-    traces = [(f"transistors, {corner}", bench[corner]["transfer"], "-") for corner in CORNERS]
+    traces = [(f"transistors, {corner}", bench[corner]["transfer"], "-") for corner in CORNERS if corner in bench]
     traces.append(("model, typ", bench["typ"]["model_transfer"], "--"))
     for label, (current, out), style in traces:
         top.plot(current * 1e6, out, style, label=label)
@@ -604,7 +613,7 @@ def plot_dc_transfer(bench, path):
 def plot_transimpedance(bench, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    for corner in CORNERS:
+    for corner in (corner for corner in CORNERS if corner in bench):
         frequency, magnitude = bench[corner]["response"]
         axes.semilogx(frequency, magnitude / 1e3, label=corner)
     axes.axvline(150e3, color="grey", linestyle=":", label="150 kHz")
@@ -617,7 +626,7 @@ def plot_transimpedance(bench, path):
 def plot_input_noise(bench, path):
     plt = pyplot()
     figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    for corner in CORNERS:
+    for corner in (corner for corner in CORNERS if corner in bench):
         frequency, density = bench[corner]["noise"]
         axes.loglog(frequency, density * 1e12, label=corner)
     from matplotlib.ticker import ScalarFormatter
@@ -675,7 +684,7 @@ def rows_table(runs, locked):
             lines.append([f"`{row.name}`", f"{about} ({unit})", limit,
                           *(result["cells"][corner] for corner in CORNERS), result["status"], result["source"],
                           f"{run['name']} sign-off"])
-    return table(["Row", "Figure", "Limit", "typ", "slow", "fast", "Status", "Source", "Run"], lines)
+    return table(["Row", "Figure", "Limit", *CORNERS, "Status", "Source", "Run"], lines)
 
 
 RANGE_PAIRS = [
@@ -885,7 +894,8 @@ def write_document(path, context):
         table(["Corner", "Rf (kOhm)", "Gain-bandwidth (MHz)", "Trim LSB (mV)"],
               [[corner, significant(context["bench"][corner]["parameters"]["rf"] / 1e3),
                 significant(context["bench"][corner]["parameters"]["gbw"] / 1e6, 3),
-                significant(abs(context["bench"][corner]["parameters"]["trim_bit0"]) * 1e3, 3)] for corner in CORNERS]),
+                significant(abs(context["bench"][corner]["parameters"]["trim_bit0"]) * 1e3, 3)]
+               for corner in CORNERS if corner in context["bench"]]),
         "",
         "## Calibration",
         "",
@@ -943,7 +953,7 @@ def build_datasheet(build, doc, root=ROOT):
     runs = [read_run(root / "signoff" / "manpd.toml", build, root), read_run(root / "signoff" / "core.toml", build, root)]
     channel, core = runs
 
-    bench = read_model_bench(channel["folder"])
+    bench = read_model_bench(channel["folder"], run_corners(channel["config"]))
     model = read_model_results(build / "model")
     sample, trace_path = first_trace(channel["folder"] / "spec" / "cal")
     trace = read_trace(trace_path)

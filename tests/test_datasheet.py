@@ -48,7 +48,8 @@ def test_channel_configuration_reads():
 # KNOWN RUN
 def test_known_run():
     results = run_case()
-    assert results["offset"]["cells"] == {"typ": "-0.290 to +0.200", "slow": "-0.360 to +0.160", "fast": "n/a"}
+    assert results["offset"]["cells"] == {"typ": "-0.290 to +0.200", "slow": "-0.360 to +0.160", "fast": "n/a",
+                                          "skew": "n/a"}
     assert results["margin"]["cells"]["typ"] == "70.5"
     assert results["margin"]["cells"]["slow"] == "67.3"
     assert results["step"]["cells"]["slow"] == "0.31"
@@ -60,7 +61,7 @@ def test_known_run():
 
 def test_pending_row_reads_not_measured():
     result = run_case()["agreement"]
-    assert result["cells"] == {"typ": "not measured", "slow": "not measured", "fast": "n/a"}
+    assert result["cells"] == {"typ": "not measured", "slow": "not measured", "fast": "n/a", "skew": "n/a"}
     assert result["status"] == "not measured, pending"
 
 
@@ -173,3 +174,14 @@ def test_channel_configuration_holds_every_range_pair():
     names = {entry.name for entry in config["rows"]}
     for _, *pair in datasheet.RANGE_PAIRS:
         assert set(pair) <= names
+
+
+# CORNERS
+def test_corners_follow_the_configuration():
+    config = {"corner": [{"name": "skew"}, {"name": "typ"}]}
+    assert datasheet.run_corners(config) == ("typ", "skew")
+
+
+def test_unknown_corner_fails():
+    with pytest.raises(datasheet.DatasheetError, match="no column for corner hot"):
+        datasheet.run_corners({"corner": [{"name": "typ"}, {"name": "hot"}]})
