@@ -35,4 +35,15 @@ XM6B out m6b_gate vdd vdd sg13_lv_pmos w=873u l=2u ng=873
 XGN trimb range m6b_gate vss sg13_lv_nmos w=2u l=0.5u         ; joins the gate to the first stage
 XGP trimb range_n m6b_gate vdd sg13_lv_pmos w=4u l=0.5u
 XGOFF m6b_gate range vdd vdd sg13_lv_pmos w=0.5u l=1u         ; pulls the gate up in the 25 kOhm range
+
+* M6B MILLER CAPACITOR
+* M6b's 1746 um2 of gate far outweighs Cc, so driven through Rz and the gate switch alone the
+* output stage turns inductive, and at full scale and -20 C the output resonates near 5 MHz
+* (2.4 dB of peaking at slow). A capacitor of its own from out to M6b's gate damps it. In the
+* 25 kOhm range both of its plates sit on out, so it loads nothing there.
+XCB out miller_b cap_cmim w=36.5u l=36.5u                       ; 2 pF
+XCBN miller_b range m6b_gate vss sg13_lv_nmos w=4u l=0.13u      ; joins it to M6b's gate
+XCBP miller_b range_n m6b_gate vdd sg13_lv_pmos w=8u l=0.13u
+XCON miller_b range_n out vss sg13_lv_nmos w=1u l=0.13u         ; parks it on out
+XCOP miller_b range out vdd sg13_lv_pmos w=2u l=0.13u
 .ends

@@ -38,6 +38,9 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **The dac bench needed gmin stepping at every code.** Each point of a DC sweep over the 64 codes fell back to dynamic gmin stepping, so a run took 45 s to 10 minutes, and one slow sample converged only through ngspice's transient operating point. A first transient version with slow code ramps stopped with a timestep too small, which ngspice laid at the reference's d1 node. The reference was not the cause: its local loop has 57 to 64 degrees of margin, and the failure stayed with ideal bias sources. Both symptoms went away when the DAC's complement inverters were replaced by ideal ones in a trial copy, so they come from the inverters sitting mid-rail. The bench now counts the code up in time with 2 ns edges, as the logic drives it. It gives the DC sweep's figures to four digits (step error 0.2326 LSB at slow, seed 2) in 36 s a run.
 - **Loop and noise benches lost their device probes on the extracted core.** Magic names the drawn devices X0, X1 and so on, so `@n.xcore.xota.xm6...` no longer existed and the noise shares found no device of the pair. The shares and the M6 and sink currents now find their devices by connection (scripts/core_roles.py): the pair by its gates on inn and inp, M6 by its gate on trimb and drain on out, and Rf as the rppd chain from pd to out, which the layout folds into two strips. The currents moved to the stage command bench, which writes its own operating-point deck from the netlist that signoff hands it.
 
+- **The loop bench read the margin 2 degrees high.** It loaded `out` with 1 pF alone, while the top also hangs the latch's 50 kOhm and 1 pF input network, S_in and the wire loads on the loop. With them (benches/loop_circuit.inc now holds the latch, the calibration switches in their follow state and the wire loads of cells/manpd.spice) the margin at slow and 20 uA fell from 65.7 to 63.6 degrees, and at typ from 69.0 to 67.4 degrees (signoff sim at each corner on the extracted core, 2026-12-25). Every corner and crossing still holds 60 degrees.
+- **The ac bench saw only the dark loop.** At 20 uA the second stage runs at its lowest current, and the peaking at slow rose from 0 to 0.41 dB there. The ac benches now take the response in the dark and at full scale and hold the worse of each figure.
+
 ## 200 uA range
 
 - **The range block moved the 25 kOhm offset by 0.54 mV at 85 C.** With `range` low, the fast corner's dark output sat 0.54 mV below the same circuit without the block, and typical and slow did not move. The transmission gate that joins M6b's gate to the first-stage output (8 and 4 um at L = 0.13 um) leaked from M6b's gate, pulled to vdd, into that high-impedance node, where 12 nA is 0.5 mV at the input. At L = 0.5 um (4 and 2 um) the shift fell to 0.14 mV. These are operating points of the schematic core outside CI.
@@ -48,6 +51,8 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **The planted model fault lost its figure.** With the block in the top, the model bench on the copy with inn and pd swapped printed no open-loop swing at slow, so the fault gave an error there and no row went from pass to fail. In that wiring the OTA input sits on pd alone, and with S_in open in the swing step nothing holds it, so the operating point has no solution. The swing step now holds pd near vref through 10 MOhm, which moves no figure of the real wiring (model_agreement 0.0032 % at typ before and after) and gives the faulted copy a failing figure (113.6 % at slow).
 - **CI time.** The range rows without the cal runs in the range took the clean-clone CI to 30 min 7 s. Magic writes every finger and every dummy of the drawn core as a device of its own (945 MOS devices against 407 in the schematic), and the PSP evaluation of those devices took 85 % of a cal run. The benches now take the extraction with parallel fingers merged into one device with m set to their count and the 212 dummies whose four terminals share one net dropped (scripts/reduce_extracted.py, 422 devices). The transimpedance bandwidth at typ is 1464.17 kHz with either netlist, and a cal run at slow fell from about 6 minutes to under 3 with eight runs sharing the machine.
 - **A faster cal bench made the latch decide wrongly.** With the clock as a smooth square wave (tanh of a sine) and chgtol at 0.1 pC, a cal run at typ took 94 s against 370 s and gave the same code and offsets. At slow, sample 2, the search then ended on code 36 and -2.67 mV: at the fourth strobe `out` was 366 mV below `vref` and the latch still returned 1. chgtol had taken the latch's femtofarad nodes out of the step control, and gear with a step far above the regeneration time constant can settle an unstable node on the wrong side. With the default chgtol the same run gave code 32. The bench keeps its 2 ns clock edges and the default chgtol.
+
+- **The 200 uA range peaked by 2.4 dB at full scale.** Once the ac_range bench also ran at 200 uA, the response at slow rose 2.44 dB above its low-frequency value near 4.7 MHz, and the cold crossings gave 1.47 to 2.26 dB (ff and ss MOS at -20 C). The loop itself kept 86 degrees of margin at its crossover, but past it the output stage turned inductive. M6b's gate is far larger than Cc and reaches the first stage only through Rz and the long gate switch, so the Miller capacitor no longer holds M6b's gate to `out` and the output resonates with its load. We tried three changes at slow on the extracted core (signoff sim ac_range, 2026-12-25). The gate switch four times wider gave 1.64 dB, and an RC snubber of 3 kOhm and 5 pF on `out` gave 1.38 dB. A capacitor from `out` to M6b's gate gave 0.03 dB, but fixed to the gate it loaded `out` in the 25 kOhm range and took that range's margin to 60.1 degrees. The capacitor (2 pF of cmim) is now switched to M6b's gate with the range and parked on `out` otherwise. The range's peaking is 0 to 0.05 dB at every corner and cold crossing, its bandwidth at slow went from 877 to 564 kHz, and the 25 kOhm range's figures did not move (63.57 against 63.60 degrees at slow).
 
 ## Model
 
