@@ -4,6 +4,7 @@ import re
 # devices X0, X1 ... while the schematic keeps xota.xm6 and the like.
 RAILS = ("vdd", "vss")
 MOS = {"sg13_lv_nmos": "nmos", "sg13_lv_pmos": "pmos"}
+MOS_ROLES = ("pair", "load", "m6", "sink", "tail", "ibp_diode", "ibz_diode", "dac", "dummy")
 
 
 class NetlistError(Exception):
@@ -112,11 +113,13 @@ def role(leaf, feedback=()):
             return "load"
         if MOS[model] == "pmos" and gate == "trimb" and "out" in ends:
             return "m6"
+        # Magic writes a finger's drain and source in either order, so a diode is known by
+        # its gate net at either end of the channel.
         if MOS[model] == "nmos" and gate == "ibp":
             if "out" in ends:
                 return "sink"
-            return "ibp_diode" if drain == "ibp" else "tail"
-        if MOS[model] == "nmos" and gate == "ibz" and drain == "ibz":
+            return "ibp_diode" if "ibp" in ends else "tail"
+        if MOS[model] == "nmos" and gate == "ibz" and "ibz" in ends:
             return "ibz_diode"
         return "dac"
     if model == "rppd":

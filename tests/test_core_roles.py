@@ -34,6 +34,13 @@ def test_extracted_roles_follow_the_connections():
     assert found == expected
 
 
+def test_diode_fingers_with_drain_and_source_swapped_keep_their_role():
+    text = (CASES / "core_roles" / "extracted.spice").read_text().replace(
+        "X9 ibp ibp vss", "X9 vss ibp ibp").replace("X10 ibz ibz vss", "X10 vss ibz ibz")
+    found = core_roles.core_roles(text)
+    assert found["x9"] == "ibp_diode" and found["x10"] == "ibz_diode"
+
+
 def test_inner_devices_of_a_kit_cell_take_its_role():
     found = roles("schematic.spice")
     assert core_roles.role_of("xdac.xi0.xn0.nsg13_lv_nmos", found) == "dac"
