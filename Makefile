@@ -61,8 +61,9 @@ layout:
 
 # EXTRACTED CORE FOR THE CHANNEL BENCHES
 # Magic's netlist (from the core's own configuration) has a device for every finger and dummy.
-# The channel benches take it with parallel fingers merged, which halves the devices and the
-# run time of every bench on the core.
+# The channel benches take it with the shorted dummies dropped, which removes 212 of 945 devices.
+# Matched fingers stay separate because the kit draws one width offset per instance, whatever
+# its m. Pass --merge ROLE to the script for devices that no mismatch figure reads.
 extract: layout
 	signoff extract signoff/core.toml core
 	cp build/extracted/core.spice build/extracted/core_magic.spice

@@ -1,19 +1,24 @@
 #!/usr/bin/env python3
-"""Merge parallel MOS fingers of Magic's flat extraction and drop fully shorted dummies.
+"""Drop the shorted dummies of Magic's flat extraction and merge the fingers that no mismatch figure reads.
 
-Fingers that share all four nets become one device with m set to their count and the mean of
-their junction areas, which simulates exactly as the separate fingers do. The kit draws the width
-and length offsets of mismatch once for the m copies, so a merged device carries somewhat more
-mismatch than its separate fingers would; its threshold and mobility terms scale with m.
+The kit draws the width and length offsets of mismatch once per instance and does not scale them
+by m, so fingers merged as m copies would share one finger's width error. Every finger keeps its
+own device, as Magic writes it, unless its role (scripts/core_roles.py, found from the
+connections) is one that --merge names. Fingers of such a role that share all four nets become
+one device with m set to their count and the mean of their junction areas. Dummies are merged
+always, and devices with all four terminals on one net are dropped. Every other line is kept.
 """
 import argparse
 import re
 import sys
 
+from core_roles import MOS_ROLES, role
+
 SUFFIX = {"t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 NUMBER = re.compile(r"^([-+]?[0-9]*\.?[0-9]+(?:[eE][-+]?[0-9]+)?)(meg|[tgkmunpf])?$", re.IGNORECASE)
 MOS = re.compile(r"^sg13_(lv|hv)_(nmos|pmos)$")
 AREAS = ("ad", "as", "pd", "ps")
+ALWAYS_MERGED = ("dummy",)
 
 
 def value(text, where):
@@ -25,8 +30,12 @@ def value(text, where):
 
 def parse_device(line, number):
     fields = line.split()
-    if len(fields) < 6 or not MOS.match(fields[5]):
+    models = [index for index, field in enumerate(fields) if MOS.match(field)]
+    if not models:
         return None
+    if models != [5]:
+        raise ValueError(f"line {number}: {fields[0]} has {models[0] - 1} nets before {fields[models[0]]}, "
+                         "a MOS device needs four")
     params = {}
     for item in fields[6:]:
         if "=" not in item:
@@ -36,81 +45,114 @@ def parse_device(line, number):
     for key in ("w", "l"):
         if key not in params:
             raise ValueError(f"line {number}: MOS device without {key}")
-    return {"name": fields[0], "nets": fields[1:5], "model": fields[5], "params": params, "line": number}
+    if "m" in params:
+        raise ValueError(f"line {number}: Magic's netlist is not expected to carry m")
+    return {"name": fields[0], "nets": fields[1:5], "model": fields[5], "params": params, "line": number,
+            "text": line}
 
 
 def merge(devices):
+    if len(devices) == 1:
+        return devices[0]["text"]
     first = devices[0]
     drain, gate, source, bulk = first["nets"]
     total = {key: 0.0 for key in AREAS}
     for device in devices:
-        d = device["nets"][0]
         params = device["params"]
         where = f"line {device['line']}"
-        flipped = d != drain
+        flipped = device["nets"][0].lower() != drain.lower()
         total["ad"] += value(params.get("as" if flipped else "ad", "0"), where)
         total["as"] += value(params.get("ad" if flipped else "as", "0"), where)
         total["pd"] += value(params.get("ps" if flipped else "pd", "0"), where)
         total["ps"] += value(params.get("pd" if flipped else "ps", "0"), where)
     count = len(devices)
-    rest = [f"{key}={text}" for key, text in first["params"].items() if key not in AREAS + ("m",)]
+    rest = [f"{key}={text}" for key, text in first["params"].items() if key not in AREAS]
     areas = " ".join(f"{key}={total[key] / count:.6g}" for key in AREAS)
     return f"{first['name']} {drain} {gate} {source} {bulk} {first['model']} {areas} {' '.join(rest)} m={count}"
 
 
-def reduce(lines):
+def reduce(lines, merged_roles=()):
+    unknown = sorted(set(merged_roles) - set(MOS_ROLES))
+    if unknown:
+        raise ValueError(f"no such role: {', '.join(unknown)} (roles are {', '.join(MOS_ROLES)})")
+    mergeable = set(merged_roles) | set(ALWAYS_MERGED)
+
     out = []
     groups = {}
-    order = []
-    dropped = 0
-    kept = 0
+    inside = False
+    count = {"in": 0, "dropped": 0, "fingers": 0, "merged": 0, "out": 0}
     for number, raw in enumerate(lines, 1):
         line = raw.rstrip("\n")
         if line.startswith("+"):
             raise ValueError(f"line {number}: continuation lines are not expected in Magic's netlist")
+        keyword = line.split()[0].lower() if line.split() else ""
+        if keyword == ".subckt":
+            inside = True
+        elif keyword == ".ends":
+            if not inside:
+                raise ValueError(f"line {number}: .ends without .subckt")
+            inside = False
+            groups.clear()
         device = parse_device(line, number) if line[:1] in ("X", "x") else None
         if device is None:
-            if line.lower().startswith(".ends"):
-                out.extend(merge(groups[key]) for key in order)
-                groups.clear()
-                order.clear()
             out.append(line)
             continue
-        kept += 1
-        drain, gate, source, bulk = device["nets"]
+        if not inside:
+            raise ValueError(f"line {number}: {device['name']} lies outside a subcircuit")
+
+        count["in"] += 1
+        nets = [net.lower() for net in device["nets"]]
+        drain, gate, source, bulk = nets
         if drain == gate == source == bulk:
-            dropped += 1
+            count["dropped"] += 1
             continue
-        if "m" in device["params"]:
-            raise ValueError(f"line {number}: Magic's netlist is not expected to carry m")
-        shape = tuple(sorted((k, v) for k, v in device["params"].items() if k not in AREAS))
+        found = role({"path": device["name"].lower(), "model": device["model"], "nodes": nets})
+        if found not in mergeable:
+            out.append([device])
+            continue
+
+        # MERGED FINGERS
+        shape = tuple(sorted((key, text) for key, text in device["params"].items() if key not in AREAS))
         key = (device["model"], tuple(sorted((drain, source))), gate, bulk, shape)
-        if key not in groups:
-            groups[key] = []
-            order.append(key)
-        groups[key].append(device)
-    if groups:
+        if key in groups:
+            groups[key].append(device)
+        else:
+            groups[key] = [device]
+            out.append(groups[key])
+    if inside:
         raise ValueError("the netlist ends inside a subcircuit")
-    return out, kept, dropped
+    if not count["in"]:
+        raise ValueError("the netlist holds no MOS device")
+
+    text = [entry if isinstance(entry, str) else merge(entry) for entry in out]
+    merged = [entry for entry in out if not isinstance(entry, str) and len(entry) > 1]
+    count["fingers"] = sum(len(entry) for entry in merged)
+    count["merged"] = len(merged)
+    count["out"] = sum(1 for entry in out if not isinstance(entry, str))
+    return text, count
 
 
 def main():
-    parser = argparse.ArgumentParser(description=__doc__)
+    parser = argparse.ArgumentParser(description=__doc__.splitlines()[0])
     parser.add_argument("netlist", help="flat netlist written by signoff extract")
     parser.add_argument("output")
+    parser.add_argument("--merge", action="append", default=[], metavar="ROLE",
+                        help=f"merge the parallel fingers of this role too ({', '.join(MOS_ROLES)})")
     args = parser.parse_args()
     try:
         with open(args.netlist) as handle:
             lines = handle.readlines()
-        out, kept, dropped = reduce(lines)
+        out, count = reduce(lines, args.merge)
     except (OSError, ValueError) as error:
         sys.exit(f"reduce_extracted: {error}")
-    merged = sum(1 for line in out if line[:1] in ("X", "x") and MOS.match((line.split() + [""] * 6)[5]))
-    header = [f"* generated by scripts/reduce_extracted.py from {args.netlist}",
-              f"* {kept} MOS devices in, {dropped} shorted dummies dropped, {merged} devices out; capacitors kept"]
+
+    roles = ", ".join(sorted(set(args.merge) | set(ALWAYS_MERGED)))
+    summary = (f"{count['in']} MOS devices in, {count['dropped']} shorted dummies dropped, "
+               f"{count['fingers']} fingers merged into {count['merged']} ({roles}), {count['out']} out")
+    header = [f"* generated by scripts/reduce_extracted.py from {args.netlist}", f"* {summary}; capacitors kept"]
     with open(args.output, "w") as handle:
         handle.write("\n".join(header + out) + "\n")
-    print(f"reduce_extracted: {kept} MOS devices in, {dropped} dummies dropped, {merged} out")
+    print(f"reduce_extracted: {summary}")
 
 
 if __name__ == "__main__":
