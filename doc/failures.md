@@ -47,6 +47,7 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **The cal bench stopped at slow.** With the first cut of the block in the top and `range` low, the cal bench at slow, sample 4, stopped with a timestep too small at 133.5 us, during the third trial, and the other 14 runs passed. The cause was not found. The stop did not come back in the 30 cal runs of the sign-off run at commit 3e049ab, whose netlist differs (the merged extraction draws other mismatch samples, and the boost chain changed).
 - **The planted model fault lost its figure.** With the block in the top, the model bench on the copy with inn and pd swapped printed no open-loop swing at slow, so the fault gave an error there and no row went from pass to fail. In that wiring the OTA input sits on pd alone, and with S_in open in the swing step nothing holds it, so the operating point has no solution. The swing step now holds pd near vref through 10 MOhm, which moves no figure of the real wiring (model_agreement 0.0032 % at typ before and after) and gives the faulted copy a failing figure (113.6 % at slow).
 - **CI time.** The range rows without the cal runs in the range took the clean-clone CI to 30 min 7 s. Magic writes every finger and every dummy of the drawn core as a device of its own (945 MOS devices against 407 in the schematic), and the PSP evaluation of those devices took 85 % of a cal run. The benches now take the extraction with parallel fingers merged into one device with m set to their count and the 212 dummies whose four terminals share one net dropped (scripts/reduce_extracted.py, 422 devices). The transimpedance bandwidth at typ is 1464.17 kHz with either netlist, and a cal run at slow fell from about 6 minutes to under 3 with eight runs sharing the machine.
+- **Merged fingers widened the mismatch spread.** The kit draws the width and length offsets once per instance and does not scale them by m, so the merged extraction gave each matched device one finger's width error on all its fingers. Over 16 seeds at slow the drift reached 0.561 mV with a sigma of 0.131 mV, against 0.278 mV and 0.058 mV on Magic's netlist. The reducer now keeps every matched finger separate and drops only the shorted dummies (doc/extraction.md), which doubles the run time of a cal run (doc/timing.md).
 - **A faster cal bench made the latch decide wrongly.** With the clock as a smooth square wave (tanh of a sine) and chgtol at 0.1 pC, a cal run at typ took 94 s against 370 s and gave the same code and offsets. At slow, sample 2, the search then ended on code 36 and -2.67 mV: at the fourth strobe `out` was 366 mV below `vref` and the latch still returned 1. chgtol had taken the latch's femtofarad nodes out of the step control, and gear with a step far above the regeneration time constant can settle an unstable node on the wrong side. With the default chgtol the same run gave code 32. The bench keeps its 2 ns clock edges and the default chgtol.
 
 ## Model

@@ -82,3 +82,22 @@ The clean-clone `.ci/run` with an empty HOME on commit 1511e94 (2026-12-25) took
 configuration. The SAR fault's logic bench had taken 476 s in the run before, because the model's
 range form slowed its cases with `out` on a rail (doc/failures.md), and takes 4 s since.
 `make model CORNER=typ` took 1 min 52 s in the same clone afterwards.
+
+## Separate fingers in the reduced extraction
+
+The reducer now keeps every finger of the core's matched devices as Magic writes it and drops
+only the shorted dummies (doc/extraction.md). It takes Magic's 945 MOS devices in and writes 732,
+against 422 with merged fingers. The cal deck then holds 851 MOS devices, 732 of them in the
+core, against 541 with merged fingers and 1064 with Magic's netlist.
+
+`signoff sim signoff/manpd.toml cal --corner slow --samples 2 --seed 1 -j 2 --out build/cal_time`
+at commit 6065d95 (2026-12-25) took 6 min 39 s of wall time for seeds 10001 and 10002. Measured
+from each run's deck to its log, the runs took 387 s and 397 s. A short stage bench ran beside
+them for 11 s, and two other workers shared the machine. Both parts ended on code 30 to 34 with
+-0.45 and +0.11 mV after trim and done at cycle 387.
+
+That is about twice the 160 to 190 s of a cal run on the merged netlist, and within the 8 minutes
+that the CPU budget allows a cal run. The 30 cal runs of the sign-off (15 in each range) would
+take about 108 CPU-minutes more than before, which would bring the clean-clone `.ci/run` of
+18 min 31 s to about 32 minutes on 8 cores, past its 30, before the other benches on the core
+are counted. This is an estimate, and the sign-off was not run on the new netlist.
