@@ -44,8 +44,15 @@ module manpd_cal (
   logic [5:0] phase;       // cycle within the trial
   logic [5:0] trial_bit;   // one-hot, bit under test
   logic [5:0] phase_next;
+  logic [1:0] done_late;   // done as the first range stage saw it
+  logic       restart;
 
   assign phase_next = phase + 6'd1;
+
+  // A range change restarts the search only when it reached the first synchroniser stage before
+  // done rose, or while a restart was on its way. After done the code is held, because a range
+  // change is made under light and a new search would take the photocurrent for offset.
+  assign restart = range_edge && !done_late[1];
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -57,8 +64,9 @@ module manpd_cal (
       short     <= 1'b0;
       strobe    <= 1'b0;
       done      <= 1'b0;
-    end else if (range_edge) begin
-      // A range change restarts the search at the third rising edge after it, and done follows at the 388th.
+      done_late <= 2'b00;
+    end else if (restart) begin
+      // The restart takes effect at the third rising edge after the change, and done follows at the 388th.
       phase     <= 6'd0;
       trial_bit <= 6'b100000;
       code      <= 6'b100000;
@@ -67,20 +75,24 @@ module manpd_cal (
       short     <= 1'b0;
       strobe    <= 1'b0;
       done      <= 1'b0;
-    end else if (!done) begin
-      if (trial_bit == 6'd0) begin
-        cal  <= 1'b0;
-        done <= 1'b1;
-      end else begin
-        phase  <= phase_next;
-        follow <= ~phase_next[5];
-        short  <= phase_next[5];
-        strobe <= &phase_next;
+      done_late <= 2'b00;
+    end else begin
+      done_late <= {done_late[0], done};
+      if (!done) begin
+        if (trial_bit == 6'd0) begin
+          cal  <= 1'b0;
+          done <= 1'b1;
+        end else begin
+          phase  <= phase_next;
+          follow <= ~phase_next[5];
+          short  <= phase_next[5];
+          strobe <= &phase_next;
 
-        // cmp is held by the latch's SR stage through the strobe cycle, so it is taken without a synchroniser.
-        if (&phase) begin
-          code      <= (cmp ? code : code & ~trial_bit) | (trial_bit >> 1);
-          trial_bit <= trial_bit >> 1;
+          // cmp is held by the latch's SR stage through the strobe cycle, so it is taken without a synchroniser.
+          if (&phase) begin
+            code      <= (cmp ? code : code & ~trial_bit) | (trial_bit >> 1);
+            trial_bit <= trial_bit >> 1;
+          end
         end
       end
     end

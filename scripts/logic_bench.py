@@ -22,9 +22,9 @@ OSDI = ROOT / "build" / "model" / "manpd.osdi"
 BITS = 6
 TRIM = tuple(f"trim_bit{bit}" for bit in range(BITS))
 PARAMETERS = ("vos_zero",) + TRIM + ("trim_centre",)
-RANGE_COLUMNS = ("range", "range_edge")
+RANGE_COLUMNS = ("range", "range_edge", "range_width")
 FIGURES = ("finished", "cycles_to_done", "code", "offset_after_mv")
-RESTART_FIGURES = ("done_before_restart", "done_at_restart", "restart_code", "change_to_done")
+CHANGE_FIGURES = ("done_before_edge", "done_after_edge", "code_after_edge", "change_to_done", "lines_moved")
 PROCESSES = 2
 TOOLS = ("ngspice", "iverilog", "vvp")
 
@@ -44,6 +44,15 @@ class Case:
     parameters: dict                      # channel model
     range: int                            # level at the reset release
     range_edge: int | None                # cycles from the release to the range change
+    range_width: int | None = None        # cycles until range returns, for a pulse
+
+    @property
+    def changes(self):
+        if self.range_edge is None:
+            return ()
+        if self.range_width is None:
+            return (self.range_edge,)
+        return (self.range_edge, self.range_edge + self.range_width)
 
 
 # CASES
@@ -85,6 +94,11 @@ def read_cases(path):
         edge = fields.pop("range_edge")
         if edge and not (edge.isdigit() and int(edge) > 0):
             raise BenchError(f"{path}:{number}: range_edge = {edge!r} is not a whole number of cycles above 0")
+        width = fields.pop("range_width")
+        if width and not (width.isdigit() and int(width) > 0):
+            raise BenchError(f"{path}:{number}: range_width = {width!r} is not a whole number of cycles above 0")
+        if width and not edge:
+            raise BenchError(f"{path}:{number}: range_width is given without range_edge")
 
         parameters = {}
         for key, text in fields.items():
@@ -98,7 +112,7 @@ def read_cases(path):
         # The search assumes that a higher code lowers out and the centring unit raises it.
         if any(parameters[key] >= 0 for key in TRIM) or parameters["trim_centre"] <= 0:
             raise BenchError(f"{path}:{number}: trim bits must be negative and trim_centre positive")
-        cases.append(Case(name, parameters, int(level), int(edge) if edge else None))
+        cases.append(Case(name, parameters, int(level), int(edge) if edge else None, int(width) if width else None))
 
     if not cases:
         raise BenchError(f"{path} lists no case")
@@ -120,18 +134,52 @@ def expected_code(parameters):
 
 
 # EXPECTED TIMING
-def expected_timing(range_edge):
-    """Cycles from the reset release to the first done, and done's level when a range change takes effect."""
-    if range_edge is None:
-        return CYCLES_TO_DONE, None
-    if range_edge + RANGE_CYCLES <= CYCLES_TO_DONE:
-        return range_edge + CHANGE_TO_DONE, 0
-    return CYCLES_TO_DONE, 1
+# A change at cycle c falls between rising edges c and c + 1 after the release. It restarts the
+# search at edge c + 3 when done was still low after edge c, or when a restart lands at edge
+# c + 1 or c + 2. Otherwise the code and done are held.
+def search_starts(changes):
+    """Rising edges at which trial cycle 0 of each search falls."""
+    starts = [SYNC_CYCLES]
+    for change in changes:
+        pending = starts[-1] > change
+        done = change >= starts[-1] + SEARCH_CYCLES
+        if pending or not done:
+            starts.append(change + RANGE_CYCLES)
+    return starts
 
 
-def run_cycles(range_edge):
-    last_done = CYCLES_TO_DONE if range_edge is None else range_edge + CHANGE_TO_DONE
-    return last_done + RUN_MARGIN
+def done_rises(starts):
+    """Edges at which done rises. A restart on the edge of done comes first."""
+    ends = [start + SEARCH_CYCLES for start in starts]
+    return [end for end, following in zip(ends, starts[1:] + [math.inf]) if end < following]
+
+
+def done_after(starts, edge):
+    start = max(start for start in starts if start <= edge)
+    return int(edge >= start + SEARCH_CYCLES)
+
+
+def expected_timing(changes):
+    """Cycles from the release to the first done, and what the last range change should leave."""
+    starts = search_starts(changes)
+    first_done = done_rises(starts)[0]
+    if not changes:
+        return first_done, None
+    last = changes[-1]
+    restarted = starts[-1] == last + RANGE_CYCLES
+    return first_done, {
+        "done_before_edge": done_after(starts, last + RANGE_CYCLES - 1),
+        "done_after_edge": done_after(starts, last + RANGE_CYCLES),
+        "code_after_edge": START_CODE if restarted else None,
+        "change_to_done": CHANGE_TO_DONE if restarted else 0,
+        "restarts": len(starts) - 1,
+    }
+
+
+def run_cycles(changes):
+    starts = search_starts(changes)
+    last_event = max([starts[-1] + SEARCH_CYCLES] + [change + RANGE_CYCLES for change in changes])
+    return last_event + RUN_MARGIN
 
 
 # FIGURES
@@ -165,12 +213,12 @@ def whole(figures, name):
 
 
 def figures_of(case):
-    return FIGURES + (RESTART_FIGURES if case.range_edge is not None else ())
+    return FIGURES + (CHANGE_FIGURES if case.changes else ())
 
 
 def judge(case, figures):
     want = expected_code(case.parameters)
-    want_cycles, want_before = expected_timing(case.range_edge)
+    want_cycles, want_change = expected_timing(case.changes)
     finished = whole(figures, "finished")
     cycles = whole(figures, "cycles_to_done")
     code = whole(figures, "code")
@@ -186,23 +234,26 @@ def judge(case, figures):
         misses.append(f"code {code} against {want}")
 
     change = ""
-    if case.range_edge is not None:
-        before = whole(figures, "done_before_restart")
-        after = whole(figures, "done_at_restart")
-        restart_code = whole(figures, "restart_code")
-        change_to_done = whole(figures, "change_to_done")
-        if before != want_before:
-            misses.append(f"done {before} before the restart against {want_before}")
-        if after != 0:
-            misses.append("done high at the restart")
-        if restart_code != START_CODE:
-            misses.append(f"code {restart_code} at the restart")
-        if change_to_done != CHANGE_TO_DONE:
-            misses.append(f"done {change_to_done} cycles after the range change against {CHANGE_TO_DONE}")
-        change = f" to {1 - case.range} at {case.range_edge}"
+    if case.changes:
+        for name in ("done_before_edge", "done_after_edge", "change_to_done"):
+            value = whole(figures, name)
+            if value != want_change[name]:
+                misses.append(f"{name} {value} against {want_change[name]}")
+        # A held code is the code of the first search.
+        want_edge_code = want if want_change["code_after_edge"] is None else want_change["code_after_edge"]
+        edge_code = whole(figures, "code_after_edge")
+        if edge_code != want_edge_code:
+            misses.append(f"code {edge_code} after the last change against {want_edge_code}")
+        moved = whole(figures, "lines_moved")
+        if want_change["restarts"] == 0 and moved != 0:
+            misses.append(f"{moved} outputs moved after a change with done high")
+        if want_change["restarts"] > 0 and moved == 0:
+            misses.append("no output moved after a restart")
+        pulse = f"+{case.range_width}" if case.range_width else ""
+        change = f" to {1 - case.range} at {case.range_edge}{pulse}"
 
     verdict = "MISS, " + ", ".join(misses) if misses else "ok"
-    line = (f"{case.name:18s} vos_zero {case.parameters['vos_zero'] * 1e3:+8.3f} mV  range {case.range}{change:12s}  "
+    line = (f"{case.name:22s} vos_zero {case.parameters['vos_zero'] * 1e3:+8.3f} mV  range {case.range}{change:14s}  "
             f"expected {want:2d}  code {code:2d}  cycles {cycles:3d}  "
             f"offset after {figures['offset_after_mv']:+7.3f} mV  {verdict}")
     return bool(misses), line
@@ -231,8 +282,10 @@ def check_files():
 
 def case_deck(template, case):
     title, body = template.split("\n", 1)
-    cycles = run_cycles(case.range_edge)
-    values = dict(case.parameters, range=case.range, range_edge=case.range_edge or cycles, run_cycles=cycles)
+    cycles = run_cycles(case.changes)
+    edge = case.range_edge or cycles
+    width = case.range_width or cycles + 10 - edge
+    values = dict(case.parameters, range=case.range, range_edge=edge, range_width=width, run_cycles=cycles)
     line = " ".join(f"{key}={value!r}" for key, value in values.items())
     return f"{title}\n.param {line}\n{body.replace('$ROOT', str(ROOT))}"
 

@@ -9,8 +9,8 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import logic_bench  # noqa: E402
 from command_bench import BenchError  # noqa: E402
 
-HEADER = "name,vos_zero,trim_bit0,trim_bit1,trim_bit2,trim_bit3,trim_bit4,trim_bit5,trim_centre,range,range_edge\n"
-WEIGHTS = ",-0.55e-3,-1.1e-3,-2.2e-3,-4.4e-3,-8.8e-3,-17.6e-3,0.275e-3,0,\n"
+HEADER = "name,vos_zero,trim_bit0,trim_bit1,trim_bit2,trim_bit3,trim_bit4,trim_bit5,trim_centre,range,range_edge,range_width\n"
+WEIGHTS = ",-0.55e-3,-1.1e-3,-2.2e-3,-4.4e-3,-8.8e-3,-17.6e-3,0.275e-3,0,,\n"
 
 
 def trim(vos_zero):
@@ -19,8 +19,8 @@ def trim(vos_zero):
     return parameters
 
 
-def case(vos_zero=17.6e-3, level=0, edge=None):
-    return logic_bench.Case("mid_zero", trim(vos_zero), level, edge)
+def case(vos_zero=17.6e-3, level=0, edge=None, width=None):
+    return logic_bench.Case("mid_zero", trim(vos_zero), level, edge, width)
 
 
 def write_cases(tmp_path, text):
@@ -57,46 +57,88 @@ def test_committed_cases_reach_both_ends():
 
 # EXPECTED TIMING
 def test_timing_without_range_change():
-    assert logic_bench.expected_timing(None) == (387, None)
-    assert logic_bench.run_cycles(None) == 405
+    assert logic_bench.expected_timing(()) == (387, None)
+    assert logic_bench.run_cycles(()) == 405
 
 
 def test_range_change_in_the_middle_of_a_search():
     # A change 200 cycles after the release restarts the search at 203, and done follows at 588.
-    assert logic_bench.expected_timing(200) == (588, 0)
-    assert logic_bench.expected_timing(1) == (389, 0)
+    first, change = logic_bench.expected_timing((200,))
+    assert first == 588
+    assert change == {"done_before_edge": 0, "done_after_edge": 0, "code_after_edge": 32,
+                      "change_to_done": 388, "restarts": 1}
+    assert logic_bench.expected_timing((1,))[0] == 389
+    assert logic_bench.run_cycles((200,)) == 606
 
 
-def test_range_change_after_done():
-    assert logic_bench.expected_timing(400) == (387, 1)
-    assert logic_bench.run_cycles(400) == 806
+def test_range_change_after_done_holds_the_code():
+    first, change = logic_bench.expected_timing((400,))
+    assert first == 387
+    assert change == {"done_before_edge": 1, "done_after_edge": 1, "code_after_edge": None,
+                      "change_to_done": 0, "restarts": 0}
+    assert logic_bench.search_starts((400,)) == [2]
+    assert logic_bench.run_cycles((400,)) == 421
 
 
 def test_range_change_about_done():
-    # A restart at edge 387 comes before done, and one at 388 ends a done of a single cycle.
-    assert logic_bench.expected_timing(384) == (772, 0)
-    assert logic_bench.expected_timing(385) == (387, 1)
+    # A restart at edge 387 comes before done, and one at 388 or 389 ends a done of one or two cycles.
+    assert logic_bench.search_starts((384,)) == [2, 387]
+    assert logic_bench.expected_timing((384,))[0] == 772
+    assert logic_bench.search_starts((385,)) == [2, 388]
+    assert logic_bench.search_starts((386,)) == [2, 389]
+    assert logic_bench.expected_timing((386,))[1]["done_before_edge"] == 1
+    # Edge 388 is the first to see the change, and done rose at 387.
+    assert logic_bench.search_starts((387,)) == [2]
+
+
+def test_pulses():
+    # After done neither edge restarts. In a search each edge restarts, and done follows the return.
+    assert logic_bench.search_starts((400, 401)) == [2]
+    assert logic_bench.search_starts((150, 151)) == [2, 153, 154]
+    assert logic_bench.expected_timing((150, 151))[0] == 539
+    # The return is seen after done, but the first edge's restart is on its way.
+    assert logic_bench.search_starts((386, 387)) == [2, 389, 390]
+    assert logic_bench.search_starts((386, 388)) == [2, 389, 391]
+    assert logic_bench.expected_timing((386, 388))[1]["done_before_edge"] == 0
+    assert logic_bench.search_starts((386, 389)) == [2, 389, 392]
+
+
+def test_done_does_not_rise_on_a_restart_edge():
+    assert logic_bench.done_rises([2, 387]) == [772]
+    assert logic_bench.done_rises([2, 388]) == [387, 773]
+
+
+def test_case_changes():
+    assert case().changes == ()
+    assert case(edge=200).changes == (200,)
+    assert case(edge=200, width=1).changes == (200, 201)
 
 
 def test_committed_cases_cover_range():
     cases = logic_bench.read_cases(logic_bench.CASES)
     assert sum(case.range == 0 and case.range_edge is None for case in cases) == 26
     assert any(case.range == 1 and case.range_edge is None for case in cases)
-    befores = {logic_bench.expected_timing(case.range_edge)[1] for case in cases if case.range_edge}
-    rises = {case.range == 0 for case in cases if case.range_edge}
-    assert befores == {0, 1} and rises == {True, False}
+    changes = [logic_bench.expected_timing(case.changes)[1] for case in cases if case.changes]
+    assert {change["restarts"] for change in changes} == {0, 1, 2}
+    assert {change["done_before_edge"] for change in changes} == {0, 1}
+    rises = {case.range == 0 for case in cases if case.changes}
+    assert rises == {True, False}
+    pulses = [case for case in cases if case.range_width == 1]
+    assert {logic_bench.expected_timing(case.changes)[1]["restarts"] for case in pulses} == {0, 2}
 
 
 # CASES
 def test_cases_are_read(tmp_path):
-    text = HEADER + "mid_zero,17.6e-3" + WEIGHTS + "low,-5e-3" + WEIGHTS + "change,-5e-3" + WEIGHTS.replace(",0,", ",1,400")
+    text = (HEADER + "mid_zero,17.6e-3" + WEIGHTS + "low,-5e-3" + WEIGHTS
+            + "change,-5e-3" + WEIGHTS.replace(",0,,", ",1,400,") + "pulse,-5e-3" + WEIGHTS.replace(",0,,", ",0,400,1"))
     cases = logic_bench.read_cases(write_cases(tmp_path, text))
-    assert [case.name for case in cases] == ["mid_zero", "low", "change"]
+    assert [case.name for case in cases] == ["mid_zero", "low", "change", "pulse"]
     assert cases[0].parameters["vos_zero"] == pytest.approx(17.6e-3)
     assert cases[1].parameters["trim_bit5"] == pytest.approx(-17.6e-3)
     assert (cases[1].range, cases[1].range_edge) == (0, None)
-    assert (cases[2].range, cases[2].range_edge) == (1, 400)
-    assert "range" not in cases[2].parameters
+    assert (cases[2].range, cases[2].range_edge, cases[2].range_width) == (1, 400, None)
+    assert (cases[3].range, cases[3].range_edge, cases[3].range_width) == (0, 400, 1)
+    assert "range" not in cases[2].parameters and "range_width" not in cases[3].parameters
 
 
 @pytest.mark.parametrize("text, message", [
@@ -109,12 +151,16 @@ def test_cases_are_read(tmp_path):
     (HEADER + "mid zero,17.6e-3" + WEIGHTS, "plain word"),
     (HEADER + "twice,17.6e-3" + WEIGHTS + "twice,1e-3" + WEIGHTS, "listed twice"),
     (HEADER + "swapped,17.6e-3" + WEIGHTS.replace("-17.6e-3", "17.6e-3"), "must be negative"),
-    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,", ",2,"), "neither 0 nor 1"),
-    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,", ",high,"), "neither 0 nor 1"),
-    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,", ",0,0"), "above 0"),
-    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,", ",0,-5"), "above 0"),
-    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,", ",0,12.5"), "above 0"),
-    (HEADER.replace(",range_edge", "") + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,", ",0"), "no column range_edge"),
+    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,,", ",2,,"), "neither 0 nor 1"),
+    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,,", ",high,,"), "neither 0 nor 1"),
+    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,,", ",0,0,"), "above 0"),
+    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,,", ",0,-5,"), "above 0"),
+    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,,", ",0,12.5,"), "above 0"),
+    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,,", ",0,400,0"), "range_width"),
+    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,,", ",0,400,1.5"), "range_width"),
+    (HEADER + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,,", ",0,,1"), "without range_edge"),
+    (HEADER.replace(",range_edge", "") + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,,", ",0,"), "no column range_edge"),
+    (HEADER.replace(",range_width", "") + "mid_zero,17.6e-3" + WEIGHTS.replace(",0,,", ",0,"), "no column range_width"),
     (HEADER, "no case"),
     ("", "empty"),
 ])
@@ -154,19 +200,20 @@ def test_bad_figures_fail(text, message):
         logic_bench.read_figures(text, logic_bench.FIGURES)
 
 
-RESTART = """done_before_restart = 1
-done_at_restart = 0
-restart_code = 32
-change_to_done = 388
+CHANGE = """done_before_edge = 1
+done_after_edge = 1
+code_after_edge = 32
+change_to_done = 0
+lines_moved = 0
 """
 
 
-def test_restart_figures_are_read_only_for_a_range_change():
+def test_change_figures_are_read_only_for_a_range_change():
     assert logic_bench.figures_of(case()) == logic_bench.FIGURES
-    figures = logic_bench.read_figures(OUTPUT + RESTART, logic_bench.figures_of(case(edge=400)))
-    assert figures["change_to_done"] == 388 and figures["done_before_restart"] == 1
-    with pytest.raises(BenchError, match="no restart_code"):
-        logic_bench.read_figures(OUTPUT + RESTART.replace("restart_code = 32\n", ""), logic_bench.figures_of(case(edge=400)))
+    figures = logic_bench.read_figures(OUTPUT + CHANGE, logic_bench.figures_of(case(edge=400)))
+    assert figures["lines_moved"] == 0 and figures["done_before_edge"] == 1
+    with pytest.raises(BenchError, match="no code_after_edge"):
+        logic_bench.read_figures(OUTPUT + CHANGE.replace("code_after_edge = 32\n", ""), logic_bench.figures_of(case(edge=400)))
 
 
 def test_fractional_code_fails():
@@ -177,8 +224,9 @@ def test_fractional_code_fails():
 
 # VERDICT
 FIGURES = {"finished": 1, "cycles_to_done": 387, "code": 32, "offset_after_mv": -0.125}
-AFTER_DONE = dict(FIGURES, done_before_restart=1, done_at_restart=0, restart_code=32, change_to_done=388)
-MID_SEARCH = dict(AFTER_DONE, cycles_to_done=588, done_before_restart=0)
+AFTER_DONE = dict(FIGURES, done_before_edge=1, done_after_edge=1, code_after_edge=32, change_to_done=0, lines_moved=0)
+MID_SEARCH = dict(FIGURES, cycles_to_done=588, done_before_edge=0, done_after_edge=0, code_after_edge=32,
+                  change_to_done=388, lines_moved=9)
 
 
 def test_verdicts():
@@ -193,19 +241,31 @@ def test_verdicts():
 
 def test_verdicts_after_a_range_change():
     assert logic_bench.judge(case(edge=400), AFTER_DONE)[0] is False
+    assert logic_bench.judge(case(edge=400, width=1), AFTER_DONE)[0] is False
     assert logic_bench.judge(case(level=1, edge=200), MID_SEARCH)[0] is False
     assert logic_bench.judge(case(edge=200), AFTER_DONE)[0] is True
+    assert logic_bench.judge(case(edge=400), MID_SEARCH)[0] is True
 
 
 @pytest.mark.parametrize("change, message", [
-    ({"done_before_restart": 0}, "done 0 before the restart against 1"),
-    ({"done_at_restart": 1}, "done high at the restart"),
-    ({"restart_code": 35}, "code 35 at the restart"),
-    ({"change_to_done": 387}, "done 387 cycles after the range change against 388"),
-    ({"change_to_done": 0}, "done 0 cycles after"),
+    ({"done_after_edge": 0}, "done_after_edge 0 against 1"),
+    ({"code_after_edge": 35}, "code 35 after the last change against 32"),
+    ({"change_to_done": 388}, "change_to_done 388 against 0"),
+    ({"lines_moved": 2}, "2 outputs moved after a change with done high"),
+])
+def test_missed_holds(change, message):
+    missed, line = logic_bench.judge(case(edge=400), dict(AFTER_DONE, **change))
+    assert missed and message in line
+
+
+@pytest.mark.parametrize("change, message", [
+    ({"done_after_edge": 1}, "done_after_edge 1 against 0"),
+    ({"code_after_edge": 35}, "code 35 after the last change against 32"),
+    ({"change_to_done": 387}, "change_to_done 387 against 388"),
+    ({"lines_moved": 0}, "no output moved after a restart"),
 ])
 def test_missed_restarts(change, message):
-    missed, line = logic_bench.judge(case(edge=400), dict(AFTER_DONE, **change))
+    missed, line = logic_bench.judge(case(edge=200), dict(MID_SEARCH, **change))
     assert missed and message in line
 
 
@@ -213,9 +273,11 @@ def test_case_deck_places_the_change():
     template = "title\n.include $ROOT/x\n"
     held = logic_bench.case_deck(template, case())
     changed = logic_bench.case_deck(template, case(level=1, edge=200))
+    pulse = logic_bench.case_deck(template, case(edge=150, width=1))
     assert held.splitlines()[0] == "title"
-    assert "range=0 range_edge=405 run_cycles=405" in held
-    assert "range=1 range_edge=200 run_cycles=606" in changed
+    assert "range=0 range_edge=405 range_width=10 run_cycles=405" in held
+    assert "range=1 range_edge=200 range_width=416 run_cycles=606" in changed
+    assert "range=0 range_edge=150 range_width=1 run_cycles=557" in pulse
     assert "$ROOT" not in changed
 
 

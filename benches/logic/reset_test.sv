@@ -52,9 +52,11 @@ module reset_test;
   bit          cmp_random = 0;
   int          edges = 0;                 // rising edges since the release
   int          start_edge;                // edge that starts trial cycle 0 of the running search
-  int          change_edge;               // edge that first saw the last range change, 0 for none
+  int          change_edge;               // edge that first saw the last restarting change, 0 for none
   logic        range_sampled;             // range at the previous rising edge
-  logic [RANGE_SYNC_CYCLES-1:0] changes;  // range changes seen at the last edges, latest in bit 0
+  logic [RANGE_SYNC_CYCLES-1:0] changes;  // restarting changes seen at the last edges, latest in bit 0
+  logic        model_done = 0;            // expected done after the previous edge
+  int          ignored = 0;               // range changes ignored since the release
   logic [TRIALS-1:0] decisions;           // cmp taken at each strobe, first trial first
 
   task automatic fail(input int check, input string message);
@@ -106,17 +108,25 @@ module reset_test;
       reset_pending = 0;
     end
 
-    // The level that the first edge after the release sees is no change.
+    // The level that the first edge after the release sees is no change. A change restarts the
+    // search when done was low before this edge, or when a restart lands at this edge or the next.
     if (released) begin
+      bit changed, restarting;
       edges++;
+      changed = edges > 1 && range !== range_sampled;
+      restarting = changed && (!model_done || changes != '0);
       if (changes[RANGE_SYNC_CYCLES - 1]) begin
         start_edge = edges;
         done_seen = 0;
         decisions = 'x;
       end
-      changes = {changes[RANGE_SYNC_CYCLES - 2:0], edges > 1 && range !== range_sampled};
-      if (changes[0])
+      changes = {changes[RANGE_SYNC_CYCLES - 2:0], restarting};
+      if (restarting)
         change_edge = edges;
+      if (changed && !restarting) begin
+        ignored++;
+        $display("%s: range change ignored at edge %0d, done high", scenario, edges);
+      end
       range_sampled = range;
 
       cycle = edges - 1 - start_edge;     // trial cycle that this edge ends
@@ -151,6 +161,7 @@ module reset_test;
         want_cal = !want_done;
         {want_follow, want_short, want_strobe} = 3'b100;
       end
+      model_done = want_done;
       if (outputs !== {want_code, want_cal, want_follow, want_short, want_strobe, want_done})
         fail(SEQUENCE, $sformatf("edge %0d after release: code %0d cal %b follow %b short %b strobe %b done %b, want %0d %b %b %b %b %b",
                                  edges, code, cal, follow, short, strobe, done,
@@ -186,6 +197,7 @@ module reset_test;
     cmp_random = 0;
     released = 0;
     reset_pending = 1;
+    ignored = 0;
   endtask
 
   task automatic release_reset(input logic level);
@@ -196,9 +208,15 @@ module reset_test;
     start_edge = SYNC_CYCLES;
     change_edge = 0;
     changes = '0;
+    model_done = 0;
     done_seen = 0;
     decisions = 'x;
     released = 1;
+  endtask
+
+  task automatic check_ignored(input int count);
+    if (ignored != count)
+      fail(SEQUENCE, $sformatf("%0d range changes ignored since the release, not %0d", ignored, count));
   endtask
 
   task automatic run_to_done();
@@ -230,17 +248,15 @@ module reset_test;
     #3210 release_reset(1'b1);
     run_to_done();
 
-    // RANGE EDGES AFTER DONE AND IN THE MIDDLE OF A SEARCH
+    // RANGE EDGES AND A ONE-CYCLE PULSE AFTER DONE, CODE HELD
     change_range("range_fall_after_done", 0);
-    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+    repeat (CYCLES_AFTER_DONE) @(posedge clk);
     change_range("range_rise_after_done", 0);
-    change_range("range_fall_mid_search", 3 + {$random(seed)} % 370);
+    repeat (CYCLES_AFTER_DONE) @(posedge clk);
+    change_range("range_pulse_after_done", 0);
+    change_range("range_pulse_after_done", 0);
     repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
-
-    // RANGE PULSE OF ONE CYCLE, TWO RESTARTS
-    change_range("range_pulse", 0);
-    change_range("range_pulse", 0);
-    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+    check_ignored(4);
 
     // RESET AFTER DONE, THEN IN THE MIDDLE OF A SEARCH, RANGE LOW
     #137 assert_reset("after_done_low");
@@ -252,6 +268,46 @@ module reset_test;
     #(2 * PERIOD + 330) release_reset(1'b0);
     change_range("range_rise_mid_search", 3 + {$random(seed)} % 370);
     repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+    check_ignored(0);
+
+    // ONE-CYCLE PULSE IN THE MIDDLE OF A SEARCH, TWO RESTARTS
+    #137 assert_reset("pulse_mid_search", 1'b1);
+    #1550 release_reset(1'b1);
+    change_range("range_pulse_mid_search", 3 + {$random(seed)} % 370);
+    change_range("range_pulse_mid_search", 0);
+    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+    check_ignored(0);
+
+    // RANGE EDGES ABOUT DONE
+    // The first edge to see the change is edge 387, which raises done, so the search restarts.
+    #137 assert_reset("range_on_done", 1'b0);
+    #1550 release_reset(1'b0);
+    change_range("range_on_done", CYCLES_TO_DONE - 1);
+    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+    check_ignored(0);
+
+    // One edge later the code is held.
+    #137 assert_reset("range_after_done_edge", 1'b0);
+    #1550 release_reset(1'b0);
+    change_range("range_after_done_edge", CYCLES_TO_DONE);
+    repeat (CYCLES_AFTER_DONE) @(posedge clk);
+    check_ignored(1);
+
+    // A pulse whose return comes after done restarts twice, because its first edge is on the way.
+    #137 assert_reset("range_pulse_on_done", 1'b0);
+    #1550 release_reset(1'b0);
+    change_range("range_pulse_on_done", CYCLES_TO_DONE - 1);
+    change_range("range_pulse_on_done", 0);
+    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+    check_ignored(0);
+
+    // Two cycles wide, the return reaches the first stage on the edge of the first restart.
+    #137 assert_reset("range_pulse_2_on_done", 1'b0);
+    #1550 release_reset(1'b0);
+    change_range("range_pulse_2_on_done", CYCLES_TO_DONE - 1);
+    change_range("range_pulse_2_on_done", 2);
+    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+    check_ignored(0);
 
     // RANGE EDGE BETWEEN THE FIRST TWO EDGES AFTER THE RELEASE
     #137 assert_reset("range_at_release", 1'b1);

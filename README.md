@@ -142,14 +142,20 @@ The latch compares `out` with `vref` on the strobe, and the logic takes `cmp` at
 A centring unit of half an LSB sinks from the output side of the load during the search and is
 dumped to the supply after done, so the residual lies within half an LSB.
 
-The range is a calibration state of its own. `range` passes two synchronising flops, and every
-change of its level, rising or falling, restarts the search as a reset release does. The restart
-takes effect at the third rising clock edge after the change, and done rises at the 388th. The
-level present at reset release is not counted as a change, so done rises at cycle 387 in either
-range. The analog range switch acts at once, so the old search runs on for up to 2.5 cycles in the
-new range, and the restart discards any decision taken then. A range change recalibrates the
-channel, so it must be made with the laser off, and the output is valid again only when done
-rises.
+`range` passes two synchronising flops. The level present at reset release is not counted as a
+change, so a power-up in either range calibrates in that range and done rises at cycle 387. After
+done a range change leaves the code, done and every other output where they are. A range change is
+made when the light is high, and a new search would take the photocurrent for offset (with 100 uA
+present, a restarted search left +1.04 mV once the light went), so the code found at power-up is
+held.
+
+A change that reaches the first synchronising flop before done rises restarts the search, because
+the trials taken so far ran in the other range. The restart takes effect at the third rising clock
+edge after the change, and done rises at the 388th. A change that arrives while a restart is on its
+way restarts again, so a pulse during the search or across done ends with a search in the range the
+channel is left in. The analog range switch acts at once, so the old search runs on for up to 2.5
+cycles in the new range, and the restart discards any decision taken then. The laser is off during
+a search, so a restart under light does not arise in normal operation.
 
 ## 200 uA range
 
@@ -217,13 +223,15 @@ CI run at commit 1511e94). doc/model.md gives the equations, the fits and the re
 The logic bench runs the SystemVerilog search in d_cosim around the model for 26 offsets: both
 signs, one beyond each end of the trim span, and pairs 4 % of an LSB either side of nine code
 boundaries. Each search must end on the largest code whose offset with the centring unit is still
-positive, and done must rise at cycle 387. Seven more cases hold `range` high from power-up or
-change it after done and in the middle of a search, and check the restart at code 32 and done 388
-cycles after the change. The reset test in Icarus asserts reset at power-up with every input
-unknown, after done, in the middle of a search and as a pulse shorter than a cycle, with `range`
-unknown during reset, held at either level, changed after done, in a search and as a one-cycle
-pulse. It fails on any unknown output from the first clock edge after rst_n falls, on a wrong trial
-sequence, or when done misses its cycle.
+positive, and done must rise at cycle 387. Thirteen more cases hold `range` high from power-up,
+change it in the middle of a search, on the last edges before done and after done, or pulse it for
+one or two cycles in a search, across done and after done. A change in a search must restart at code
+32 with done 388 cycles after the last change, and a change after done must leave every output
+unmoved. The reset test in Icarus asserts reset at power-up with every input unknown, after done,
+in the middle of a search and as a pulse shorter than a cycle, with `range` unknown during reset,
+held at either level, and changed or pulsed in a search, about done and after done. It fails on any
+unknown output from the first clock edge after rst_n falls, on a wrong trial sequence, on a change
+restarted or held against the rule above, or when done misses its cycle.
 
 flow/run_flow.py takes rtl/manpd_cal.sv through OpenROAD-flow-scripts on sg13g2_stdcell with the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and times the routed design with its
