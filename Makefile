@@ -6,7 +6,7 @@ BENCHES := cal dc ac loop stage noise dac drift supply startup reference_loop mo
   cal_range dc_range ac_range loop_range stage_range noise_range dac_range supply_range
 JOBS ?= $(shell nproc)
 
-.PHONY: all cosim osdi size test check sim cal layout extract model logic flow datasheet clean
+.PHONY: all cosim osdi size test check sim cal range-change layout extract model logic flow datasheet clean
 
 all: cosim osdi layout extract
 
@@ -54,6 +54,16 @@ cal:
 	$(MAKE) all
 	signoff sim $(CONFIG) $(CAL_BENCH) --corner typ --samples 2 --seed $(SEED) -j 2 --out build/$(CAL_BENCH)-$(SEED)
 	@$(PYTHON) scripts/cal_report.py build/$(CAL_BENCH)-$(SEED)/spec/$(CAL_BENCH)
+
+# RANGE CHANGE UNDER LIGHT, FIVE SAMPLES
+# Both directions of the mode-change bench at typ on seeds SEED*10000+1 to +5, about 50 CPU-minutes.
+# The table is printed when a row misses too, and the exit status is the worse of the two steps.
+range-change:
+	@case "$(SEED)" in ''|*[!0-9]*) echo "make range-change: SEED must be a whole number, not '$(SEED)'" >&2; exit 2;; esac
+	$(MAKE) all
+	@status=0; \
+	signoff sim $(CONFIG) mode_change --corner typ --samples 5 --seed $(SEED) -j 2 --out build/range-change-$(SEED) || status=$$?; \
+	$(PYTHON) scripts/range_change_report.py build/range-change-$(SEED)/spec/mode_change && exit $$status
 
 # DRAWN CORE
 layout:

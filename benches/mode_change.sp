@@ -1,4 +1,4 @@
-manpd range change after calibration
+manpd range change under light with the trim code held
 .include cells/manpd.spice
 .include cells/bias.spice
 .include cells/core.spice
@@ -7,41 +7,47 @@ manpd range change after calibration
 .include cells/range.spice
 
 * RANGE
-* Power-up in the 25 kOhm range, then the 200 uA range once the first search is done, with the
-* laser off throughout. The change falls mid-cycle, as an asynchronous pin would.
-vrange range_in 0 pwl(0 0 400.2u 0 400.202u {vdd})
+* direction 1 powers up in the 25 kOhm range and changes to the 200 uA range, -1 the reverse.
+* The change falls between two rising clock edges, as an asynchronous pin would.
+.param range_start={(1 - direction) / 2}
+.param light={direction > 0 ? 20u : 15u}
+.param t_light_on=395u
+.param t_change=405u
+.param t_light_off=440u
+.param t_stop=460u
+vrange range_in 0 pwl(0 {range_start * vdd} {t_change} {range_start * vdd} {t_change + 2n} {(1 - range_start) * vdd})
 .include benches/cal_circuit.inc
+
+* LIGHT ACROSS THE CHANGE
+* The search runs dark and ends at 391.5 us, and the trimmed offset is read before the light
+* rises at 395 us. The range changes with the output settled, and the light falls once the
+* output has settled in the new range.
+ilight cathode pd pwl(0 0 {t_light_on} 0 {t_light_on + 1u} {light} {t_light_off} {light} {t_light_off + 1u} 0)
+
+.csparam t_change={t_change}
+.csparam t_light_off={t_light_off}
+.csparam t_stop={t_stop}
 
 .control
 save out vref rst_n done code0 code1 code2 code3 code4 code5
-tran 10n 796u 0 200n
+tran 10n $&t_stop 0 200n
 
-* FIRST SEARCH, 25 KOHM RANGE
+* SEARCH AT POWER-UP, DARK
 meas tran t_release when v(rst_n) = 0.6 rise = 1
-meas tran t_done_first when v(done) = 0.6 rise = 1
-let cycles_first = floor((t_done_first - t_release) / 1u + 0.5)
-meas tran out_first avg v(out) from = 395u to = 400u
-meas tran vref_first avg v(vref) from = 395u to = 400u
+meas tran t_done when v(done) = 0.6 rise = 1
+let cycles_first = floor((t_done - t_release) / 1u + 0.5)
+meas tran out_first avg v(out) from = 392.5u to = 395u
+meas tran vref_first avg v(vref) from = 392.5u to = 395u
 let offset_first_mv = (out_first - vref_first) * 1e3
 
-* SECOND SEARCH, 200 UA RANGE
-let t_change = 400.201u
-meas tran t_restart when v(done) = 0.6 fall = 1
-let restart_cycles = floor((t_restart - t_change) / 1u + 0.5)
-meas tran t_done_after when v(done) = 0.6 rise = 2
-let cycles_after_change = floor((t_done_after - t_change) / 1u + 0.5)
-meas tran out_after avg v(out) from = 791u to = 796u
-meas tran vref_after avg v(vref) from = 791u to = 796u
-let offset_after_mv = (out_after - vref_after) * 1e3
-
-* CODES
-let code_first = 0
+* CODE AND DONE ACROSS THE CHANGE
+let code_before = 0
 let code_after = 0
 let weight = 1
 foreach bit code0 code1 code2 code3 code4 code5
-  meas tran level_first find v($bit) at = 399u
-  if level_first > 0.6
-    let code_first = code_first + weight
+  meas tran level_before find v($bit) at = t_change
+  if level_before > 0.6
+    let code_before = code_before + weight
   end
   let level_after = v($bit)[length(v($bit)) - 1]
   if level_after > 0.6
@@ -49,13 +55,36 @@ foreach bit code0 code1 code2 code3 code4 code5
   end
   let weight = weight * 2
 end
+let t_watch = t_done + 1u
+meas tran done_low min v(done) from = t_watch to = t_stop
+let done_held = done_low gt 0.6
 
-echo "offset_first_mv = $&offset_first_mv"
+* SETTLING IN THE NEW RANGE, LIGHT ON
+* The final value is the mean over the last 3 us before the light falls. The figure counts the
+* cycles from the change to the last time out lies more than 1 mV from it, rounded up.
+let t_final = t_light_off - 3u
+meas tran out_final avg v(out) from = t_final to = t_light_off
+let outside = (abs(v(out) - out_final) gt 1e-3) * (time gt t_change) * (time lt t_light_off)
+let t_last = vecmax(outside * time)
+let settle_us = (t_last - t_change) * 1e6
+let cycles_after_change = ceil(settle_us)
+meas tran vref_light avg v(vref) from = t_final to = t_light_off
+let out_light_mv = (out_final - vref_light) * 1e3
+
+* OFFSET IN THE NEW RANGE, DARK
+let t_late = t_stop - 5u
+meas tran out_after avg v(out) from = t_late to = t_stop
+meas tran vref_after avg v(vref) from = t_late to = t_stop
+let offset_after_mv = (out_after - vref_after) * 1e3
+
 echo "cycles_first = $&cycles_first"
-echo "code_first = $&code_first"
-echo "restart_cycles = $&restart_cycles"
+echo "offset_first_mv = $&offset_first_mv"
+echo "code_before = $&code_before"
+echo "code_after = $&code_after"
+echo "done_held = $&done_held"
+echo "out_light_mv = $&out_light_mv"
+echo "settle_us = $&settle_us"
 echo "cycles_after_change = $&cycles_after_change"
 echo "offset_after_mv = $&offset_after_mv"
-echo "code_after = $&code_after"
 .endc
 .end

@@ -8,6 +8,7 @@ ROOT = pathlib.Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 
 import cal_report  # noqa: E402
+import range_change_report  # noqa: E402
 import corner_name  # noqa: E402
 
 CASES = ROOT / "tests" / "cases"
@@ -53,6 +54,49 @@ def test_empty_run_folder_fails(tmp_path):
         cal_report.main(["cal_report.py", str(tmp_path)])
 
 
+# RANGE-CHANGE REPORT
+RANGE_LOG = """code_before = 33
+code_after = 33
+done_held = 1
+offset_first_mv = -0.12
+settle_us = 4.1
+cycles_after_change = 5
+offset_after_mv = {offset}
+"""
+
+
+def write_range_runs(folder, offset="-0.2"):
+    for name in ("typ_direction_1_sample_40001", "typ_direction_-1_sample_40001", "typ_direction_1_sample_40002"):
+        (folder / name).mkdir()
+        (folder / name / "run.log").write_text(RANGE_LOG.format(offset=offset))
+
+
+def test_range_runs_are_ordered_by_seed_then_direction(tmp_path):
+    write_range_runs(tmp_path)
+    found = [(seed, direction) for seed, direction, _ in range_change_report.runs(tmp_path)]
+    assert found == [(40001, 1), (40001, -1), (40002, 1)]
+
+
+def test_range_report_prints_every_run(capsys, tmp_path):
+    write_range_runs(tmp_path)
+    range_change_report.main(["range_change_report.py", str(tmp_path)])
+    text = capsys.readouterr().out
+    assert "runs = 3" in text and "misses = 0" in text
+    assert text.count("-0.200") == 3 and "down" in text
+
+
+def test_range_report_fails_on_a_miss(capsys, tmp_path):
+    write_range_runs(tmp_path, offset="1.2")
+    with pytest.raises(SystemExit):
+        range_change_report.main(["range_change_report.py", str(tmp_path)])
+    assert "misses = 3" in capsys.readouterr().out
+
+
+def test_empty_range_folder_fails(tmp_path):
+    with pytest.raises(SystemExit, match="no run with a direction"):
+        range_change_report.main(["range_change_report.py", str(tmp_path)])
+
+
 # CORNER CHECK
 def test_known_corners_pass():
     corner_name.main(["corner_name.py", str(ROOT / "signoff" / "manpd.toml"), "slow"])
@@ -68,6 +112,9 @@ def test_make_rejects_a_seed_that_is_no_number():
     result = subprocess.run(["make", "-s", "-C", str(ROOT), "cal", "SEED=seven"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "SEED must be a whole number, not 'seven'" in result.stderr
+    result = subprocess.run(["make", "-s", "-C", str(ROOT), "range-change", "SEED=seven"], capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "make range-change: SEED must be a whole number, not 'seven'" in result.stderr
 
 
 def test_make_rejects_a_corner_that_does_not_exist():

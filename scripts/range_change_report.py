@@ -1,0 +1,73 @@
+"""Prints the range-change figures of every sample and direction that `make range-change` ran."""
+import pathlib
+import re
+import sys
+
+FIGURES = [
+    ("code_before", "code", "{:.0f}"),
+    ("code_after", "held", "{:.0f}"),
+    ("done_held", "done held", "{:.0f}"),
+    ("offset_first_mv", "offset before (mV)", "{:+.3f}"),
+    ("settle_us", "settling (us)", "{:.2f}"),
+    ("cycles_after_change", "cycles", "{:.0f}"),
+    ("offset_after_mv", "offset after (mV)", "{:+.3f}"),
+]
+DIRECTIONS = {1: "up", -1: "down"}
+LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+FOLDER = re.compile(r"direction_(-?1)_(?:.*_)?sample_(\d+)$")
+OFFSET_LIMIT_MV = 1.0
+CYCLE_LIMIT = 400
+
+
+def read_figures(log_path):
+    printed = {}
+    for line in pathlib.Path(log_path).read_text(errors="replace").splitlines():
+        match = LINE.match(line)
+        if match:
+            printed[match.group(1)] = match.group(2)
+    values = {}
+    for name, _, _ in FIGURES:
+        if name not in printed:
+            raise ValueError(f"{log_path}: the run printed no {name}")
+        try:
+            values[name] = float(printed[name])
+        except ValueError:
+            raise ValueError(f"{log_path}: {name} = {printed[name]} is not a number") from None
+    return values
+
+
+def runs(run_folder):
+    found = []
+    for path in sorted(pathlib.Path(run_folder).iterdir()):
+        match = FOLDER.search(path.name)
+        if match and path.is_dir():
+            found.append((int(match.group(2)), int(match.group(1)), path / "run.log"))
+    if not found:
+        raise ValueError(f"{run_folder}: no run with a direction and a sample was found")
+    return sorted(found, key=lambda run: (run[0], -run[1]))
+
+
+def main(argv):
+    if len(argv) != 2:
+        raise SystemExit("usage: range_change_report.py RUN_FOLDER")
+    try:
+        table = [(seed, direction, read_figures(log_path)) for seed, direction, log_path in runs(argv[1])]
+    except (OSError, ValueError) as error:
+        raise SystemExit(f"make range-change: {error}")
+
+    print(f"{'sample':>7s} {'direction':>9s} " + " ".join(f"{label:>18s}" for _, label, _ in FIGURES))
+    misses = 0
+    for seed, direction, values in table:
+        cells = " ".join(f"{form.format(values[name]):>18s}" for name, _, form in FIGURES)
+        missed = (abs(values["offset_after_mv"]) > OFFSET_LIMIT_MV or values["cycles_after_change"] > CYCLE_LIMIT
+                  or values["done_held"] != 1 or values["code_after"] != values["code_before"])
+        misses += missed
+        print(f"{seed:7d} {DIRECTIONS[direction]:>9s} {cells}" + ("  MISS" if missed else ""))
+    print(f"runs = {len(table)}")
+    print(f"misses = {misses}")
+    if misses:
+        sys.exit(1)
+
+
+if __name__ == "__main__":
+    main(sys.argv)

@@ -195,19 +195,24 @@ sign-off run named above (commit 7966f64):
 | Input noise, 1 to 150 kHz (nA rms, from .noise) | at most 15 | 11.0 | 10.2 | 12.2 |
 | Offset after calibration in the range, 5 seeds each (mV) | within +-1 | -0.23 to +0.00 | -0.21 to +0.16 | -0.27 to +0.24 |
 | Cycles to done, 5 seeds each | at most 400 | 387 | 387 | 387 |
-| Offset after a change from the 25 kOhm range (mV) | within +-1 | -0.20 | -0.16 | +0.25 |
-| Cycles from the range change to done | at most 400 | 387 | 387 | 387 |
 | Offset drift to -20 and 85 C, code held, 5 seeds each (mV) | within +-0.5 | -0.11 to +0.12 | +0.03 to +0.44 | -0.16 to +0.24 |
 | Trim span, half range (mV) | at least 15 | 18.0 | 19.4 | 17.3 |
 | Sinks at 200 uA and 0.20 V (uA) | at least 204 at slow | | 234.5 | |
 | Model against transistors, DC transfer, 5 to 200 uA (% of full scale) | within 0.5 | 0.0029 | 0.0137 | 0.0038 |
 | Supply current at zero input (uA) | reported | 395.4 | 289.4 | 548.7 |
 
-The mode-change bench (benches/mode_change.sp) powers up in the 25 kOhm range, waits for done,
-then raises `range` with the laser off. The logic restarts the search at the third clock edge
-after the change and asserts done 387 cycles after it. A range change must be made with the laser
-off, because the new search takes any photocurrent for offset. The range block's benches also ran
-at the crossings of doc/crossings.md, where every row held.
+A range change after calibration keeps the code found at power-up, and two benches show what that
+leaves. benches/range_hold.sp sets the code by a DC search in one range, as the drift bench does,
+and reads the offset with that code in the other range, both ways, on five mismatch samples at
+every corner (project row offset_range_held, within +-1 mV). The mode-change bench
+(benches/mode_change.sp) runs the whole channel with the logic in d_cosim. It powers up and
+calibrates dark in one range, the light rises (20 uA before a change up to the 200 uA range, 15 uA
+before a change down), the range changes between two clock edges, and the light falls once `out`
+has settled. One run each way at typ holds the rows offset_after_range_change (the offset once the
+light is gone, within +-1 mV) and cycles_after_range_change (the cycles from the change until `out`
+stays within 1 mV of its settled value under light, at most 400). `make range-change` runs both
+ways on five samples. The range block's benches also ran at the crossings of doc/crossings.md,
+where every row held.
 
 ## Model, logic bench and flow
 
@@ -253,6 +258,7 @@ is 0.116 ns, from `code[1]` to its output port at the fast corner.
 | `make test` | The Python tests (sizing, scripts, layout rules, the model fit, the logic bench, the flow and the datasheet parsers). |
 | `make check` | The tests, then `signoff run` on each configuration in signoff/. This is the test command of CI. |
 | `make model CORNER=typ` | Fits the Verilog-A channel at one corner, runs ten dac bench samples there, then the model's full linearity sweep and the trim residual over 1,000 seeds (doc/model.md). Writes build/model/results.json and doc/trim_residual.png. |
+| `make range-change SEED=1` | Both directions of the mode-change bench on five mismatch samples at typ (seeds 10001 to 10005), with a line for each run. |
 | `make logic` | The logic bench alone: the search around the model in d_cosim, and the reset test in Icarus. |
 | `make flow` | The calibration logic through the OpenROAD flow on sg13g2_stdcell, with its slack at the slow and fast Liberty. |
 | `make datasheet` | Writes doc/datasheet.md and its plots from the last sign-off run and the last `make model`. |

@@ -132,8 +132,9 @@ In the range the model adds:
 
 - R2 from `out` to `pd` as `R2 = r2 (1 + r2_c1 v + r2_c2 v^2)`, with its thermal noise.
 - `boost` to the sink limit, which becomes `sink + boost`.
-- `vos_range` to the code offset. Trim is searched again after a range change, so only the shift
-  at code 32 is fitted, and the bit weights are shared.
+- `vos_range` to the code offset. Only the shift at code 32 is fitted, and the bit weights are
+  shared, so the model does not show how a code held across a range change moves the offset.
+  benches/range_hold.sp measures that on the transistors.
 - Its own load terms, `load_r1_range` and `load_r2_range`. M6 and M6b share the output current,
   so the gate moves about ten times less per ampere than in the 25 kOhm range.
 - Its own `gain_top_range`, `gain_bottom_range`, `gbw_range` and `pole2_range`, because M6b's
