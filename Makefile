@@ -56,13 +56,13 @@ cal:
 	@$(PYTHON) scripts/cal_report.py build/$(CAL_BENCH)-$(SEED)/spec/$(CAL_BENCH)
 
 # RANGE CHANGE UNDER LIGHT, FIVE SAMPLES
-# Both directions of the mode-change bench at typ on seeds SEED*10000+1 to +5, about 50 CPU-minutes.
+# Both directions of the mode-change bench at typ on seeds SEED*10000+1 to +5, and the nominal run each way.
 # The table is printed when a row misses too, and the exit status is the worse of the two steps.
 range-change:
 	@case "$(SEED)" in ''|*[!0-9]*) echo "make range-change: SEED must be a whole number, not '$(SEED)'" >&2; exit 2;; esac
 	$(MAKE) all
 	@status=0; \
-	signoff sim $(CONFIG) mode_change --corner typ --samples 5 --seed $(SEED) -j 2 --out build/range-change-$(SEED) || status=$$?; \
+	signoff sim $(CONFIG) mode_change --corner typ --samples 5 --seed $(SEED) --at direction=1,-1 -j 2 --out build/range-change-$(SEED) || status=$$?; \
 	$(PYTHON) scripts/range_change_report.py build/range-change-$(SEED)/spec/mode_change && exit $$status
 
 # DRAWN CORE

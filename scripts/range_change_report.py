@@ -14,7 +14,7 @@ FIGURES = [
 ]
 DIRECTIONS = {1: "up", -1: "down"}
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
-FOLDER = re.compile(r"direction_(-?1)_(?:.*_)?sample_(\d+)$")
+FOLDER = re.compile(r"direction_(-?1)(?:\.0)?_sample_(\d+)$")
 OFFSET_LIMIT_MV = 1.0
 CYCLE_LIMIT = 400
 

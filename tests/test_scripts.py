@@ -66,7 +66,9 @@ offset_after_mv = {offset}
 
 
 def write_range_runs(folder, offset="-0.2"):
-    for name in ("typ_direction_1_sample_40001", "typ_direction_-1_sample_40001", "typ_direction_1_sample_40002"):
+    # The nominal runs of the rows sit beside the samples and are left out.
+    for name in ("typ_direction_1.0_sample_40001", "typ_direction_-1.0_sample_40001", "typ_direction_1.0_sample_40002",
+                 "typ_direction_1.0"):
         (folder / name).mkdir()
         (folder / name / "run.log").write_text(RANGE_LOG.format(offset=offset))
 
