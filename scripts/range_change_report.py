@@ -14,6 +14,7 @@ FIGURES = [
 ]
 DIRECTIONS = {1: "up", -1: "down"}
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+STOP = re.compile(r"timestep too small|fatal error|aborted", re.IGNORECASE)
 FOLDER = re.compile(r"direction_(-?1)(?:\.0)?_sample_(\d+)$")
 OFFSET_LIMIT_MV = 1.0
 CYCLE_LIMIT = 400
@@ -36,6 +37,17 @@ def read_figures(log_path):
     return values
 
 
+def stop_reason(log_path):
+    try:
+        text = pathlib.Path(log_path).read_text(errors="replace")
+    except OSError:
+        return "no log"
+    for line in text.splitlines():
+        if STOP.search(line):
+            return line.strip()
+    return "no figures"
+
+
 def runs(run_folder):
     found = []
     for path in sorted(pathlib.Path(run_folder).iterdir()):
@@ -51,19 +63,26 @@ def main(argv):
     if len(argv) != 2:
         raise SystemExit("usage: range_change_report.py RUN_FOLDER")
     try:
-        table = [(seed, direction, read_figures(log_path)) for seed, direction, log_path in runs(argv[1])]
+        found = runs(argv[1])
     except (OSError, ValueError) as error:
         raise SystemExit(f"make range-change: {error}")
 
     print(f"{'sample':>7s} {'direction':>9s} " + " ".join(f"{label:>18s}" for _, label, _ in FIGURES))
     misses = 0
-    for seed, direction, values in table:
+    for seed, direction, log_path in found:
+        # A run that stopped is a miss, and the table goes on with the others.
+        try:
+            values = read_figures(log_path)
+        except (OSError, ValueError):
+            misses += 1
+            print(f"{seed:7d} {DIRECTIONS[direction]:>9s}  STOPPED, {stop_reason(log_path)}")
+            continue
         cells = " ".join(f"{form.format(values[name]):>18s}" for name, _, form in FIGURES)
         missed = (abs(values["offset_after_mv"]) > OFFSET_LIMIT_MV or values["cycles_after_change"] > CYCLE_LIMIT
                   or values["done_held"] != 1 or values["code_after"] != values["code_before"])
         misses += missed
         print(f"{seed:7d} {DIRECTIONS[direction]:>9s} {cells}" + ("  MISS" if missed else ""))
-    print(f"runs = {len(table)}")
+    print(f"runs = {len(found)}")
     print(f"misses = {misses}")
     if misses:
         sys.exit(1)

@@ -94,6 +94,17 @@ def test_range_report_fails_on_a_miss(capsys, tmp_path):
     assert "misses = 3" in capsys.readouterr().out
 
 
+def test_range_report_lists_a_stopped_run(capsys, tmp_path):
+    write_range_runs(tmp_path)
+    stopped = tmp_path / "typ_direction_-1.0_sample_40001" / "run.log"
+    stopped.write_text("doAnalyses: TRAN:  Timestep too small; time = 0.000133509\ncode_before = 33\n")
+    with pytest.raises(SystemExit):
+        range_change_report.main(["range_change_report.py", str(tmp_path)])
+    text = capsys.readouterr().out
+    assert "STOPPED, doAnalyses: TRAN:  Timestep too small" in text
+    assert "runs = 3" in text and "misses = 1" in text
+
+
 def test_empty_range_folder_fails(tmp_path):
     with pytest.raises(SystemExit, match="no run with a direction"):
         range_change_report.main(["range_change_report.py", str(tmp_path)])

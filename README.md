@@ -211,8 +211,11 @@ before a change down), the range changes between two clock edges, and the light 
 has settled. One run each way at typ holds the rows offset_after_range_change (the offset once the
 light is gone, within +-1 mV) and cycles_after_range_change (the cycles from the change until `out`
 stays within 1 mV of its settled value under light, at most 400). `make range-change` runs both
-ways on five samples. The range block's benches also ran at the crossings of doc/crossings.md,
-where every row held.
+ways on five samples. In the runs of doc/range_change.md (commit 8e8b971) the held code leaves
+-0.22 to +0.27 mV over the four corners, and the transients leave -0.20 mV after 5 cycles up and
+-0.23 mV after 2 cycles down. Over five samples nine runs stayed within -0.31 to +0.17 mV and 5
+cycles, and one stopped with a timestep too small during its power-up search. The range block's
+benches also ran at the crossings of doc/crossings.md, where every row held.
 
 ## Model, logic bench and flow
 
@@ -296,6 +299,8 @@ signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
 - doc/crossings.md records each block's shortest bench at the crossings of process, supply,
   temperature and passives that the corners do not cover, and the trim error per uA of light
   during calibration.
+- doc/range_change.md records the offset that the held code leaves after a range change, on the DC
+  bench at every corner and through the whole channel under light.
 - doc/timing.md records the run times of the long benches and of the whole sign-off.
 - doc/model.md gives the channel model's equations, how each parameter is fitted, and the results
   of `make model`.

@@ -82,3 +82,11 @@ The clean-clone `.ci/run` with an empty HOME on commit 1511e94 (2026-12-25) took
 configuration. The SAR fault's logic bench had taken 476 s in the run before, because the model's
 range form slowed its cases with `out` on a rail (doc/failures.md), and takes 4 s since.
 `make model CORNER=typ` took 1 min 52 s in the same clone afterwards.
+
+## Range change with the code held
+
+The mode-change bench now runs 460 us once each way at typ, 5.2 CPU-minutes for both, against a run
+of 796 us at each of three corners before. The new range_hold bench takes 1.0 to 1.8 CPU-minutes a
+corner for five samples, 5.8 at its four corners (`signoff sim` on 2026-12-25 at commit 8e8b971).
+`make range-change SEED=1` took 17.5 minutes on two cores and 32 CPU-minutes, with `make all` and
+the two nominal runs (doc/range_change.md).
