@@ -145,14 +145,20 @@ The latch compares `out` with `vref` on the strobe, and the logic takes `cmp` at
 A centring unit of half an LSB sinks from the output side of the load during the search and is
 dumped to the supply after done, so the residual lies within half an LSB.
 
-The range is a calibration state of its own. `range` passes two synchronising flops, and every
-change of its level, rising or falling, restarts the search as a reset release does. The restart
-takes effect at the third rising clock edge after the change, and done rises at the 388th. The
-level present at reset release is not counted as a change, so done rises at cycle 387 in either
-range. The analog range switch acts at once, so the old search runs on for up to 2.5 cycles in the
-new range, and the restart discards any decision taken then. A range change recalibrates the
-channel, so it must be made with the laser off, and the output is valid again only when done
-rises.
+`range` passes two synchronising flops. The level present at reset release is not counted as a
+change, so a power-up in either range calibrates in that range and done rises at cycle 387. After
+done a range change leaves the code, done and every other output where they are. A range change is
+made when the light is high, and a new search would take the photocurrent for offset (with 100 uA
+present, a restarted search left +1.04 mV once the light went), so the code found at power-up is
+held.
+
+A change that reaches the first synchronising flop before done rises restarts the search, because
+the trials taken so far ran in the other range. The restart takes effect at the third rising clock
+edge after the change, and done rises at the 388th. A change that arrives while a restart is on its
+way restarts again, so a pulse during the search or across done ends with a search in the range the
+channel is left in. The analog range switch acts at once, so the old search runs on for up to 2.5
+cycles in the new range, and the restart discards any decision taken then. The laser is off during
+a search, so a restart under light does not arise in normal operation.
 
 ## 200 uA range
 
@@ -192,19 +198,27 @@ sign-off run named above (commit 7966f64):
 | Input noise, 1 to 150 kHz (nA rms, from .noise) | at most 15 | 11.0 | 10.2 | 12.2 |
 | Offset after calibration in the range, 5 seeds each (mV) | within +-1 | -0.23 to +0.00 | -0.21 to +0.16 | -0.27 to +0.24 |
 | Cycles to done, 5 seeds each | at most 400 | 387 | 387 | 387 |
-| Offset after a change from the 25 kOhm range (mV) | within +-1 | -0.20 | -0.16 | +0.25 |
-| Cycles from the range change to done | at most 400 | 387 | 387 | 387 |
 | Offset drift to -20 and 85 C, code held, 5 seeds each (mV) | within +-0.5 | -0.11 to +0.12 | +0.03 to +0.44 | -0.16 to +0.24 |
 | Trim span, half range (mV) | at least 15 | 18.0 | 19.4 | 17.3 |
 | Sinks at 200 uA and 0.20 V (uA) | at least 204 at slow | | 234.5 | |
 | Model against transistors, DC transfer, 5 to 200 uA (% of full scale) | within 0.5 | 0.0029 | 0.0137 | 0.0038 |
 | Supply current at zero input (uA) | reported | 395.4 | 289.4 | 548.7 |
 
-The mode-change bench (benches/mode_change.sp) powers up in the 25 kOhm range, waits for done,
-then raises `range` with the laser off. The logic restarts the search at the third clock edge
-after the change and asserts done 387 cycles after it. A range change must be made with the laser
-off, because the new search takes any photocurrent for offset. The range block's benches also ran
-at the crossings of doc/crossings.md, where every row held.
+A range change after calibration keeps the code found at power-up, and two benches show what that
+leaves. benches/range_hold.sp sets the code by a DC search in one range, as the drift bench does,
+and reads the offset with that code in the other range, both ways, on five mismatch samples at
+every corner (project row offset_range_held, within +-1 mV). The mode-change bench
+(benches/mode_change.sp) runs the whole channel with the logic in d_cosim. It powers up and
+calibrates dark in one range, the light rises (20 uA before a change up to the 200 uA range, 15 uA
+before a change down), the range changes between two clock edges, and the light falls once `out`
+has settled. One run each way at typ holds the rows offset_after_range_change (the offset once the
+light is gone, within +-1 mV) and cycles_after_range_change (the cycles from the change until `out`
+stays within 1 mV of its settled value under light, at most 400). `make range-change` runs both
+ways on five samples. In the runs of doc/range_change.md (commit 8e8b971) the held code leaves
+-0.22 to +0.27 mV over the four corners, and the transients leave -0.20 mV after 5 cycles up and
+-0.23 mV after 2 cycles down. Over five samples nine runs stayed within -0.31 to +0.17 mV and 5
+cycles, and one stopped with a timestep too small during its power-up search. The range block's
+benches also ran at the crossings of doc/crossings.md, where every row held.
 
 ## Model, logic bench and flow
 
@@ -220,13 +234,15 @@ CI run at commit 1511e94). doc/model.md gives the equations, the fits and the re
 The logic bench runs the SystemVerilog search in d_cosim around the model for 26 offsets: both
 signs, one beyond each end of the trim span, and pairs 4 % of an LSB either side of nine code
 boundaries. Each search must end on the largest code whose offset with the centring unit is still
-positive, and done must rise at cycle 387. Seven more cases hold `range` high from power-up or
-change it after done and in the middle of a search, and check the restart at code 32 and done 388
-cycles after the change. The reset test in Icarus asserts reset at power-up with every input
-unknown, after done, in the middle of a search and as a pulse shorter than a cycle, with `range`
-unknown during reset, held at either level, changed after done, in a search and as a one-cycle
-pulse. It fails on any unknown output from the first clock edge after rst_n falls, on a wrong trial
-sequence, or when done misses its cycle.
+positive, and done must rise at cycle 387. Thirteen more cases hold `range` high from power-up,
+change it in the middle of a search, on the last edges before done and after done, or pulse it for
+one or two cycles in a search, across done and after done. A change in a search must restart at code
+32 with done 388 cycles after the last change, and a change after done must leave every output
+unmoved. The reset test in Icarus asserts reset at power-up with every input unknown, after done,
+in the middle of a search and as a pulse shorter than a cycle, with `range` unknown during reset,
+held at either level, and changed or pulsed in a search, about done and after done. It fails on any
+unknown output from the first clock edge after rst_n falls, on a wrong trial sequence, on a change
+restarted or held against the rule above, or when done misses its cycle.
 
 flow/run_flow.py takes rtl/manpd_cal.sv through OpenROAD-flow-scripts on sg13g2_stdcell with the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and times the routed design with its
@@ -248,6 +264,7 @@ is 0.116 ns, from `code[1]` to its output port at the fast corner.
 | `make test` | The Python tests (sizing, scripts, layout rules, the model fit, the logic bench, the flow and the datasheet parsers). |
 | `make check` | The tests, then `signoff run` on each configuration in signoff/. This is the test command of CI. |
 | `make model CORNER=typ` | Fits the Verilog-A channel at one corner, runs ten dac bench samples there, then the model's full linearity sweep and the trim residual over 1,000 seeds (doc/model.md). Writes build/model/results.json and doc/trim_residual.png. |
+| `make range-change SEED=1` | Both directions of the mode-change bench on five mismatch samples at typ (seeds 10001 to 10005), with a line for each run. |
 | `make logic` | The logic bench alone: the search around the model in d_cosim, and the reset test in Icarus. |
 | `make flow` | The calibration logic through the OpenROAD flow on sg13g2_stdcell, with its slack at the slow and fast Liberty. |
 | `make datasheet` | Writes doc/datasheet.md and its plots from the last sign-off run and the last `make model`. |
@@ -285,6 +302,8 @@ signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
 - doc/crossings.md records each block's shortest bench at the crossings of process, supply,
   temperature and passives that the corners do not cover, and the trim error per uA of light
   during calibration.
+- doc/range_change.md records the offset that the held code leaves after a range change, on the DC
+  bench at every corner and through the whole channel under light.
 - doc/timing.md records the run times of the long benches and of the whole sign-off.
 - doc/extraction.md describes the reduced extraction of the core and its mismatch spread against
   Magic's netlist.

@@ -101,3 +101,11 @@ that the CPU budget allows a cal run. The 30 cal runs of the sign-off (15 in eac
 take about 108 CPU-minutes more than before, which would bring the clean-clone `.ci/run` of
 18 min 31 s to about 32 minutes on 8 cores, past its 30, before the other benches on the core
 are counted. This is an estimate, and the sign-off was not run on the new netlist.
+
+## Range change with the code held
+
+The mode-change bench now runs 460 us once each way at typ, 5.2 CPU-minutes for both, against a run
+of 796 us at each of three corners before. The new range_hold bench takes 1.0 to 1.8 CPU-minutes a
+corner for five samples, 5.8 at its four corners (`signoff sim` on 2026-12-25 at commit 8e8b971).
+`make range-change SEED=1` took 17.5 minutes on two cores and 32 CPU-minutes, with `make all` and
+the two nominal runs (doc/range_change.md).
