@@ -1,16 +1,18 @@
-vrange range_in 0 {range_level}
+vrange range_in 0 pwl(0 0 {supply_ramp} {range_level})
 .include benches/cal_circuit.inc
 
 .control
 save out vref pd rst_n short strobe done code0 code1 code2 code3 code4 code5 @n.xdut.xsw.xmnsh.nsg13_lv_nmos[ids] @n.xdut.xsw.xmpsh.nsg13_lv_pmos[ids] @n.xdut.xbias.xmza.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]
-tran 10n 408u 0 200n
+tran 10n 408u 0 100n
 set wr_singlescale
 wrdata cal_trace.txt v(out) v(vref) v(strobe) v(done)
 
 * RESET RELEASE AND DONE
 meas tran t_release when v(rst_n) = 0.6 rise = 1
 meas tran t_done when v(done) = 0.6 rise = 1
-let cycles_to_done = floor((t_done - t_release) / 1u + 0.5)
+* Rising edges fall half a period after the release, so the count of edges up to done is the
+* ceiling. Rounding would turn on the few nanoseconds of bridge and buffer delay.
+let cycles_to_done = ceil((t_done - t_release) / 1u)
 
 * FIRST TRIAL AT CODE 32
 meas tran t_short when v(short) = 0.6 rise = 1

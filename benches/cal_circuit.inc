@@ -1,7 +1,8 @@
 * SUPPLY
 * The channel powers up with the bench: a 4 us ramp, then reset is released 1 us after the
 * supply reaches its level.
-vsupply vdd 0 pwl(0 0 4u {vdd})
+.param supply_ramp = 4u
+vsupply vdd 0 pwl(0 0 {supply_ramp} {vdd})
 
 .include benches/channel_sources.inc
 
@@ -31,6 +32,8 @@ aout [code5_d code4_d code3_d code2_d code1_d code0_d cal_d follow_d short_d str
 xdut vdd 0 vref pd out code0 code1 code2 code3 code4 code5 cal follow short strobe cmp range manpd
 
 * ngspice drops trtol to 1 once XSPICE devices are present, which doubles the run time.
-* Trial runs gave the same follow-phase output to seven digits with 7.
-.option method=gear xtrtol=7
+* Trial runs gave the same follow-phase output to seven digits with 7. At the default tolerances
+* about one run in ten stopped with a timestep too small at vref, during the supply ramp or at a
+* strobe, and the tighter ones below carried every stopped run through to the same figures.
+.option method=gear xtrtol=7 reltol=1e-4 abstol=1e-13 vntol=1e-7
 

@@ -1,5 +1,6 @@
 * REFERENCE, 0.75 V THROUGH 1 KOHM
-vref_source vref_in 0 0.75
+* The reference comes up with the supply that makes it, over supply_ramp.
+vref_source vref_in 0 dc 0.75 pwl(0 0 {supply_ramp} 0.75)
 rref vref_in vref 1k
 
 * PHOTODIODE, 2 PF AND 5 NA DARK CURRENT

@@ -8,14 +8,15 @@ manpd range change under light with the trim code held
 
 * RANGE
 * direction 1 powers up in the 25 kOhm range and changes to the 200 uA range, -1 the reverse.
-* The change falls between two rising clock edges, as an asynchronous pin would.
+* The change falls between two rising clock edges, as an asynchronous pin would. Before it, the
+* level follows the supply ramp.
 .param range_start={(1 - direction) / 2}
 .param light={direction > 0 ? 20u : 15u}
 .param t_light_on=395u
 .param t_change=405u
 .param t_light_off=440u
 .param t_stop=460u
-vrange range_in 0 pwl(0 {range_start * vdd} {t_change} {range_start * vdd} {t_change + 2n} {(1 - range_start) * vdd})
+vrange range_in 0 pwl(0 0 {supply_ramp} {range_start * vdd} {t_change} {range_start * vdd} {t_change + 2n} {(1 - range_start) * vdd})
 .include benches/cal_circuit.inc
 
 * LIGHT ACROSS THE CHANGE
@@ -30,12 +31,14 @@ ilight cathode pd pwl(0 0 {t_light_on} 0 {t_light_on + 1u} {light} {t_light_off}
 
 .control
 save out vref rst_n done code0 code1 code2 code3 code4 code5
-tran 10n $&t_stop 0 200n
+tran 10n $&t_stop 0 100n
 
 * SEARCH AT POWER-UP, DARK
 meas tran t_release when v(rst_n) = 0.6 rise = 1
 meas tran t_done when v(done) = 0.6 rise = 1
-let cycles_first = floor((t_done - t_release) / 1u + 0.5)
+* Rising edges fall half a period after the release, so the count of edges up to done is the
+* ceiling. Rounding would turn on the few nanoseconds of bridge and buffer delay.
+let cycles_first = ceil((t_done - t_release) / 1u)
 meas tran out_first avg v(out) from = 392.5u to = 395u
 meas tran vref_first avg v(vref) from = 392.5u to = 395u
 let offset_first_mv = (out_first - vref_first) * 1e3

@@ -1,4 +1,6 @@
 * SUPPLY
+* The ramp of the reference does not act in the DC, AC and noise analyses.
+.param supply_ramp = 4u
 vsupply vdd 0 {vdd}
 
 .include benches/channel_sources.inc

@@ -1,5 +1,6 @@
 * SUPPLY RAMP, 10 US
-vsupply vdd 0 pwl(0 0 10u {vdd})
+.param supply_ramp = 10u
+vsupply vdd 0 pwl(0 0 {supply_ramp} {vdd})
 
 .include benches/channel_sources.inc
 

@@ -2,6 +2,8 @@ manpd calibration logic on the Verilog-A channel
 .param vdd=1.2
 
 * SUPPLY
+* The supply stands from the start, and the reference follows within 1 us, long before reset is released.
+.param supply_ramp = 1u
 vsupply vdd 0 {vdd}
 
 .include $ROOT/benches/channel_sources.inc
