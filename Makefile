@@ -2,8 +2,8 @@ PYTHON ?= python3
 CONFIG := signoff/manpd.toml
 CORNER ?= typ
 SEED ?= 1
-BENCHES := cal dc ac loop stage noise dac drift supply startup reference_loop mode_change \
-  cal_range dc_range ac_range loop_range stage_range noise_range dac_range supply_range
+BENCHES := cal dc ac loop stage noise dac drift supply startup reference_loop mode_change range_hold \
+  cal_range dc_range ac_range loop_range stage_range noise_range dac_range drift_range supply_range
 JOBS ?= $(shell nproc)
 
 .PHONY: all cosim osdi size test check sim cal range-change layout extract model logic flow datasheet clean

@@ -1,6 +1,11 @@
 .include benches/normal_mode.inc
 
 iph cathode pd dc 0 ac 1
+
+* In the 200 uA range at skew the separate fingers of the extracted core left the operating point
+* without a solution, through gmin and source stepping alike. A terabohm on every node carries it
+* through and moves no figure that the bench prints.
+.option rshunt=1e12
 .csparam full_scale = {iph_full}
 
 .control

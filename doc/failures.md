@@ -38,6 +38,9 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **The dac bench needed gmin stepping at every code.** Each point of a DC sweep over the 64 codes fell back to dynamic gmin stepping, so a run took 45 s to 10 minutes, and one slow sample converged only through ngspice's transient operating point. A first transient version with slow code ramps stopped with a timestep too small, which ngspice laid at the reference's d1 node. The reference was not the cause: its local loop has 57 to 64 degrees of margin, and the failure stayed with ideal bias sources. Both symptoms went away when the DAC's complement inverters were replaced by ideal ones in a trial copy, so they come from the inverters sitting mid-rail. The bench now counts the code up in time with 2 ns edges, as the logic drives it. It gives the DC sweep's figures to four digits (step error 0.2326 LSB at slow, seed 2) in 36 s a run.
 - **Loop and noise benches lost their device probes on the extracted core.** Magic names the drawn devices X0, X1 and so on, so `@n.xcore.xota.xm6...` no longer existed and the noise shares found no device of the pair. The shares and the M6 and sink currents now find their devices by connection (scripts/core_roles.py): the pair by its gates on inn and inp, M6 by its gate on trimb and drain on out, and Rf as the rppd chain from pd to out, which the layout folds into two strips. The currents moved to the stage command bench, which writes its own operating-point deck from the netlist that signoff hands it.
 
+- **Cal runs doubled with separate fingers.** Keeping every matched finger of the core took a cal run at slow from about 3 to 6.5 minutes, which would have put the sign-off past 30 minutes. ngspice spent most of it on the 800 clock edges, which the analog pulse and its kit buffer made the solver resolve although the clock reaches the logic alone: the first 60 us took 23.2 s with the analog clock and 3.7 s with a digital oscillator (d_osc) into d_cosim. The cal and mode-change benches now clock the logic digitally, with the rising edges at the same times, and two runs at slow took 84 s together.
+- **Cycles to done read 386 on one run.** The bench rounded the time from reset release to done to whole microseconds. The rising edges fall half a period after the release, so the time is 386.5 us plus the delays of the bridges and the reset buffer, and a slower reset buffer tipped it below. The count is now the ceiling of that time, which is the number of rising edges.
+- **Cal runs stopped with a timestep too small at vref.** With the supply ramp in the bench, about one run in ten stopped, during the ramp near 2.9 us or at the first strobe near 69.5 us (three of 30 runs at 200 ns and at 100 ns of maximum step). The reference then sat at 0.75 V from the start while the supply ramped, and `range` stood at its level with the supply at zero. The reference and `range` now come up with the supply, as a supply that makes them would bring them, but with that alone one run of 30 still stopped. The step is held to 100 ns, and the cal bench runs at reltol 1e-4, abstol 1e-13 and vntol 1e-7. Each stopped deck ran through with the tighter tolerances, and 30 cal runs and both mode-change runs passed afterwards (signoff sim at typ, slow and fast, five samples each, 2026-12-25). The cause in the circuit was not found.
 - **The loop bench read the margin 2 degrees high.** It loaded `out` with 1 pF alone, while the top also hangs the latch's 50 kOhm and 1 pF input network, S_in and the wire loads on the loop. With them (benches/loop_circuit.inc now holds the latch, the calibration switches in their follow state and the wire loads of cells/manpd.spice) the margin at slow and 20 uA fell from 65.7 to 63.6 degrees, and at typ from 69.0 to 67.4 degrees (signoff sim at each corner on the extracted core, 2026-12-25). Every corner and crossing still holds 60 degrees.
 - **The ac bench saw only the dark loop.** At 20 uA the second stage runs at its lowest current, and the peaking at slow rose from 0 to 0.41 dB there. The ac benches now take the response in the dark and at full scale and hold the worse of each figure.
 
