@@ -4,10 +4,13 @@ Design review
 The plan of manpd was reviewed before any circuit was drawn. Each finding below was worked by hand
 on a concrete case, and the plan was changed before the circuits were written. A second read of the
 plan added case R2-1, and a review of the changes after the first cut (offset over temperature, the
-drawn core and the 200 uA range) added findings 12 to 16. The table keeps the failing case, its
+drawn core and the 200 uA range) added findings 12 to 16. A review of the built channel added
+findings 17 to 21, and a review of the plan's sections on the class-AB stage and the drawn channel
+added 22 to 26. The table keeps the failing case, its
 severity, the fix, the test or run that covers it and its status. Figures named "sign-off run" come
 from `signoff run signoff/manpd.toml` of 2026-12-25 with the core drawn and extracted and the other
-blocks as schematics.
+blocks as schematics. Rows 17 to 26 name the sign-off run of 2026-12-26 at commit 0e0c08a, with
+the core's matched fingers kept separate.
 
 .. list-table::
    :header-rows: 1
@@ -191,7 +194,8 @@ blocks as schematics.
        range, changes to the 200 uA range with the laser off, and the new search ends 387 cycles
        after the change at -0.20 to +0.25 mV over the three corners (offset_after_range_change,
        cycles_after_range_change); the drift in the range is -0.16 to +0.44 mV (offset_drift_range)
-       and the trim span in the range 17.3 to 19.4 mV (trim_span_range).
+       and the trim span in the range 17.3 to 19.4 mV (trim_span_range). Changed with finding 20: the
+       logic now keeps its code on a range change after done.
    * - 15
      - A drift budget on top of the 3 sigma after-trim budget allows 1.35 mV hot, a DC search cannot
        show the absolute offset, and alterparam with reset may redraw the mismatch.
@@ -214,3 +218,115 @@ blocks as schematics.
      - Covered. core_ac is the channel's transimpedance bench (benches/ac.sp) with the reference,
        switches and latch as schematics around the extracted core. Bandwidth 1131 kHz at slow, the
        row's worst (`signoff run signoff/core.toml`, 2026-12-25).
+   * - 17
+     - At fs, 85 C and 1.08 V the input pair has 81 mV of Vds against 138 mV of Vdsat, and the offset
+       moves with the supply. None of the three corners reaches it, and the drift bench never moves
+       the supply.
+     - high
+     - A fourth corner, skew (fs, 1.08 V, 85 C), for every row that names no corners. The pair keeps
+       30 mV above Vdsat at skew and at ss, 85 C, 1.08 V as a constraint of make size, with the load
+       and M6 moved together. The drift bench gains a supply axis.
+     - every short row at skew; drift calibrated at -20 C and 1.32 V and read at 85 C and 1.08 V, and
+       the reverse; pair Vds - Vdsat from the stage bench
+     - Partly covered. The skew corner is in the lock and every row without corners met there in the
+       sign-off run: 24.98 kOhm, 0.092 %, 1082 kHz, 0.00 dB, 74.0 deg, 1.08 nA, trim span 18.3 mV,
+       start-up 0.58 us, reference loop 58.7 deg, model 0.0055 %, and the range rows. The headroom
+       constraint, the drift's supply axis and the drift rows at skew come with the class-AB stage,
+       where M6 moves with the load.
+   * - 18
+     - ibp has sigma 3.4 %, which the sink budget left out. At slow and 20 uA M6 runs from 2.65 to
+       6.12 uA over 20 seeds, and one seed has 58.7 deg of margin with the top's output load.
+     - high
+     - ibp sigma of 1 % or less from larger reference mirrors; m6_current_slow and a margin row at
+       slow and full scale take samples.
+     - m6_current_slow and a phase-margin row at slow and full scale, five samples each
+     - Open. The reference is unchanged here, and m6_current_slow still runs on the nominal sample
+       (4.57 uA). The matching and the sampled rows come with the class-AB stage, whose quiescent
+       budget takes 3 sigma of the reference.
+   * - 19
+     - The loop bench loads `out` with 1 pF alone, the ac bench runs in the dark only, the cal bench
+       starts with the supply up, and the start-up bench loads the reference with a stand-in diode.
+     - medium
+     - The loop bench carries the latch's input network, S_in and the top's wire loads. The ac
+       benches run in the dark and at full scale. The cal bench powers up from a supply ramp, and
+       the start-up bench loads ibp and ibz with the core.
+     - loop and ac at every corner and crossing with the loads; cal and mode_change from a 4 us ramp
+     - Covered. The margin at slow and 20 uA fell from 65.7 to 63.6 deg, and at typ to 67.3 deg. At
+       20 uA the peaking at slow rose from 0 to 0.42 dB. At the eight crossings of doc/crossings.md
+       (schematic core, by hand) the loop kept 67.7 deg or more. The full-scale ac bench found the
+       200 uA range peaking by 2.44 dB at slow, which a switched Miller capacitor on M6b's gate
+       brought to 0.05 dB (doc/failures.md). The cal benches ramp the supply in 4 us, with the
+       reference and `range` following, and the start-up bench drives the core's own diodes with the
+       gates of the tail, sink, DAC and boost on them (0.99 to 1.13 us at typ and slow).
+   * - 20
+     - A range change restarts the search, so a change made under light calibrates on it (+1.04 mV
+       once 100 uA goes, at slow).
+     - medium
+     - The logic keeps the code on a range change after done. A change that reaches the synchroniser
+       before done restarts the search, so the code is found in the range the channel is left in.
+     - logic bench and Icarus reset test; range_hold with five samples at every corner; mode_change
+       each way at typ under light; make range-change
+     - Covered. The logic bench runs 39 cases with 0 failures, among them changes on the last edges
+       before done, after done and as one- and two-cycle pulses. The held code leaves -0.67 to +0.28
+       mV over the four corners (offset_range_held), and the transients under light leave -0.20 mV
+       after 4 cycles up and -0.23 mV after 2 cycles down (doc/range_change.md).
+   * - 21
+     - The reduced extraction merged a matched device's fingers as m copies, which share one
+       finger's width offset. Over 16 seeds at slow the drift reached 0.561 mV against 0.364 mV on the
+       schematic.
+     - medium
+     - Matched devices keep their fingers as Magic writes them. Only dummies, and roles that a caller
+       names, are merged.
+     - dac and drift at slow, 16 seeds, on Magic's and the reduced netlist
+     - Covered. With the dropped dummies moved to the end of Magic's netlist, every sample of the
+       reduced netlist matched it to 0.0005 mV of drift. Over the 16 seeds the drift reached 0.376 mV
+       (sigma 0.085) on the reduced netlist, 0.278 mV on Magic's, whose dummies shift the random
+       draws, and 0.364 mV on the schematic (doc/extraction.md). The cal runs doubled on the
+       separate fingers, and the bench's clock moved to a digital oscillator to keep CI within its
+       time (doc/timing.md).
+   * - 22
+     - A class-AB quiescent budget of 10 uA cannot hold M6 at 4 uA at slow after the reference's
+       and the loop's mismatch.
+     - high
+     - Output stage 11 to 14 uA typical from the chosen law at slow after 3 sigma, loop devices sized
+       for 3 mV at 3 sigma, total 22 uA or less, reference area about five times.
+     - m6_current_slow and a margin row at slow and 20 uA with five samples; supply at typ
+     - Open. It applies to the class-AB stage, which is not built yet.
+   * - 23
+     - A five-sample mode-change bench, the skew corner, sampled rows, class-AB points and the drawn
+       blocks would take CI to 33 to 40 minutes.
+     - high
+     - A short DC bench holds the code with samples, one transient each way holds the rows, the
+       five-sample form is a make target, the cal ramp is 10 us or less, non-matched fingers merge.
+     - clean-clone CI time after each change
+     - Covered for this change. range_hold carries the samples, mode_change runs twice at typ, and
+       make range-change is outside CI. The cal ramp is 4 us. The digital clock brought a cal run
+       from about 6.5 minutes to 66 to 90 s on the separate fingers. The clean-clone CI time is in
+       doc/timing.md.
+   * - 24
+     - In the 200 uA range a floating class-AB control starves, and the sink path's pole falls to 35
+       to 370 kHz.
+     - high (for that option)
+     - The range keeps its switched boost with M6b sized as M6 times the boost over the quiescent
+       current, or switches the control current up with the range.
+     - loop_range and ac_range at every corner after the change
+     - Open. It applies to the class-AB stage. loop_range and ac_range already run at 0 and 200 uA
+       at the four corners.
+   * - 25
+     - A floating control needs its own source into trimb, and their difference moves the offset by
+       0.042 mV/nA. The skew fix on the class-A stage would put about 700 um2 of M6 gate on trimb.
+     - medium
+     - The control draws no DC from trimb, or both ends of its current come from one device. The skew
+       fix is made on the class-AB stage.
+     - drift rows at every corner, skew included, after the change
+     - Open. It applies to the class-AB stage. No headroom fix was made on the class-A stage.
+   * - 26
+     - The drawn blocks' first rows could not show their layout: a latch offset below about 125 mV
+       passes the trimmed offset, S_in adds about 1 % to the noise, and a capacitance-only extraction
+       leaves the DC transimpedance unchanged.
+     - medium
+     - Each block's locked row is a figure that its layout moves, and the channel holds a project row
+       on the drawn latch's own offset and compares the extracted loads with the estimates.
+     - each block's configuration, the latch offset row, a table of extracted against estimated loads
+     - Open. The locked rows of the bias, calsw, latch, range and top are copied and stand in
+       signoff/pending until each block is drawn.

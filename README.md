@@ -43,44 +43,44 @@ extracted netlist with wiring capacitance. The reference, the calibration switch
 the kit buffers around them are schematics with estimated wire loads. The figures come from the
 sign-off run named under the table.
 
-| Figure | Specification | typ | slow | fast | Status |
-|---|---|---|---|---|---|
-| Offset after calibration, 5 seeds each (mV) | within +-1 (stretch +-0.5) | -0.21 to -0.01 | -0.29 to +0.03 | -0.32 to -0.10 | met, stretch met |
-| Offset before trim, 5 seeds each (mV) | reported | -1.04 to +0.65 | -1.05 to +0.61 | -1.16 to +0.57 | |
-| Cycles to done | at most 400 | 387 | 387 | 387 | met |
-| Transimpedance, 0.5 to 20 uA (kOhm) | 24.5 to 25.5 at typ, 22 to 28 | 24.96 | 27.23 | 22.73 | met |
-| Nonlinearity (% of full scale) | at most 0.5 | 0.026 | 0.065 | 0.015 | met |
-| -3 dB bandwidth, 2 pF source (kHz) | at least 150 | 1468 | 1131 | 1889 | met |
-| Peaking (dB) | below 1 | 0 | 0 | 0.02 | met |
-| Phase margin at 0 and 20 uA (deg) | at least 60 | 69.0 | 65.7 | 67.7 | met |
-| Input noise, 1 to 150 kHz (nA rms, from .noise) | below 1.5 | 0.90 | 0.82 | 1.02 | met |
-| Trim span, half range (mV) | at least 15 | 18.0 | 19.4 | 17.3 | met |
-| DAC worst step error, 5 seeds each (LSB) | at most 0.5 (own row) | 0.16 | 0.19 | 0.13 | met |
-| Offset drift to -20 and 85 C, code held, 5 seeds each (mV) | within +-0.5 (own row) | -0.13 to +0.10 | -0.05 to +0.36 | -0.14 to +0.27 | met |
-| Reference settling, 1 us and 1 ms ramps (us) | at most 20 | 0.91 | 1.12 | 0.29 | met |
-| Reference local loop margin (deg) | at least 45 (own row) | 59.5 | 63.6 | 56.6 | met |
-| Supply current at zero input (uA) | below 60 (stretch 35) | 44.9 | | | met, stretch missed |
-| M6 current at 20 uA (uA) | at least 4 at slow (own row) | | 4.57 | | met |
-| Phase margin and M6 current, fast MOS with high-sheet rppd at 1.08 V, 20 uA | at least 60 deg and 4 uA (own rows) | | | 68.0 deg, 17.86 uA | met |
-| Core bandwidth, extracted core alone (kHz) | at least 150 | 1468 | 1131 | 1889 | met |
-| Model against transistors, DC transfer (% of full scale) | within 0.5 | 0.0032 | 0.0072 | 0.0035 | met |
-| Logic bench, searches on the wrong code and reset failures | 0 | 0 | | | met |
-| Routed logic, worst setup and hold slack at slow and fast Liberty, 5 % derate (ns) | at least 0 | 299.2, 0.116 | | | met |
-| Routed logic, detailed-route violations | 0 | 0 | | | met |
+| Figure | Specification | typ | slow | fast | skew | Status |
+|---|---|---|---|---|---|---|
+| Offset after calibration, 5 seeds each (mV) | within +-1 (stretch +-0.5) | -0.19 to +0.04 | -0.24 to +0.00 | -0.23 to +0.04 | | met, stretch met |
+| Offset before trim, 5 seeds each (mV) | reported | -0.46 to +0.34 | -0.52 to +0.25 | -0.49 to +0.33 | | |
+| Cycles to done | at most 400 | 387 | 387 | 387 | | met |
+| Transimpedance, 0.5 to 20 uA (kOhm) | 24.5 to 25.5 at typ, 22 to 28 | 24.96 | 27.23 | 22.72 | 24.98 | met |
+| Nonlinearity (% of full scale) | at most 0.5 | 0.026 | 0.065 | 0.014 | 0.092 | met |
+| -3 dB bandwidth, 2 pF source, 0 and 20 uA (kHz) | at least 150 | 1469 | 1131 | 1890 | 1082 | met |
+| Peaking, 0 and 20 uA (dB) | below 1 | 0.07 | 0.42 | 0.11 | 0.00 | met |
+| Phase margin at 0 and 20 uA, top's loads (deg) | at least 60 | 67.3 | 63.6 | 66.2 | 74.0 | met |
+| Input noise, 1 to 150 kHz (nA rms, from .noise) | below 1.5 | 0.90 | 0.82 | 1.02 | 1.08 | met |
+| Trim span, half range (mV) | at least 15 | 18.0 | 19.4 | 17.3 | 18.3 | met |
+| DAC worst step error, 5 seeds each (LSB) | at most 0.5 (own row) | 0.25 | 0.30 | 0.20 | | met |
+| Offset drift to -20 and 85 C, code held, 5 seeds each (mV) | within +-0.5 (own row) | -0.04 to -0.01 | +0.19 to +0.28 | -0.01 to +0.08 | | met |
+| Offset with the code held across a range change, both ways, 5 seeds each (mV) | within +-1 (own row) | -0.38 to +0.28 | -0.30 to +0.28 | +0.04 to +0.22 | -0.67 to +0.25 | met |
+| Reference settling, 1 us and 1 ms ramps, core's diodes (us) | at most 20 | 0.99 | 1.13 | 0.29 | 0.58 | met |
+| Reference local loop margin (deg) | at least 45 (own row) | 59.5 | 63.6 | 56.6 | 58.7 | met |
+| Supply current at zero input (uA) | below 60 (stretch 35) | 44.9 | | | | met, stretch missed |
+| M6 current at 20 uA (uA) | at least 4 at slow (own row) | | 4.57 | | | met |
+| Phase margin and M6 current, fast MOS with high-sheet rppd at 1.08 V, 20 uA | at least 60 deg and 4 uA (own rows) | | | 66.5 deg, 17.84 uA | | met |
+| Core bandwidth, extracted core alone (kHz) | at least 150 | 1469 | 1131 | 1890 | | met |
+| Model against transistors, DC transfer (% of full scale) | within 0.5 | 0.0032 | 0.0071 | 0.0035 | 0.0055 | met |
+| Logic bench, searches on the wrong code and reset failures | 0 | 0 | | | | met |
+| Routed logic, worst setup and hold slack at slow and fast Liberty, 5 % derate (ns) | at least 0 | 299.1, 0.104 | | | | met |
+| Routed logic, detailed-route violations | 0 | 0 | | | | met |
 
-Run: `signoff run signoff/manpd.toml` and `signoff run signoff/core.toml` on 2026-12-25 at commit
-7966f64, with the 200 uA range in place. The clean-clone CI run at commit 1511e94 gave every
-figure of the channel again to the printed digits. Both verdicts were SIGNOFF PASS, the core's with zero DRC
-errors and LVS matched. In that run the channel's benches took the extracted core with its
-parallel fingers merged as m copies, which share one finger's width offset and widen the mismatch
-spread. The reduced netlist now keeps every matched finger as Magic writes it and drops only the
-shorted dummies (scripts/reduce_extracted.py, doc/extraction.md), and the sign-off has not been
-rerun on it.
-doc/datasheet.md lists every figure of that run with its source. Where a bench runs more than once at a
-corner (phase margin at 0 and 20 uA, start-up on two ramps), the worst value is given. The drift
-row is the change of offset from the calibration temperature with the trim code held, so a part
-calibrated at -20 C and run at 85 C moves by at most 0.36 mV on top of its residual (0.44 mV in
-the 200 uA range).
+Run: `signoff run signoff/manpd.toml` and `signoff run signoff/core.toml` on 2026-12-26 at commit
+0e0c08a. Both verdicts were SIGNOFF PASS, the core's with zero DRC errors and LVS matched. The
+channel's benches take the extracted core with every matched finger kept as Magic writes it and
+the shorted dummies dropped (scripts/reduce_extracted.py, doc/extraction.md). A blank cell is a
+corner where the row does not run. The skew corner (fast NMOS, slow PMOS, 1.08 V, 85 C) holds
+every row that names no corners, while the calibration, DAC, drift and sampled rows keep typ, slow
+and fast. Where a bench runs more than once at a corner (phase margin at 0 and 20 uA, bandwidth
+and peaking in the dark and at full scale, start-up on two ramps), the worst value is given. The
+drift row is the change of offset from the calibration temperature with the trim code held, so a
+part calibrated at -20 C and run at 85 C moves by at most 0.28 mV on top of its residual (0.30 mV
+in the 200 uA range). doc/datasheet.md still gives the run of 2026-12-25 at commit 7966f64 and is
+rewritten by `make datasheet` from the last sign-off run.
 
 The core measures 237.8 x 93.2 um (22,156 um2). Its layout (doc/core_layout.png, written by
 layout/core.py) has the largest N+ distance to a substrate tie at 12.98 um against the 20 um of
@@ -179,30 +179,35 @@ the core was not redrawn.
   M6 with the boost, so M6 keeps about its own current and Vsg6 does not move. Its gate joins the
   first-stage output through a long transmission gate (0.5 um), because that switch's leakage at
   85 C flows into the first stage, where 12 nA moves the offset by 0.5 mV.
-- With `range` low the block's parasitics cost the 25 kOhm loop about 2 degrees of margin (65.7
-  degrees at slow, extracted core), and the off boost leaks about 1.3 uA at 85 C (an operating
-point at the fast corner, outside CI), which moves the dark offset by 0.015 mV. Every channel
-  bench includes the block.
+- M6b's gate is far larger than Cc, so a Miller capacitor of its own (2 pF of cmim) joins `out` to
+  M6b's gate in the range. Without it the output stage turned inductive at full scale and the
+  response peaked by 2.4 dB near 5 MHz at slow. With `range` low both of its plates are switched
+  onto `out`, so it loads nothing in the 25 kOhm range.
+- With `range` low the block's parasitics cost the 25 kOhm loop about 2 degrees of margin, and the
+  off boost leaks about 1.3 uA at 85 C (an operating point at the fast corner, outside CI), which
+  moves the dark offset by 0.015 mV. Every channel bench includes the block.
 
 The range's rows are project rows in signoff/manpd.toml, with the specification's 25 kOhm limits
-scaled to the range where the row is a current. All of them are met at the three corners in the
-sign-off run named above (commit 7966f64):
+scaled to the range where the row is a current. All of them are met in the sign-off run named above
+(commit 0e0c08a):
 
-| Figure, 200 uA range | Limit (own rows) | typ | slow | fast |
-|---|---|---|---|---|
-| Transimpedance, 5 to 200 uA (kOhm) | 2.45 to 2.55 at typ, 2.2 to 2.8 | 2.510 | 2.749 | 2.278 |
-| Nonlinearity (% of full scale) | at most 0.5 | 0.027 | 0.080 | 0.016 |
-| -3 dB bandwidth (kHz) | at least 150 | 1140 | 877 | 1727 |
-| Peaking (dB) | below 1 | 0 | 0 | 0.05 |
-| Phase margin at 0 and 200 uA (deg) | at least 60 | 89.4 | 86.8 | 88.5 |
-| Input noise, 1 to 150 kHz (nA rms, from .noise) | at most 15 | 11.0 | 10.2 | 12.2 |
-| Offset after calibration in the range, 5 seeds each (mV) | within +-1 | -0.23 to +0.00 | -0.21 to +0.16 | -0.27 to +0.24 |
-| Cycles to done, 5 seeds each | at most 400 | 387 | 387 | 387 |
-| Offset drift to -20 and 85 C, code held, 5 seeds each (mV) | within +-0.5 | -0.11 to +0.12 | +0.03 to +0.44 | -0.16 to +0.24 |
-| Trim span, half range (mV) | at least 15 | 18.0 | 19.4 | 17.3 |
-| Sinks at 200 uA and 0.20 V (uA) | at least 204 at slow | | 234.5 | |
-| Model against transistors, DC transfer, 5 to 200 uA (% of full scale) | within 0.5 | 0.0029 | 0.0137 | 0.0038 |
-| Supply current at zero input (uA) | reported | 395.4 | 289.4 | 548.7 |
+| Figure, 200 uA range | Limit (own rows) | typ | slow | fast | skew |
+|---|---|---|---|---|---|
+| Transimpedance, 5 to 200 uA (kOhm) | 2.45 to 2.55 at typ, 2.2 to 2.8 | 2.510 | 2.749 | 2.278 | 2.515 |
+| Nonlinearity (% of full scale) | at most 0.5 | 0.027 | 0.080 | 0.016 | 0.093 |
+| -3 dB bandwidth, 0 and 200 uA (kHz) | at least 150 | 726 | 564 | 953 | 528 |
+| Peaking, 0 and 200 uA (dB) | below 1 | 0 | 0.05 | 0 | 0 |
+| Phase margin at 0 and 200 uA (deg) | at least 60 | 86.0 | 83.6 | 85.7 | 86.2 |
+| Input noise, 1 to 150 kHz (nA rms, from .noise) | at most 15 | 11.6 | 10.8 | 12.7 | 14.5 |
+| Offset after calibration in the range, 5 seeds each (mV) | within +-1 | -0.13 to +0.07 | -0.09 to +0.11 | -0.20 to +0.04 | |
+| Cycles to done, 5 seeds each | at most 400 | 387 | 387 | 387 | |
+| Offset after a range change under light, up and down (mV) | within +-1 | -0.20, -0.23 | | | |
+| Cycles from a range change until `out` settles, up and down | at most 400 | 4, 2 | | | |
+| Offset drift to -20 and 85 C, code held, 5 seeds each (mV) | within +-0.5 | -0.03 to +0.03 | +0.16 to +0.30 | -0.02 to +0.08 | |
+| Trim span, half range (mV) | at least 15 | 18.0 | 19.4 | 17.3 | 18.3 |
+| Sinks at 200 uA and 0.20 V (uA) | at least 204 at slow | | 234.5 | | |
+| Model against transistors, DC transfer, 5 to 200 uA (% of full scale) | within 0.5 | 0.0029 | 0.0137 | 0.0038 | |
+| Supply current at zero input (uA) | reported | 395.4 | 289.4 | 548.7 | 472.8 |
 
 A range change after calibration keeps the code found at power-up, and two benches show what that
 leaves. benches/range_hold.sp sets the code by a DC search in one range, as the drift bench does,

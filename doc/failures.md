@@ -56,7 +56,7 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **Merged fingers widened the mismatch spread.** The kit draws the width and length offsets once per instance and does not scale them by m, so the merged extraction gave each matched device one finger's width error on all its fingers. Over 16 seeds at slow the drift reached 0.561 mV with a sigma of 0.131 mV, against 0.278 mV and 0.058 mV on Magic's netlist. The reducer now keeps every matched finger separate and drops only the shorted dummies (doc/extraction.md), which doubles the run time of a cal run (doc/timing.md).
 - **A faster cal bench made the latch decide wrongly.** With the clock as a smooth square wave (tanh of a sine) and chgtol at 0.1 pC, a cal run at typ took 94 s against 370 s and gave the same code and offsets. At slow, sample 2, the search then ended on code 36 and -2.67 mV: at the fourth strobe `out` was 366 mV below `vref` and the latch still returned 1. chgtol had taken the latch's femtofarad nodes out of the step control, and gear with a step far above the regeneration time constant can settle an unstable node on the wrong side. With the default chgtol the same run gave code 32. The bench keeps its 2 ns clock edges and the default chgtol.
 
-- **The 200 uA range peaked by 2.4 dB at full scale.** Once the ac_range bench also ran at 200 uA, the response at slow rose 2.44 dB above its low-frequency value near 4.7 MHz, and the cold crossings gave 1.47 to 2.26 dB (ff and ss MOS at -20 C). The loop itself kept 86 degrees of margin at its crossover, but past it the output stage turned inductive. M6b's gate is far larger than Cc and reaches the first stage only through Rz and the long gate switch, so the Miller capacitor no longer holds M6b's gate to `out` and the output resonates with its load. We tried three changes at slow on the extracted core (signoff sim ac_range, 2026-12-25). The gate switch four times wider gave 1.64 dB, and an RC snubber of 3 kOhm and 5 pF on `out` gave 1.38 dB. A capacitor from `out` to M6b's gate gave 0.03 dB, but fixed to the gate it loaded `out` in the 25 kOhm range and took that range's margin to 60.1 degrees. The capacitor (2 pF of cmim) is now switched to M6b's gate with the range and parked on `out` otherwise. The range's peaking is 0 to 0.05 dB at every corner and cold crossing, its bandwidth at slow went from 877 to 564 kHz, and the 25 kOhm range's figures did not move (63.57 against 63.60 degrees at slow).
+- **The 200 uA range peaked by 2.4 dB at full scale.** Once the ac_range bench also ran at 200 uA, the response at slow rose 2.44 dB above its low-frequency value near 4.7 MHz, and the cold crossings gave 1.47 to 2.26 dB (ff and ss MOS at -20 C). The loop itself kept 86 degrees of margin at its crossover, but past it the output stage turned inductive. M6b's gate is far larger than Cc and reaches the first stage only through Rz and the long gate switch, so the Miller capacitor no longer holds M6b's gate to `out` and the output resonates with its load. We tried three changes at slow on the extracted core (signoff sim ac_range, 2026-12-25). The gate switch four times wider gave 1.64 dB, and an RC snubber of 3 kOhm and 5 pF on `out` gave 1.38 dB. A capacitor from `out` to M6b's gate gave 0.03 dB, but fixed to the gate it loaded `out` in the 25 kOhm range and took that range's margin to 60.1 degrees. The capacitor (2 pF of cmim) is now switched to M6b's gate with the range and parked on `out` otherwise. The range's peaking is 0 to 0.05 dB at every corner and cold crossing, its bandwidth at slow went from 877 to 564 kHz, and the 25 kOhm range's figures did not move (63.57 against 63.60 degrees at slow). The range's noise rose with it, to 14.5 nA at skew against the 15 nA row (13.7 nA before), so that row now has the least margin of the range.
 
 ## Model
 

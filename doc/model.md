@@ -82,28 +82,34 @@ It writes build/model/results.json, linearity.csv and residual.csv, and doc/trim
 
 ## Results
 
-`make model CORNER=typ` on 2026-12-25 at commit 1511e94 in a clean clone, after its CI run (model
-fitted by the model bench at typ, ten dac samples, 1,000 seeds from generator seed 1, 1 min 52 s on
-8 cores):
+`make model CORNER=typ` on 2026-12-26 at commit 0e0c08a, after the sign-off run of the same commit
+(model fitted by the model bench at typ, ten dac samples on the extracted core with separate
+fingers, 1,000 seeds from generator seed 1, 4 min 18 s on 6 cores):
 
 | Figure | Value |
 |---|---|
 | Transimpedance, 0.5 to 20 uA | 24.955 kOhm |
 | Nonlinearity, 0.05 uA steps | 0.024 % of full scale |
-| LSB, mean of the ten dac samples | 0.574 mV |
-| Raw offset at code 0, sigma of the ten dac samples | 1.02 mV |
-| Final codes | 26 to 37 |
-| Residual after trim, mean and sigma | -0.151 mV, 0.167 mV |
-| Residual after trim, range | -0.425 to +0.332 mV |
-| Seeds within +-1 mV (specification) | 1,000 of 1,000 |
-| Seeds within +-0.5 mV (stretch) | 1,000 of 1,000 |
+| LSB, mean of the ten dac samples | 0.568 mV |
+| Raw offset at code 0, sigma of the ten dac samples | 0.89 mV |
+| Final codes | 27 to 37 |
+| Residual after trim, mean and sigma | -0.124 mV, 0.192 mV |
+| Residual after trim, range | -0.426 to +1.294 mV |
+| Seeds within +-1 mV (specification) | 999 of 1,000 |
+| Seeds within +-0.5 mV (stretch) | 994 of 1,000 |
 
-The residual is centred about 0.15 mV below zero by the dark current through Rf, and the seeds
-spread over one LSB about that point. An earlier run of 2026-12-25, before the 200 uA range and the
-merged extraction, gave -0.426 to +0.587 mV with two seeds beyond +0.5 mV, both on code 31, where
-the major carry was longer than the mean LSB in that draw. The model carries no latch offset and
-no switch charge, which the transistor-level cal bench includes, so the residual here is the
-search's and the DAC's share alone.
+The residual is centred about 0.12 mV below zero by the dark current through Rf, and the seeds
+spread over one LSB about that point. Every seed beyond +0.5 mV ends on code 31, below the major
+carry. The sweep draws each bit weight from its own normal distribution, with the sigma of the ten
+dac samples, and with the separate fingers the MSB's sigma is 0.35 mV, 0.61 LSB. Seed 196 drew a
+carry 2.3 LSB long and ended at +1.29 mV, outside the specification's +-1 mV. The sampled carries
+of the transistor-level dac bench stay within 0.34 LSB of the mean step (ten samples here, fifteen
+in the sign-off run), and the draws of the sweep are independent where the real bits share the
+ibz diode, so this tail is likely wider than the circuit's. We have not run enough transistor
+samples to show that. The run before, of 2026-12-25 at commit 1511e94 on the merged extraction,
+gave -0.425 to +0.332 mV with every seed within +-0.5 mV. The model carries no latch offset and no
+switch charge, which the transistor-level cal bench includes, so the residual here is the search's
+and the DAC's share alone.
 
 The model bench's own comparison in the sign-off run of the clean-clone CI at commit 1511e94
 (`signoff run signoff/manpd.toml`, extracted core, 2026-12-25):

@@ -109,3 +109,19 @@ of 796 us at each of three corners before. The new range_hold bench takes 1.0 to
 corner for five samples, 5.8 at its four corners (`signoff sim` on 2026-12-25 at commit 8e8b971).
 `make range-change SEED=1` took 17.5 minutes on two cores and 32 CPU-minutes, with `make all` and
 the two nominal runs (doc/range_change.md).
+
+## Digital clock in the cal benches
+
+With the separate fingers, ngspice spent most of a cal run on the clock. The analog pulse and its
+kit buffer put 800 edges into the transient that the solver had to resolve, although the clock
+reaches the logic alone. The first 60 us of a cal run at typ took 23.2 s with that clock and 3.7 s
+with a digital oscillator (d_osc) feeding d_cosim, and the first short phase began within 3 ns of
+the same time. The cal and mode-change benches now clock the logic that way. They also hold the
+step to 100 ns and run at tighter tolerances (doc/failures.md), which costs about a fifth of the
+gain.
+
+With eight runs sharing the machine, the 30 cal runs of `signoff sim signoff/manpd.toml cal
+cal_range --corner C --samples 5 --seed 1 -j 8` at typ, slow and fast took 66 to 90 s each, and
+the two mode-change runs at typ 95 and 98 s (2026-12-25, commit ca64f89). The three corners and the
+mode-change runs took 9 min 20 s of wall time together, against about 6.5 minutes for each cal
+run before.
