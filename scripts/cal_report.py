@@ -12,14 +12,15 @@ FIGURES = [
 LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
-def read_figures(log_path):
+def read_figures(log_path, wanted=None):
+    wanted = FIGURES if wanted is None else wanted
     figures = {}
     for line in pathlib.Path(log_path).read_text(errors="replace").splitlines():
         match = LINE.match(line)
         if match:
             figures[match.group(1)] = match.group(2)
     values = {}
-    for name, _, _ in FIGURES:
+    for name, _, _ in wanted:
         if name not in figures:
             raise ValueError(f"{log_path}: the run printed no {name}")
         try:

@@ -3,6 +3,8 @@ import pathlib
 import re
 import sys
 
+import cal_report
+
 FIGURES = [
     ("code_before", "code", "{:.0f}"),
     ("code_after", "held", "{:.0f}"),
@@ -13,28 +15,10 @@ FIGURES = [
     ("offset_after_mv", "offset after (mV)", "{:+.3f}"),
 ]
 DIRECTIONS = {1: "up", -1: "down"}
-LINE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 STOP = re.compile(r"timestep too small|fatal error|aborted", re.IGNORECASE)
 FOLDER = re.compile(r"direction_(-?1)(?:\.0)?_sample_(\d+)$")
 OFFSET_LIMIT_MV = 1.0
 CYCLE_LIMIT = 400
-
-
-def read_figures(log_path):
-    printed = {}
-    for line in pathlib.Path(log_path).read_text(errors="replace").splitlines():
-        match = LINE.match(line)
-        if match:
-            printed[match.group(1)] = match.group(2)
-    values = {}
-    for name, _, _ in FIGURES:
-        if name not in printed:
-            raise ValueError(f"{log_path}: the run printed no {name}")
-        try:
-            values[name] = float(printed[name])
-        except ValueError:
-            raise ValueError(f"{log_path}: {name} = {printed[name]} is not a number") from None
-    return values
 
 
 def stop_reason(log_path):
@@ -72,7 +56,7 @@ def main(argv):
     for seed, direction, log_path in found:
         # A run that stopped is a miss, and the table goes on with the others.
         try:
-            values = read_figures(log_path)
+            values = cal_report.read_figures(log_path, FIGURES)
         except (OSError, ValueError):
             misses += 1
             print(f"{seed:7d} {DIRECTIONS[direction]:>9s}  STOPPED, {stop_reason(log_path)}")

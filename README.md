@@ -263,7 +263,7 @@ is 0.116 ns, from `code[1]` to its output port at the fast corner.
 |---|---|
 | `make` | Builds the calibration logic for ngspice's d_cosim through Verilator (build/cosim), compiles the Verilog-A channel with OpenVAF (build/model/manpd.osdi), draws the core, extracts it with Magic through `signoff extract` and writes the netlist without its shorted dummies that the channel's benches simulate (build/extracted/core_reduced.spice). |
 | `make size` | gm/ID tables of sg13_lv from ngspice, then the lowest-current OTA that meets the slew-rate, GBW, phase-margin and noise constraints. Prints gm/ID, ID/(W/L), W and L of each device and writes cells/ota_sizes.spice, which cells/ota.spice must match. |
-| `make sim CORNER=slow` | Every bench at one corner (typ, slow or fast) through `signoff sim`. |
+| `make sim CORNER=slow` | Every bench at one corner (typ, slow, fast or skew) through `signoff sim`. |
 | `make cal SEED=7` | One mismatch sample of the whole channel through calibration at the typical corner. Prints the trim code, the offset before and after trim, and the cycles to done. `RANGE=1` calibrates in the 200 uA range. |
 | `make layout` | Draws the core into build/gds/core.gds and doc/core_layout.png, then prints its size and the measured LU.b and wide-line spaces. Exits with an error when a rule is broken. |
 | `make test` | The Python tests (sizing, scripts, layout rules, the model fit, the logic bench, the flow and the datasheet parsers). |
