@@ -219,10 +219,8 @@ before a change down), the range changes between two clock edges, and the light 
 has settled. One run each way at typ holds the rows offset_after_range_change (the offset once the
 light is gone, within +-1 mV) and cycles_after_range_change (the cycles from the change until `out`
 stays within 1 mV of its settled value under light, at most 400). `make range-change` runs both
-ways on five samples. In the runs of doc/range_change.md (commit 8e8b971) the held code leaves
--0.22 to +0.27 mV over the four corners, and the transients leave -0.20 mV after 5 cycles up and
--0.23 mV after 2 cycles down. Over five samples nine runs stayed within -0.31 to +0.17 mV and 5
-cycles, and one stopped with a timestep too small during its power-up search. The range block's
+ways on five samples. In its run of doc/range_change.md (commit 0e0c08a) all ten runs kept the
+code and done, and left -0.31 to +0.15 mV after at most 4 cycles. The range block's
 benches also ran at the crossings of doc/crossings.md, where every row held.
 
 ## Model, logic bench and flow
@@ -251,11 +249,11 @@ restarted or held against the rule above, or when done misses its cycle.
 
 flow/run_flow.py takes rtl/manpd_cal.sv through OpenROAD-flow-scripts on sg13g2_stdcell with the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and times the routed design with its
-parasitics at each corner alone with a 5 % derate. In the flow bench of the same sign-off run
-the routed logic has 149 cells on 2,473 um2 of
-standard-cell area in a core of 79.2 x 75.6 um. Its setup slack is set by a 500 ns bound on the
-asynchronous reset input, and the register paths have about 799 ns to spare. The worst hold slack
-is 0.116 ns, from `code[1]` to its output port at the fast corner.
+parasitics at each corner alone with a 5 % derate. In the flow bench of the sign-off run named
+under the results (commit 0e0c08a) the routed logic has 159 cells on 2,654.5 um2 of standard-cell
+area in a core of 82.08 x 79.38 um. Its setup slack is set by a 500 ns bound on the asynchronous
+reset input, and the register paths have about 799 ns to spare. The worst hold slack is 0.104 ns,
+from `done_late[0]` to `done_late[1]` at the fast corner.
 
 ## Make targets
 

@@ -7,8 +7,9 @@ range, and a change that reaches the first synchronising flop before done rises 
 search, as the README's Calibration section describes. This note records what the held code leaves
 in the new range.
 
-The figures come from the runs below, made with `signoff sim` outside the sign-off. As in every
-channel bench, the core is the extracted netlist with merged fingers, and the reference, switches,
+The first figures below come from runs made with `signoff sim` on the extracted core with merged
+fingers, before the reduced netlist kept every matched finger. The sign-off run and the five-sample
+run at the end of this note are on the separate fingers. In every run the reference, switches,
 latch and range block are schematics.
 
 ## Held code on the DC bench
@@ -81,40 +82,43 @@ Both rows are met (offset within +-1 mV, at most 400 cycles). They run at typ al
 run is a whole-circuit transient, and offset_range_held holds the held code with mismatch at every
 corner.
 
+## On the separate fingers
+
+In the sign-off run of 2026-12-26 at commit 0e0c08a (README), on the core with separate fingers
+and with the range's Miller capacitor in place, range_hold gave -0.38 to +0.28 mV at typ, -0.30 to
++0.28 mV at slow, +0.04 to +0.22 mV at fast and -0.67 to +0.25 mV at skew. The mode-change bench,
+now clocked digitally and powered up from a 4 us ramp, gave -0.20 mV after 4 cycles up and -0.23 mV
+after 2 cycles down.
+
 ## Five samples through the whole channel
 
 `make range-change SEED=1` runs the mode-change bench both ways on seeds 10001 to 10005 at typ,
-beside the nominal run each way, and prints a line for each sample. We ran it once on 2026-12-25
-at commit d01f1ac. It took 17.5 minutes on two cores and 32 CPU-minutes, `make all` included. The
-nominal runs repeated the figures above.
+beside the nominal run each way, and prints a line for each sample. We ran it on 2026-12-26 at
+commit 0e0c08a, on the separate fingers with the bench of the sign-off run. It took 8 min 32 s on
+two cores, `make all` included, and the nominal runs repeated the sign-off figures.
 
 | Seed | direction | Code, held | Offset at power-up (mV) | Settling (us) | cycles_after_change | offset_after_mv (mV) |
 |---|---|---|---|---|---|---|
-| 10001 | 1 | 32 | -0.30 | 4.15 | 5 | -0.26 |
-| 10001 | -1 | 32 | -0.20 | 1.42 | 2 | -0.31 |
-| 10002 | 1 | 32 | -0.04 | 4.03 | 5 | -0.02 |
-| 10002 | -1 | 32 | +0.00 | 1.25 | 2 | -0.04 |
-| 10003 | 1 | 34 | -0.07 | 4.22 | 5 | -0.07 |
-| 10003 | -1 | 34 | -0.04 | 1.53 | 2 | -0.08 |
-| 10004 | 1 | 29 | +0.12 | 4.11 | 5 | +0.17 |
-| 10004 | -1 | | | | | stopped |
-| 10005 | 1 | 33 | -0.04 | 4.11 | 5 | -0.01 |
-| 10005 | -1 | 33 | -0.04 | 1.50 | 2 | -0.03 |
+| 10001 | 1 | 33 | +0.01 | 3.74 | 4 | +0.08 |
+| 10001 | -1 | 33 | +0.04 | 1.33 | 2 | +0.02 |
+| 10002 | 1 | 31 | -0.09 | 3.83 | 4 | -0.05 |
+| 10002 | -1 | 31 | -0.07 | 1.45 | 2 | -0.09 |
+| 10003 | 1 | 34 | -0.39 | 3.88 | 4 | -0.31 |
+| 10003 | -1 | 33 | +0.19 | 1.47 | 2 | +0.15 |
+| 10004 | 1 | 34 | -0.08 | 3.84 | 4 | -0.08 |
+| 10004 | -1 | 34 | -0.05 | 1.44 | 2 | -0.08 |
+| 10005 | 1 | 31 | -0.19 | 3.83 | 4 | -0.09 |
+| 10005 | -1 | 31 | -0.11 | 1.45 | 2 | -0.19 |
 
-Done stayed high and the code held through every change. Nine runs out of ten met both rows, with
-the offset from -0.31 to +0.17 mV and at most 5 cycles. The run of seed 10004 down stopped during
-the power-up search in the 200 uA range with a timestep too small at 133.5 us, at the strobe of the
-third trial, so it gave no figure and counts as a miss. The make target exited with an error there.
-Its report of that commit stopped at the missing figure, and the table above was printed from the
-same run folder by scripts/range_change_report.py after it learnt to list a stopped run.
+Done stayed high and the code held through every change. All ten runs met both rows, with the
+offset after the change from -0.31 to +0.15 mV and at most 4 cycles.
 
-The stop comes before the light and the range change. A copy of that run's deck with the light
-source removed and `range` held high, which is then the cal_range circuit, stopped at the same time
-step, so cal_range at typ on seed 10004 will most likely stop too. It is the stop that
-doc/failures.md records for the cal bench at slow, sample 4, at the same 133.5 us. In trial runs
-outside the make target, that deck passed the point with a maximum step of 50 ns in place of 200 ns
-(71 s to 140 us, against 60 s to the stop), and with reltol = 1e-4 at twice the run time. Run to
-the end with the 50 ns step (3.4 CPU-minutes), seed 10004 down found code 29, the same as up, held
-it with done high, and gave +0.12 mV at power-up, 2 cycles of settling and +0.13 mV after the
-change. These trial figures are not part of the make target's run. The bench keeps its 200 ns
-step, which the cal benches share.
+## First five-sample run
+
+The first run of the target, on 2026-12-25 at commit d01f1ac on the merged fingers with the analog
+clock and a 200 ns step, met both rows in nine runs of ten (offset after the change -0.31 to +0.17
+mV, at most 5 cycles). The run of seed 10004 down stopped during the power-up search in the 200 uA
+range with a timestep too small at 133.5 us, at the strobe of the third trial, before the light and
+the range change, so it gave no figure and counted as a miss. With a 50 ns step that deck ran
+through (code 29 held, 2 cycles, +0.13 mV). The cal benches now hold the step to 100 ns and run at
+tighter tolerances (doc/failures.md), and the stop did not come back in the runs above.
