@@ -79,8 +79,7 @@ and fast. Where a bench runs more than once at a corner (phase margin at 0 and 2
 and peaking in the dark and at full scale, start-up on two ramps), the worst value is given. The
 drift row is the change of offset from the calibration temperature with the trim code held, so a
 part calibrated at -20 C and run at 85 C moves by at most 0.28 mV on top of its residual (0.30 mV
-in the 200 uA range). doc/datasheet.md still gives the run of 2026-12-25 at commit 7966f64 and is
-rewritten by `make datasheet` from the last sign-off run.
+in the 200 uA range). doc/datasheet.md lists every figure of this run with its source.
 
 The core measures 237.8 x 93.2 um (22,156 um2). Its layout (doc/core_layout.png, written by
 layout/core.py) has the largest N+ distance to a substrate tie at 12.98 um against the 20 um of
