@@ -344,3 +344,28 @@ where the branch is 2.788 kOhm. The trim span is the same in both ranges, becaus
 the OTA as a follower, where R2 carries no current. With the block in place and `range` low, M6 keeps
 4.58 uA at slow and 20 uA as before, and the margin at slow and 20 uA is 69.9 deg against the
 71.7 deg of the table above, so the block's parasitics take about 2 degrees there.
+
+## Loop with the top's loads
+
+Once the loop bench carried the latch's input network, S_in and the top's wire loads, and the ac
+benches also ran at full scale, we ran loop, stage, ac, ac_range and loop_range once more at the
+eight crossings (`signoff sim signoff/crossings/crossings.toml loop stage ac ac_range loop_range
+--corner NAME -j 2`, schematic core, 2026-12-25 at commit 0e2e307). The 25 kOhm range held every
+row:
+
+| Crossing | Phase margin, 0 and 20 uA (deg) | M6 at 20 uA (uA) | Bandwidth (kHz) | Peaking (dB) |
+|---|---|---|---|---|
+| slow_hot | 76.6 | 16.1 | 957 | 0 |
+| fast_cold | 67.7 | 13.5 | 1833 | 0.02 |
+| fast_hot_low | 71.7 | 29.2 | 1675 | 0 |
+| ffwcs_cold | 68.4 | 5.37 | 1110 | 0.02 |
+| ffwcs_hot | 76.1 | 17.9 | 1060 | 0 |
+| ffwcs_hot_high | 75.9 | 18.2 | 1091 | 0 |
+| ssbcs_cold | 68.2 | 12.3 | 1688 | 0.01 |
+| ssbcs_hot | 73.5 | 27.5 | 1459 | 0 |
+
+The 200 uA range kept at least 85.3 deg of margin, but at full scale it peaked by 1.47 dB at
+fast_cold, 1.48 dB at ffwcs_cold and 2.26 dB at ssbcs_cold. After the switched Miller capacitor on
+M6b's gate (doc/failures.md) the three cold crossings gave 0 dB, with the range's margin at 85.6 deg
+or more, and the 25 kOhm figures of the table did not move. The other five crossings were not rerun
+after that change.
