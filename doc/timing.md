@@ -125,3 +125,11 @@ cal_range --corner C --samples 5 --seed 1 -j 8` at typ, slow and fast took 66 to
 the two mode-change runs at typ 95 and 98 s (2026-12-25, commit ca64f89). The three corners and the
 mode-change runs took 9 min 20 s of wall time together, against about 6.5 minutes for each cal
 run before.
+
+## Clean-clone CI with the skew corner
+
+The clean-clone `.ci/run` with an empty HOME on commit de39c0e (2026-12-26) took 24 min 25 s on
+8 cores and passed. The channel's 39 rows took 1087 s, now with the skew corner, the separate
+fingers and range_hold, and its four planted faults 304 s. The core's configuration and the builds
+took the rest. Its values.csv equals that of the sign-off run at commit 0e0c08a. The commits after
+it change documents only.
