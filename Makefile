@@ -13,8 +13,8 @@ all: cosim osdi layout extract
 # LOGIC FOR D_COSIM
 cosim: build/cosim/manpd_cal_cosim.so
 
-build/cosim/manpd_cal_cosim.so: rtl/manpd_cal.sv rtl/manpd_cal_cosim.sv scripts/build_cosim.sh
-	bash scripts/build_cosim.sh
+build/cosim/manpd_cal_cosim.so: rtl/manpd_cal.sv rtl/manpd_cal_cosim.sv rtl/build_cosim.sh
+	bash rtl/build_cosim.sh
 
 # VERILOG-A CHANNEL
 osdi: build/model/manpd.osdi
@@ -77,7 +77,7 @@ layout:
 extract: layout
 	signoff extract signoff/core.toml core
 	cp build/extracted/core.spice build/extracted/core_magic.spice
-	$(PYTHON) scripts/reduce_extracted.py build/extracted/core_magic.spice build/extracted/core_reduced.spice
+	$(PYTHON) layout/reduce_extracted.py build/extracted/core_magic.spice build/extracted/core_reduced.spice
 
 # MODEL: FIT AT ONE CORNER, LINEARITY AND TRIM RESIDUAL
 # The trim's spread comes from ten dac bench samples at the same corner (seeds 90001 to 90010).
@@ -90,18 +90,18 @@ model:
 	rm -rf build/model/fit build/model/dac
 	signoff sim $(CONFIG) model --corner $(CORNER) -j 1 --out build/model/fit
 	signoff sim $(CONFIG) dac --corner $(CORNER) --samples $(MODEL_SAMPLES) --seed 9 -j $(JOBS) --out build/model/dac
-	$(PYTHON) scripts/model_sweep.py --corner $(CORNER) --fit build/model/fit --dac build/model/dac --seeds $(MODEL_SEEDS)
+	$(PYTHON) model/model_sweep.py --corner $(CORNER) --fit build/model/fit --dac build/model/dac --seeds $(MODEL_SEEDS)
 
 # CALIBRATION LOGIC
 logic: cosim osdi
-	$(PYTHON) scripts/logic_bench.py
+	$(PYTHON) benches/logic/logic_bench.py
 
 flow:
 	$(PYTHON) flow/run_flow.py
 
 # DATASHEET FROM THE LAST SIGN-OFF RUN
 datasheet:
-	$(PYTHON) scripts/datasheet.py
+	$(PYTHON) doc/datasheet.py
 
 clean:
 	rm -rf build spec

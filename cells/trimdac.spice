@@ -29,7 +29,7 @@ XSD vdd cal_n centre vss sg13_lv_nmos w=1u l=0.5u  $ dumped after calibration
 * UNITS
 * Every unit is a stack of six 0.5u x 8u cells, the same cell as the ibz diode, so the
 * 1/132 ratio holds over temperature. Each cell is its own instance to keep its own mismatch.
-* The instances below are typed out by scripts/trimdac_units.py.
+* The instances below are typed out by cells/trimdac_units.py.
 * bit 0, 1 unit
 XU0_0_0 u0_0_1 ibz vss vss sg13_lv_nmos w=0.5u l=8u
 XU0_0_1 u0_0_2 ibz u0_0_1 vss sg13_lv_nmos w=0.5u l=8u

@@ -6,7 +6,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "doc"))
 
 import datasheet  # noqa: E402
 from datasheet import DatasheetError  # noqa: E402

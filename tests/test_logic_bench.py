@@ -4,7 +4,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path[:0] = [str(ROOT / "benches" / "logic"), str(ROOT / "benches")]
 
 import logic_bench  # noqa: E402
 from command_bench import BenchError  # noqa: E402

@@ -6,7 +6,8 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "model"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 from model import fit  # noqa: E402
 import model_bench  # noqa: E402

@@ -5,7 +5,7 @@ import sys
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path[:0] = [str(ROOT / "layout"), str(ROOT / "benches")]
 
 import reduce_extracted  # noqa: E402
 
@@ -122,7 +122,7 @@ def test_unknown_role_fails():
 def test_command_reports_counts_and_errors(tmp_path):
     source = tmp_path / "core_magic.spice"
     target = tmp_path / "core_reduced.spice"
-    script = str(ROOT / "scripts" / "reduce_extracted.py")
+    script = str(ROOT / "layout" / "reduce_extracted.py")
     source.write_text(NETLIST)
     result = subprocess.run([sys.executable, script, str(source), str(target)], capture_output=True, text=True)
     assert result.returncode == 0

@@ -6,7 +6,7 @@ import pytest
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CASES = os.path.join(ROOT, "tests", "cases", "reference_loop")
-sys.path.insert(0, os.path.join(ROOT, "scripts"))
+sys.path.insert(0, os.path.join(ROOT, "benches"))
 
 import reference_loop  # noqa: E402
 
@@ -48,7 +48,7 @@ def test_bad_netlists_fail_clearly(name, words):
 
 def test_missing_environment_fails(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "reference_loop.py")],
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "reference_loop.py")],
                             cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
@@ -57,7 +57,7 @@ def test_missing_environment_fails(tmp_path):
 def test_missing_netlist_fails(tmp_path):
     environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(tmp_path / "absent.spice"), SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, os.path.join(ROOT, "scripts", "reference_loop.py")],
+    result = subprocess.run([sys.executable, os.path.join(ROOT, "benches", "reference_loop.py")],
                             cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "cannot read the netlist" in result.stderr

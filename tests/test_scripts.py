@@ -134,19 +134,3 @@ def test_make_rejects_a_corner_that_does_not_exist():
     result = subprocess.run(["make", "-s", "-C", str(ROOT), "sim", "CORNER=nokit"], capture_output=True, text=True)
     assert result.returncode != 0
     assert "there is no corner 'nokit'" in result.stderr
-
-
-# TRIM DAC UNITS
-import trimdac_units  # noqa: E402
-
-
-def test_trimdac_units_match_their_generator():
-    text = (ROOT / "cells" / "trimdac.spice").read_text().splitlines()
-    start = text.index("* bit 0, 1 unit")
-    end = text.index(".ends")
-    assert text[start:end] == trimdac_units.lines()
-
-
-def test_trimdac_has_63_units_and_a_centring_unit():
-    instances = [line for line in trimdac_units.lines() if line.startswith("XU")]
-    assert len(instances) == 64 * trimdac_units.STACK

@@ -7,7 +7,7 @@ import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 CASES = ROOT / "tests" / "cases" / "core_roles"
-sys.path.insert(0, str(ROOT / "scripts"))
+sys.path.insert(0, str(ROOT / "benches"))
 
 import core_roles  # noqa: E402
 import stage_currents  # noqa: E402
@@ -35,7 +35,7 @@ def test_core_without_a_sink_fails():
 
 def test_missing_environment_fails(tmp_path):
     environment = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF_")}
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "stage_currents.py")],
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "stage_currents.py")],
                             cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "SIGNOFF_HEADER" in result.stderr
@@ -46,7 +46,7 @@ def test_garbled_netlist_fails(tmp_path):
     netlist.write_bytes(os.urandom(300).replace(b"\n", b" "))
     environment = dict(os.environ, SIGNOFF_HEADER=str(tmp_path / "header.spice"),
                        SIGNOFF_NETLIST=str(netlist), SIGNOFF_DIR=str(tmp_path))
-    result = subprocess.run([sys.executable, str(ROOT / "scripts" / "stage_currents.py")],
+    result = subprocess.run([sys.executable, str(ROOT / "benches" / "stage_currents.py")],
                             cwd=tmp_path, env=environment, capture_output=True, text=True)
     assert result.returncode != 0
     assert "stage_currents:" in result.stderr

@@ -30,7 +30,7 @@ aout [code5_d code4_d code3_d code2_d code1_d code0_d cal_d follow_d short_d str
 + [code5 code4 code3 code2 code1 code0 cal follow short strobe done] logic_out
 
 * CHANNEL MODEL
-* scripts/logic_bench.py writes each case's parameters as a .param line under the title
+* benches/logic/logic_bench.py writes each case's parameters as a .param line under the title
 * and replaces $ROOT, so this deck does not run on its own. A case that holds range places
 * range_edge at the end of the run, and a lasting change places its return after the end.
 .model channel manpd_channel vos_zero={vos_zero}

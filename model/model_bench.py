@@ -5,7 +5,8 @@ import sys
 import numpy as np
 
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
-sys.path.insert(0, ROOT)
+# The command-bench runner and the core's device roles live with the benches.
+sys.path[:0] = [ROOT, os.path.join(ROOT, "benches")]
 
 from command_bench import BenchError, inputs, kit_cell, simulate  # noqa: E402
 from core_roles import NetlistError, core_roles  # noqa: E402

@@ -8,9 +8,11 @@ import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 
-from command_bench import FIGURE, BenchError
+ROOT = pathlib.Path(__file__).resolve().parents[2]
+sys.path.insert(0, str(ROOT / "benches"))
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
+from command_bench import FIGURE, BenchError  # noqa: E402
+
 CASES = ROOT / "tests" / "cases" / "logic" / "cases.csv"
 DECK = ROOT / "benches" / "logic" / "channel.sp"
 TESTBENCH = ROOT / "benches" / "logic" / "reset_test.sv"

@@ -72,7 +72,7 @@ sign-off run named under the table.
 Run: `signoff run signoff/manpd.toml` and `signoff run signoff/core.toml` on 2026-12-26 at commit
 0e0c08a. Both verdicts were SIGNOFF PASS, the core's with zero DRC errors and LVS matched. The
 channel's benches take the extracted core with every matched finger kept as Magic writes it and
-the shorted dummies dropped (scripts/reduce_extracted.py, doc/extraction.md). A blank cell is a
+the shorted dummies dropped (layout/reduce_extracted.py, doc/extraction.md). A blank cell is a
 corner where the row does not run. The skew corner (fast NMOS, slow PMOS, 1.08 V, 85 C) holds
 every row that names no corners, while the calibration, DAC, drift and sampled rows keep typ, slow
 and fast. Where a bench runs more than once at a corner (phase margin at 0 and 20 uA, bandwidth

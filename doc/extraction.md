@@ -2,7 +2,7 @@
 
 The core is drawn by layout/core.py and extracted by Magic through `signoff extract
 signoff/core.toml core` with its wiring capacitance. `make extract` copies Magic's flat netlist
-to build/extracted/core_magic.spice, and scripts/reduce_extracted.py writes the netlist that
+to build/extracted/core_magic.spice, and layout/reduce_extracted.py writes the netlist that
 every channel bench simulates, build/extracted/core_reduced.spice.
 
 ## Reduced netlist
@@ -13,7 +13,7 @@ merged as m copies would share one finger's width error. The reducer therefore k
 as Magic wrote it and removes only devices that carry no current:
 
 - Devices with all four terminals on one net are dropped.
-- Dummies (scripts/core_roles.py: drain, gate and source on one net, or the gate on a rail with
+- Dummies (benches/core_roles.py: drain, gate and source on one net, or the gate on a rail with
   both channel ends on rails) that share all four nets are merged into one device with m set to
   their count and the mean of their junction areas.
 - Fingers of any other role are merged only when the caller names the role with `--merge ROLE`,
@@ -42,7 +42,7 @@ each sit on nets of their own, so naming them would merge nothing. The reducer t
 devices in and writes 732, against 422 with the merged fingers of the previous version.
 
 The drawn range block will bring devices that may be merged (M6b, the boost's output and the range
-switch). Their roles must be added to scripts/core_roles.py before `--merge` can name them.
+switch). Their roles must be added to benches/core_roles.py before `--merge` can name them.
 
 Note that Magic hands the diffusion area of a whole net to one device, for example 494 um2 of
 source area on one of the ibz dummies and 1.5 nm2 on a dummy on vss. The merged ibz dummies keep
@@ -61,7 +61,7 @@ The other netlists were run with the same command on an uncommitted copy of sign
 whose core `extracted` key named one of these files in build/extracted:
 
 - core_magic.spice, Magic's netlist
-- core_merged.spice, the previous reducer (`git show cc871a4:scripts/reduce_extracted.py`)
+- core_merged.spice, the previous reducer (`git show cc871a4:layout/reduce_extracted.py`)
   applied to Magic's netlist
 - core_magic_aligned.spice, Magic's netlist with the 212 dropped dummies and one of the two ibz
   dummies moved to the end of the subcircuit

@@ -36,7 +36,7 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **ibias_ua vanished after the DC sweep.** A vector made after the operating point belongs to that plot, and the sweep makes a new one. The decks keep the value in a variable.
 - **signoff refused the core.** A listed cell must hold the subcircuits that it uses, so cells/core.spice includes ota.spice and trimdac.spice, and the decks include core.spice alone.
 - **The dac bench needed gmin stepping at every code.** Each point of a DC sweep over the 64 codes fell back to dynamic gmin stepping, so a run took 45 s to 10 minutes, and one slow sample converged only through ngspice's transient operating point. A first transient version with slow code ramps stopped with a timestep too small, which ngspice laid at the reference's d1 node. The reference was not the cause: its local loop has 57 to 64 degrees of margin, and the failure stayed with ideal bias sources. Both symptoms went away when the DAC's complement inverters were replaced by ideal ones in a trial copy, so they come from the inverters sitting mid-rail. The bench now counts the code up in time with 2 ns edges, as the logic drives it. It gives the DC sweep's figures to four digits (step error 0.2326 LSB at slow, seed 2) in 36 s a run.
-- **Loop and noise benches lost their device probes on the extracted core.** Magic names the drawn devices X0, X1 and so on, so `@n.xcore.xota.xm6...` no longer existed and the noise shares found no device of the pair. The shares and the M6 and sink currents now find their devices by connection (scripts/core_roles.py): the pair by its gates on inn and inp, M6 by its gate on trimb and drain on out, and Rf as the rppd chain from pd to out, which the layout folds into two strips. The currents moved to the stage command bench, which writes its own operating-point deck from the netlist that signoff hands it.
+- **Loop and noise benches lost their device probes on the extracted core.** Magic names the drawn devices X0, X1 and so on, so `@n.xcore.xota.xm6...` no longer existed and the noise shares found no device of the pair. The shares and the M6 and sink currents now find their devices by connection (benches/core_roles.py): the pair by its gates on inn and inp, M6 by its gate on trimb and drain on out, and Rf as the rppd chain from pd to out, which the layout folds into two strips. The currents moved to the stage command bench, which writes its own operating-point deck from the netlist that signoff hands it.
 
 - **Cal runs doubled with separate fingers.** Keeping every matched finger of the core took a cal run at slow from about 3 to 6.5 minutes, which would have put the sign-off past 30 minutes. ngspice spent most of it on the 800 clock edges, which the analog pulse and its kit buffer made the solver resolve although the clock reaches the logic alone: the first 60 us took 23.2 s with the analog clock and 3.7 s with a digital oscillator (d_osc) into d_cosim. The cal and mode-change benches now clock the logic digitally, with the rising edges at the same times, and two runs at slow took 84 s together.
 - **Cycles to done read 386 on one run.** The bench rounded the time from reset release to done to whole microseconds. The rising edges fall half a period after the release, so the time is 386.5 us plus the delays of the bridges and the reset buffer, and a slower reset buffer tipped it below. The count is now the ceiling of that time, which is the number of rising edges.
@@ -52,7 +52,7 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **The boost's ratio to the main sink moved between corners.** A later look at each mirror stage (drift_range's deck on the extracted core at a fixed code) found that the offset in the range follows M6's share of the second-stage current, 0.018 mV per % of boost-to-sink ratio error at -20 C and 0.059 mV per % at 85 C at slow, so a fixed ratio error at slow turns into drift. The ratio against M6b's 890/101 was -4.1 and -5.5 % at slow (-20 and 85 C), +1.4 and -1.5 % at typ and +5.9 and +1.5 % at fast. Most of that spread came from MB1, whose drain sat at vdd less a PMOS Vsg (0.50 to 0.81 V over the corners) while the ibp diode sits at 0.28 to 0.34 V, and 1 to 2 % came from the enable switch in MB1's source. MB1 now has a cascode with its gate on vref, the enable is a PMOS in the common source of the PMOS mirror, that mirror is 4 um long, MB5 has 305 fingers so the boost stays near 340 uA, and M6b has 873 fingers, the ratio at slow. The spread fell to -1.2 to +4.3 %, and the drift at slow to +0.24 mV at the nominal sample. The density-matched chain of the entry above, rerun on the same deck, gave +0.49 mV and 0.70 dB, not the -0.04 mV of the schematic operating points.
 - **The cal bench stopped at slow.** With the first cut of the block in the top and `range` low, the cal bench at slow, sample 4, stopped with a timestep too small at 133.5 us, during the third trial, and the other 14 runs passed. The cause was not found. The stop did not come back in the 30 cal runs of the sign-off run at commit 3e049ab, whose netlist differs (the merged extraction draws other mismatch samples, and the boost chain changed).
 - **The planted model fault lost its figure.** With the block in the top, the model bench on the copy with inn and pd swapped printed no open-loop swing at slow, so the fault gave an error there and no row went from pass to fail. In that wiring the OTA input sits on pd alone, and with S_in open in the swing step nothing holds it, so the operating point has no solution. The swing step now holds pd near vref through 10 MOhm, which moves no figure of the real wiring (model_agreement 0.0032 % at typ before and after) and gives the faulted copy a failing figure (113.6 % at slow).
-- **CI time.** The range rows without the cal runs in the range took the clean-clone CI to 30 min 7 s. Magic writes every finger and every dummy of the drawn core as a device of its own (945 MOS devices against 407 in the schematic), and the PSP evaluation of those devices took 85 % of a cal run. The benches now take the extraction with parallel fingers merged into one device with m set to their count and the 212 dummies whose four terminals share one net dropped (scripts/reduce_extracted.py, 422 devices). The transimpedance bandwidth at typ is 1464.17 kHz with either netlist, and a cal run at slow fell from about 6 minutes to under 3 with eight runs sharing the machine.
+- **CI time.** The range rows without the cal runs in the range took the clean-clone CI to 30 min 7 s. Magic writes every finger and every dummy of the drawn core as a device of its own (945 MOS devices against 407 in the schematic), and the PSP evaluation of those devices took 85 % of a cal run. The benches now take the extraction with parallel fingers merged into one device with m set to their count and the 212 dummies whose four terminals share one net dropped (layout/reduce_extracted.py, 422 devices). The transimpedance bandwidth at typ is 1464.17 kHz with either netlist, and a cal run at slow fell from about 6 minutes to under 3 with eight runs sharing the machine.
 - **Merged fingers widened the mismatch spread.** The kit draws the width and length offsets once per instance and does not scale them by m, so the merged extraction gave each matched device one finger's width error on all its fingers. Over 16 seeds at slow the drift reached 0.561 mV with a sigma of 0.131 mV, against 0.278 mV and 0.058 mV on Magic's netlist. The reducer now keeps every matched finger separate and drops only the shorted dummies (doc/extraction.md), which doubles the run time of a cal run (doc/timing.md).
 - **A faster cal bench made the latch decide wrongly.** With the clock as a smooth square wave (tanh of a sine) and chgtol at 0.1 pC, a cal run at typ took 94 s against 370 s and gave the same code and offsets. At slow, sample 2, the search then ended on code 36 and -2.67 mV: at the fourth strobe `out` was 366 mV below `vref` and the latch still returned 1. chgtol had taken the latch's femtofarad nodes out of the step control, and gear with a step far above the regeneration time constant can settle an unstable node on the wrong side. With the default chgtol the same run gave code 32. The bench keeps its 2 ns clock edges and the default chgtol.
 

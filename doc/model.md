@@ -41,7 +41,7 @@ the logic takes `cmp` at the strobe's falling edge. The model does not use `stro
 
 ## Fit
 
-The model bench (scripts/model_bench.py, a command bench of signoff/manpd.toml) fits the model
+The model bench (model/model_bench.py, a command bench of signoff/manpd.toml) fits the model
 at each corner from block runs of the same netlists that signoff simulates, the extracted core
 among them, and then runs the transistors and the model through the same DC transfer.
 
@@ -68,7 +68,7 @@ and one sample's own steps load as six parameters.
 ## Linearity and trim residual
 
 `make model CORNER=typ` fits the model at one corner, runs ten samples of the dac bench at the
-same corner (seeds 90001 to 90010), and then runs scripts/model_sweep.py:
+same corner (seeds 90001 to 90010), and then runs model/model_sweep.py:
 
 - The full DC sweep on the model, 0 to 20 uA in 0.05 uA steps, with the nonlinearity over 0.5 to
   20 uA as the dc bench defines it.

@@ -20,7 +20,7 @@ sink is sized for that corner.
 ## Loops
 
 The follower closes a local loop from d1 through m6, ng and m1 back to d1. The reference_loop
-bench holds it in every sign-off run. Its script (scripts/reference_loop.py) takes the bias cell
+bench holds it in every sign-off run. Its script (benches/reference_loop.py) takes the bias cell
 from the netlist that signoff hands it, moves the gate of the follower (drain pc, gate d1,
 source ng) to a new port, and drives that port from d1 through a series AC source, with the
 core's two bias diodes as loads. The project's row reference_loop_margin holds the margin at

@@ -63,7 +63,7 @@ that would have taken the sign-off past its 30 minutes. ngspice's own accounting
 evaluating the PSP transistors, against 2.2 s for factoring and solving. Magic writes every finger
 and every dummy of the core as a device, 945 MOS devices against 407 in the schematic.
 
-scripts/reduce_extracted.py, run by `make all`, merges fingers that share all four nets into one
+layout/reduce_extracted.py, run by `make all`, merges fingers that share all four nets into one
 device with m set to their count and drops the 212 dummies whose four terminals share one net. The
 channel's cal deck then holds 480 MOS devices instead of 1003. The transimpedance bandwidth at typ
 is 1464.17 kHz on both netlists, and a cal run at slow took 160 to 190 s with eight runs sharing
