@@ -5,6 +5,7 @@ import json
 import math
 import pathlib
 import re
+import shutil
 import subprocess
 import sys
 import tomllib
@@ -272,7 +273,7 @@ def read_run(config_path, build, root=ROOT):
 
 
 GENERATED = {"doc/datasheet.md", "doc/dc_transfer.png", "doc/transimpedance.png", "doc/input_noise.png",
-             "doc/calibration.png", "doc/trim_residual.png"}
+             "doc/calibration.png", "doc/trim_residual.png", "doc/core_layout.png"}
 
 
 def git_commit(root=ROOT):
@@ -969,9 +970,11 @@ def build_datasheet(build, doc, root=ROOT):
                              f"measured {signed:.1f} um2; run signoff again")
     logic_area = flow_area(channel)
 
-    for name in ("core_layout.png", "trim_residual.png"):
-        if not (doc / name).exists():
-            raise DatasheetError(f"{doc / name} is missing; it is written by make {'layout' if 'core' in name else 'model'}")
+    # The run targets draw into build/, and only the datasheet brings their pictures into doc/.
+    pictures = {build / "gds" / "core_layout.png": "make layout", build / "model" / "trim_residual.png": "make model"}
+    for picture, command in pictures.items():
+        if not picture.exists():
+            raise DatasheetError(f"{picture} is missing; it is drawn by {command}")
     crossings = root / "doc" / "crossings.md"
     light = read_light_results(crossings)
     pending = read_pending(root / "signoff" / "pending")
@@ -981,6 +984,8 @@ def build_datasheet(build, doc, root=ROOT):
     plot_transimpedance(bench, doc / "transimpedance.png")
     plot_input_noise(bench, doc / "input_noise.png")
     plot_calibration(trace, doc / "calibration.png")
+    for picture in pictures:
+        shutil.copyfile(picture, doc / picture.name)
     write_document(doc / "datasheet.md", {
         "runs": runs, "model": model, "light": light, "bench": bench, "core_size": (width, height),
         "logic_area": logic_area, "commit": git_commit(root), "cal_sample": sample, "cal_offset": cal_offset[0],

@@ -10,7 +10,7 @@ import pya
 ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = os.path.join(ROOT, globals().get("cells") or "cells")
 GDS = os.path.join(ROOT, globals().get("gds") or "build/gds/core.gds")
-PICTURE = os.path.join(ROOT, globals().get("picture") or "doc/core_layout.png")
+PICTURE = os.path.join(ROOT, globals().get("picture") or "build/gds/core_layout.png")
 KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
 STDCELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 LAYER_PROPERTIES = os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.lyp")

@@ -16,7 +16,7 @@ from model import fit  # noqa: E402
 
 OSDI = os.path.join(ROOT, "build", "model", "manpd.osdi")
 OUTPUT = os.path.join(ROOT, "build", "model")
-PICTURE = os.path.join(ROOT, "doc", "trim_residual.png")
+PICTURE = os.path.join(OUTPUT, "trim_residual.png")
 TRIM_NAMES = ["vos_zero"] + [f"trim_bit{bit}" for bit in range(6)]
 
 SWEEP = """Model linearity sweep

@@ -78,7 +78,7 @@ same corner (seeds 90001 to 90010), and then runs model/model_sweep.py:
   the centring unit is above zero. The residual is the model's follower offset at the final
   code, with the 5 nA dark current through Rf.
 
-It writes build/model/results.json, linearity.csv and residual.csv, and doc/trim_residual.png.
+It writes build/model/results.json, linearity.csv, residual.csv and trim_residual.png, which `make datasheet` copies into doc/.
 
 ## Results
 
