@@ -54,7 +54,9 @@ def kit_cell(name, netlist):
     """The kit's own subcircuit text, unless the netlist defines it already."""
     if re.search(rf"^\.subckt\s+{name}\s", netlist, re.IGNORECASE | re.MULTILINE):
         return ""
-    path = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), KIT_CELLS)
+    if not os.environ.get("PDK_ROOT"):
+        raise BenchError("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    path = os.path.join(os.environ["PDK_ROOT"], KIT_CELLS)
     try:
         with open(path) as handle:
             text = handle.read()

@@ -123,7 +123,9 @@ def flow_environment():
 
 
 def main():
-    flow_home = pathlib.Path(os.environ.get("FLOW_HOME", "/opt/orfs/flow"))
+    if not os.environ.get("FLOW_HOME"):
+        raise FlowError("FLOW_HOME is not set; it must name OpenROAD-flow-scripts' flow folder")
+    flow_home = pathlib.Path(os.environ["FLOW_HOME"])
     if not (flow_home / "Makefile").is_file():
         raise FlowError(f"no ORFS Makefile in {flow_home}; set FLOW_HOME")
     work = pathlib.Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()

@@ -11,7 +11,7 @@ ROOT = os.path.dirname(os.path.dirname(os.path.abspath(__file__)))
 CELLS = os.path.join(ROOT, globals().get("cells") or "cells")
 GDS = os.path.join(ROOT, globals().get("gds") or "build/gds/core.gds")
 PICTURE = os.path.join(ROOT, globals().get("picture") or "build/gds/core_layout.png")
-KIT = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "ihp-sg13g2")
+KIT = os.path.join(os.environ.get("PDK_ROOT", ""), "ihp-sg13g2")
 STDCELLS = os.path.join(KIT, "libs.ref/sg13g2_stdcell/gds/sg13g2_stdcell.gds")
 LAYER_PROPERTIES = os.path.join(KIT, "libs.tech/klayout/tech/sg13g2.lyp")
 
@@ -1100,9 +1100,15 @@ def picture(path):
 
 
 def main():
+    if not os.environ.get("PDK_ROOT"):
+        raise LayoutFailure("PDK_ROOT is not set; it must name the folder that holds ihp-sg13g2")
+    if not os.path.isdir(KIT):
+        raise LayoutFailure(f"PDK_ROOT={os.environ['PDK_ROOT']} holds no IHP SG13G2 kit; searched {KIT}")
+
     # An old GDS must not outlive a failed run, since signoff would judge it.
     if os.path.exists(GDS):
         os.remove(GDS)
+        print(f"removed the old {os.path.relpath(GDS, ROOT)}")
     design = derive(read_core())
     canvas = Canvas()
     width, height = draw(canvas, design)

@@ -38,7 +38,7 @@ def report(design):
 def main():
     parser = argparse.ArgumentParser(prog="python3 -m sizing")
     parser.add_argument("--refresh", action="store_true", help="rerun the ngspice sweep")
-    parser.add_argument("--output", default=os.path.join(ROOT, "cells", "ota_sizes.spice"))
+    parser.add_argument("--output", default=os.path.join(ROOT, "build", "sizing", "ota_sizes.spice"))
     parser.add_argument("--cache", default=os.path.join(ROOT, "build"))
     arguments = parser.parse_args()
     try:
@@ -47,6 +47,7 @@ def main():
         sys.exit(f"sizing: {error}")
     design = search.optimise(table_set)
     report(design)
+    os.makedirs(os.path.dirname(os.path.abspath(arguments.output)), exist_ok=True)
     with open(arguments.output, "w") as handle:
         handle.write(parameter_lines(design))
     print(f"wrote {os.path.relpath(arguments.output, ROOT)}")

@@ -22,7 +22,9 @@ class TableError(RuntimeError):
 # KIT AND SIMULATOR
 
 def kit_paths():
-    root = os.environ.get("PDK_ROOT", "/opt/pdk")
+    root = os.environ.get("PDK_ROOT", "")
+    if not root:
+        raise TableError("PDK_ROOT is not set; it must name the folder that contains ihp-sg13g2")
     tech = os.path.join(root, "ihp-sg13g2", "libs.tech", "ngspice")
     models = os.path.join(tech, "models")
     osdi = sorted(glob.glob(os.path.join(tech, "osdi", "*.osdi")))
