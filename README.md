@@ -81,7 +81,7 @@ drift row is the change of offset from the calibration temperature with the trim
 part calibrated at -20 C and run at 85 C moves by at most 0.28 mV on top of its residual (0.30 mV
 in the 200 uA range). doc/datasheet.md lists every figure of this run with its source.
 
-The core measures 237.8 x 93.2 um (22,156 um2). Its layout (doc/core_layout.png, written by
+The core measures 237.8 x 93.2 um (22,156 um2). Its layout (doc/core_layout.png, drawn by
 layout/core.py) has the largest N+ distance to a substrate tie at 12.98 um against the 20 um of
 LU.b, and the narrowest space beside a wide line at 0.27 um on Metal1 (0.22 um needed) and
 0.40 um on Metal3 (0.24 um needed), as measured by layout/rules.py. The kit's own DRC deck does
@@ -254,47 +254,99 @@ area in a core of 82.08 x 79.38 um. Its setup slack is set by a 500 ns bound on 
 reset input, and the register paths have about 799 ns to spare. The worst hold slack is 0.104 ns,
 from `done_late[0]` to `done_late[1]` at the fast corner.
 
+## Setting up
+
+The targets use these tools, each on the PATH:
+
+| Tool | Used by |
+|---|---|
+| make, g++ | every target; g++ builds the d_cosim library |
+| Python 3.11 with venv | every script; the packages are pinned in requirements.txt |
+| ngspice 45 with OSDI and vlnggen | every bench, `make size`, `make cosim` |
+| Verilator | `make cosim`, through ngspice's vlnggen |
+| Icarus Verilog (iverilog, vvp) | the reset test of `make logic` |
+| OpenVAF | `make osdi` (the Verilog-A channel) |
+| KLayout, with its Python module | `make layout`, the layout tests, `make datasheet` |
+| Magic and Netgen | extraction, DRC and LVS, run by `signoff` |
+| Yosys and OpenROAD, with OpenROAD-flow-scripts | `make flow` and the flow bench |
+| signoff | `make check`, `make sim`, `make cal`, `make model`, `make range-change`, the extraction |
+
+Two folders must be named in the environment, and no target falls back to a default:
+`PDK_ROOT` holds ihp-sg13g2 (the IHP SG13G2 PDK), and `FLOW_HOME` is the flow folder of
+OpenROAD-flow-scripts. A target that needs one stops before any run when it is unset or does not
+hold what it should, and names the folder that was searched.
+
+On a Debian system the Python packages go into a virtual environment in the clone, since pip
+refuses the system Python (PEP 668). In a fresh shell, from the clone's root:
+
+```
+python3 -m venv build/venv
+. build/venv/bin/activate
+pip install -r requirements.txt
+export PDK_ROOT=/opt/pdk FLOW_HOME=/opt/orfs/flow   # where the PDK and the flow are on this machine
+make                                                # d_cosim library, Verilog-A model, core GDS and extraction
+make check                                          # pytest, then signoff run on each configuration
+```
+
+The clone needs about 0.6 GB once `make check` has run, nearly all of it under build/ (the
+virtual environment, the sign-off runs and the extraction). `.ci/run` does the same as above in
+the clone's own virtual environment, with an empty HOME, and prints signoff/pending at the end.
+
 ## Make targets
 
-| Target | What it does |
-|---|---|
-| `make` | Builds the calibration logic for ngspice's d_cosim through Verilator (build/cosim), compiles the Verilog-A channel with OpenVAF (build/model/manpd.osdi), draws the core, extracts it with Magic through `signoff extract` and writes the netlist without its shorted dummies that the channel's benches simulate (build/extracted/core_reduced.spice). |
-| `make size` | gm/ID tables of sg13_lv from ngspice, then the lowest-current OTA that meets the slew-rate, GBW, phase-margin and noise constraints. Prints gm/ID, ID/(W/L), W and L of each device and writes cells/ota_sizes.spice, which cells/ota.spice must match. |
-| `make sim CORNER=slow` | Every bench at one corner (typ, slow, fast or skew) through `signoff sim`. |
-| `make cal SEED=7` | One mismatch sample of the whole channel through calibration at the typical corner. Prints the trim code, the offset before and after trim, and the cycles to done. `RANGE=1` calibrates in the 200 uA range. |
-| `make layout` | Draws the core into build/gds/core.gds and doc/core_layout.png, then prints its size and the measured LU.b and wide-line spaces. Exits with an error when a rule is broken. |
-| `make test` | The Python tests (sizing, scripts, layout rules, the model fit, the logic bench, the flow and the datasheet parsers). |
-| `make check` | The tests, then `signoff run` on each configuration in signoff/. This is the test command of CI. |
-| `make model CORNER=typ` | Fits the Verilog-A channel at one corner, runs ten dac bench samples there, then the model's full linearity sweep and the trim residual over 1,000 seeds (doc/model.md). Writes build/model/results.json and doc/trim_residual.png. |
-| `make range-change SEED=1` | Both directions of the mode-change bench on five mismatch samples at typ (seeds 10001 to 10005), with a line for each run. |
-| `make logic` | The logic bench alone: the search around the model in d_cosim, and the reset test in Icarus. |
-| `make flow` | The calibration logic through the OpenROAD flow on sg13g2_stdcell, with its slack at the slow and fast Liberty. |
-| `make datasheet` | Writes doc/datasheet.md and its plots from the last sign-off run and the last `make model`. |
+Every run target writes into build/ alone. The GDS and the extraction are files that `make`
+rebuilds only when the core's netlist or the drawing scripts change, and two runs in one clone
+never draw or extract at the same time. Only `make datasheet` and `make size` write committed
+files. The times were taken on the 8-core machine of the project (see the note at the end of
+doc/timing.md).
 
-`signoff sim` takes no fewer than two mismatch samples, so `make cal SEED=7` runs seeds 70001 and
-70002 on two cores and reports the first. `signoff sim --corner` holds every row at the corner
-given, the typical-only rows too, so `make sim CORNER=slow` reports transimpedance_typ as missed
-(27.23 kOhm against 24.5 to 25.5) and exits with an error after printing every figure.
+| Target | What it does | Time |
+|---|---|---|
+| `make` | Builds the calibration logic for ngspice's d_cosim through Verilator (build/cosim), compiles the Verilog-A channel with OpenVAF (build/model/manpd.osdi), draws the core (build/gds/core.gds), extracts it with Magic through `signoff extract` and writes the netlist without its shorted dummies that the channel's benches simulate (build/extracted/core_reduced.spice). | TIME_MAKE |
+| `make size` | gm/ID tables of sg13_lv from ngspice, then the lowest-current OTA that meets the slew-rate, GBW, phase-margin and noise constraints. Prints gm/ID, ID/(W/L), W and L of each device, writes build/sizing/ota_sizes.spice and says whether it equals cells/ota_sizes.spice, the record that cells/ota.spice follows. | TIME_SIZE |
+| `make layout` | Draws the core into build/gds/core.gds and build/gds/core_layout.png, then prints its size and the measured LU.b and wide-line spaces. Exits with an error when a rule is broken. | TIME_LAYOUT |
+| `make cal SEED=7` | One mismatch sample of the whole channel through calibration at the typical corner. Prints the trim code, the offset before and after trim, and the cycles to done. `RANGE=1` calibrates in the 200 uA range. | TIME_CAL |
+| `make sim CORNER=slow` | Every bench at one corner (typ, slow, fast or skew), or at several with commas (`CORNER=typ,slow`), through `signoff sim` into build/sim-CORNER. | TIME_SIM |
+| `make model CORNER=typ` | Fits the Verilog-A channel at one corner, runs ten dac bench samples there, then the model's full linearity sweep and the trim residual over 1,000 seeds (doc/model.md). Writes build/model/results.json and build/model/trim_residual.png. | TIME_MODEL |
+| `make range-change SEED=1` | Both directions of the mode-change bench on five mismatch samples at typ (seeds 10001 to 10005), with a line for each run. | TIME_RANGE |
+| `make logic` | The logic bench alone: the search around the model in d_cosim, and the reset test in Icarus. | TIME_LOGIC |
+| `make flow` | The calibration logic through the OpenROAD flow on sg13g2_stdcell, with its slack at the slow and fast Liberty. | TIME_FLOW |
+| `make test` | The Python tests. | TIME_TEST |
+| `make check` | The tests, then `signoff run` on each configuration in signoff/. This is the test command of CI. | TIME_CHECK |
+| `make datasheet` | Writes doc/datasheet.md and its plots from the last `make check` and the last `make model CORNER=typ`, and copies the layout and trim-residual pictures into doc/. | TIME_DATASHEET |
 
-## Setting up and running
+A seed maps to its mismatch samples as `signoff sim --seed` draws them: seed S runs samples
+S*10000+1 upwards. `signoff sim` takes no fewer than two samples, so `make cal SEED=7` runs
+samples 70001 and 70002 on two cores and reports the first. ngspice takes sample seeds up to
+2^31 - 1, so SEED runs from 1 to 214748 for `make cal` and `make range-change`.
 
-The project needs ngspice 45 with OSDI, Verilator, Icarus Verilog, OpenVAF, Yosys, OpenROAD with
-OpenROAD-flow-scripts under `$FLOW_HOME`, KLayout, the IHP SG13G2 PDK under `$PDK_ROOT`, Python 3.11
-and `signoff`, the sign-off command. On a fresh machine:
-
-```
-python3 -m pip install -r requirements.txt && make    # Python packages, the d_cosim library, the core
-make check                                            # pytest, then signoff run on each configuration
-```
-
-`.ci/run` does the same in a fresh virtual environment under build/, with an empty HOME, and
-prints signoff/pending at the end.
+`signoff sim --corner` holds every row at the corners given, the typical-only rows too. `make sim`
+therefore ends with one line that names the rows meant for other corners alone that missed, and
+says whether anything else missed. Its status is an error only in that case. At slow, for
+example, transimpedance_typ is judged and missed (27.23 kOhm against 24.5 to 25.5).
 
 `signoff` is the tool that judges this project. It runs the benches at the corners of the
 specification, with fixed-seed mismatch where matching matters, and compares each figure with
 the locked limits in signoff/manpd.limits.toml and signoff/core.limits.toml. For the drawn core it
 also runs the kit's DRC, LVS and extraction. Only a run whose last line reads SIGNOFF PASS is
 signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending.
+
+## Where things are
+
+| Folder | Contents |
+|---|---|
+| cells/ | The channel's subcircuits, one block a file, and the generator of the trim DAC's unit instances |
+| benches/ | The ngspice decks, the command benches (stage currents, reference loop, noise shares), the roles of the core's devices and the runner they share |
+| benches/logic/ | The logic bench around the Verilog-A channel, and the reset test |
+| rtl/ | The calibration logic, its d_cosim wrapper and the build of the d_cosim library |
+| model/ | The Verilog-A channel, its fit, the model bench and the linearity and trim-residual sweep |
+| layout/ | The core's drawing, its rule measurements and the reducer of Magic's extraction |
+| sizing/ | The gm/ID sizing of the OTA |
+| flow/ | The OpenROAD flow of the logic and its timing scripts |
+| doc/ | The notes, the datasheet, its template and its generator |
+| signoff/ | The sign-off configurations, the locked limits and the pending list |
+| scripts/ | The helpers of the Makefile: the value checks, the cal and range-change reports and the summary of `make sim` |
+| tests/ | The Python tests, their cases (tests/cases) and the planted faults (tests/faults) |
 
 ## Documents
 
