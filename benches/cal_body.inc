@@ -2,10 +2,12 @@ vrange range_in 0 pwl(0 0 {supply_ramp} {range_level})
 .include benches/cal_circuit.inc
 
 .control
-save out vref pd rst_n short strobe done code0 code1 code2 code3 code4 code5 @n.xdut.xsw.xmnsh.nsg13_lv_nmos[ids] @n.xdut.xsw.xmpsh.nsg13_lv_pmos[ids] @n.xdut.xbias.xmza.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]
+save out vref pd rst_n follow short strobe cmp done code0 code1 code2 code3 code4 code5 @n.xdut.xsw.xmnsh.nsg13_lv_nmos[ids] @n.xdut.xsw.xmpsh.nsg13_lv_pmos[ids] @n.xdut.xbias.xmza.nsg13_lv_pmos[ids] @n.xdut.xbias.xmzb.nsg13_lv_pmos[ids]
 tran 10n 408u 0 100n
 set wr_singlescale
-wrdata cal_trace.txt v(out) v(vref) v(strobe) v(done)
+* The trace holds the latch decision, the code and the phase lines, so that the datasheet can
+* show each trial. doc/datasheet.py (TRACE_COLUMNS) reads these columns in this order.
+wrdata cal_trace.txt v(out) v(vref) v(strobe) v(done) v(cmp) v(code0) v(code1) v(code2) v(code3) v(code4) v(code5) v(follow) v(short)
 
 * RESET RELEASE AND DONE
 meas tran t_release when v(rst_n) = 0.6 rise = 1
