@@ -13,13 +13,13 @@ from collections import namedtuple
 
 import numpy as np
 
+import plots
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ("typ", "slow", "fast", "skew")
 LIGHT_CORNERS = ("typ", "slow", "fast")  # the crossings note measured light at these
 VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 SPECIAL_SOURCES = {"model": "model vs extracted core", "logic": "RTL", "flow": "routed logic"}
-DPI = 100
-FIGURE_SIZE = (6, 4)
 
 Row = namedtuple("Row", "name figure bench low high unit about corners samples stretch locked")
 Entry = namedtuple("Entry", "corner sample conditions value unit netlist")
@@ -336,15 +336,6 @@ def read_csv_columns(path, names):
     return dict(zip(names, data))
 
 
-def nonlinearity(current, out):
-    """Deviation from the least-squares line, in % of the output swing over the sweep."""
-    slope, intercept = np.polyfit(current, out, 1)
-    swing = abs(out[-1] - out[0])
-    if swing == 0:
-        raise DatasheetError("the DC transfer has no swing")
-    return (out - (slope * current + intercept)) / swing * 100
-
-
 # MODEL BENCH
 def run_corners(config):
     names = tuple(corner["name"] for corner in config["corner"])
@@ -422,11 +413,28 @@ def first_trace(cal_folder):
     return min(traces)
 
 
+# The columns that the cal bench's wrdata line writes (benches/cal_body.inc), in its order.
+TRACE_COLUMNS = ("time", "out", "vref", "strobe", "done", "cmp", *plots.CODE_BITS, "follow", "short")
+
+
 def read_trace(path):
-    time, out, vref, strobe, done = columns(path, 5)
-    if np.any(np.diff(time) < 0):
+    """The cal bench's trace with the search decoded from it (plots.search_trials)."""
+    path = pathlib.Path(path)
+    try:
+        first = next((line.split() for line in path.read_text().splitlines() if line.strip()), [])
+    except OSError as error:
+        raise DatasheetError(f"cannot read {path} ({error.strerror}); it is made by the sign-off run") from None
+    if len(first) != len(TRACE_COLUMNS):
+        raise DatasheetError(f"{path} holds {len(first)} columns, the cal bench writes {len(TRACE_COLUMNS)} "
+                             f"({' '.join(TRACE_COLUMNS)}); a trace of an older cal bench must be made again")
+    trace = dict(zip(TRACE_COLUMNS, columns(path, len(TRACE_COLUMNS))))
+    if np.any(np.diff(trace["time"]) < 0):
         raise DatasheetError(f"{path}: the time column runs backwards")
-    return {"time": time, "out": out, "vref": vref, "strobe": strobe, "done": done}
+    try:
+        trace["search"] = plots.search_trials(trace)
+    except ValueError as error:
+        raise DatasheetError(f"{path}: {error}") from None
+    return trace
 
 
 # LAYOUT AND LOGIC AREA
@@ -578,84 +586,6 @@ def read_pending(path):
             sections.append(("Open items", []))
         sections[-1][1].append((key, " ".join(reason.split())))
     return sections
-
-
-# PLOTS
-def pyplot():
-    import matplotlib
-    matplotlib.use("Agg")
-    import matplotlib.pyplot as plt
-    plt.rcParams.update({"font.size": 8, "axes.grid": True, "grid.alpha": 0.3, "legend.fontsize": 7})
-    return plt
-
-
-def save(figure, path):
-    import matplotlib.pyplot as plt
-    figure.tight_layout()
-    figure.savefig(path, dpi=DPI)
-    plt.close(figure)
-
-
-def plot_dc_transfer(bench, path):
-    plt = pyplot()
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True, height_ratios=(3, 2))
-    traces = [(f"transistors, {corner}", bench[corner]["transfer"], "-") for corner in CORNERS if corner in bench]
-    traces.append(("model, typ", bench["typ"]["model_transfer"], "--"))
-    for label, (current, out), style in traces:
-        top.plot(current * 1e6, out, style, label=label)
-        bottom.plot(current * 1e6, nonlinearity(current, out), style, label=label)
-    top.set_ylabel("out (V)")
-    top.legend(loc="upper right")
-    bottom.set_xlabel("photocurrent (uA)")
-    bottom.set_ylabel("deviation (% of FS)")
-    save(figure, path)
-
-
-def plot_transimpedance(bench, path):
-    plt = pyplot()
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    for corner in (corner for corner in CORNERS if corner in bench):
-        frequency, magnitude = bench[corner]["response"]
-        axes.semilogx(frequency, magnitude / 1e3, label=corner)
-    axes.axvline(150e3, color="grey", linestyle=":", label="150 kHz")
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("|Z| (kOhm)")
-    axes.legend(loc="lower left")
-    save(figure, path)
-
-
-def plot_input_noise(bench, path):
-    plt = pyplot()
-    figure, axes = plt.subplots(figsize=FIGURE_SIZE)
-    for corner in (corner for corner in CORNERS if corner in bench):
-        frequency, density = bench[corner]["noise"]
-        axes.loglog(frequency, density * 1e12, label=corner)
-    from matplotlib.ticker import ScalarFormatter
-    axes.yaxis.set_major_formatter(ScalarFormatter())
-    axes.yaxis.set_minor_formatter(ScalarFormatter())
-    axes.set_xlabel("frequency (Hz)")
-    axes.set_ylabel("input noise (pA/sqrt(Hz))")
-    axes.legend(loc="upper right")
-    save(figure, path)
-
-
-def plot_calibration(trace, path):
-    plt = pyplot()
-    figure, (top, bottom) = plt.subplots(2, 1, figsize=FIGURE_SIZE, sharex=True, height_ratios=(3, 1))
-    time = trace["time"] * 1e6
-    top.plot(time, trace["out"], linewidth=0.6, label="out")
-    top.plot(time, trace["vref"], linewidth=0.8, label="vref")
-    top.set_ylabel("V")
-    top.legend(loc="upper right")
-    level = max(np.max(trace["strobe"]), np.max(trace["done"]), 1e-3)
-
-    # The digital lines are stacked so that strobe and done do not hide each other.
-    bottom.plot(time, trace["strobe"] / level, linewidth=0.6, label="strobe")
-    bottom.plot(time, trace["done"] / level + 1.3, linewidth=0.8, label="done")
-    bottom.set_yticks([])
-    bottom.set_xlabel("time (us)")
-    bottom.legend(loc="upper left")
-    save(figure, path)
 
 
 # DOCUMENT
@@ -980,10 +910,14 @@ def build_datasheet(build, doc, root=ROOT):
     pending = read_pending(root / "signoff" / "pending")
 
     # Every input is read before anything is written, so a failure leaves the old datasheet whole.
-    plot_dc_transfer(bench, doc / "dc_transfer.png")
-    plot_transimpedance(bench, doc / "transimpedance.png")
-    plot_input_noise(bench, doc / "input_noise.png")
-    plot_calibration(trace, doc / "calibration.png")
+    noise_row = next(row for row in channel["config"]["rows"] if row.name == "noise")
+    try:
+        plots.plot_dc_transfer(bench, doc / "dc_transfer.png")
+        plots.plot_transimpedance(bench, doc / "transimpedance.png")
+        plots.plot_input_noise(bench, doc / "input_noise.png", noise_row.high)
+        plots.plot_calibration(trace, doc / "calibration.png")
+    except ValueError as error:
+        raise DatasheetError(f"cannot plot: {error}") from None
     for picture in pictures:
         shutil.copyfile(picture, doc / picture.name)
     write_document(doc / "datasheet.md", {

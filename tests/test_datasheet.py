@@ -3,6 +3,7 @@ import pathlib
 import shutil
 import sys
 
+import numpy as np
 import pytest
 
 ROOT = pathlib.Path(__file__).resolve().parents[1]
@@ -133,19 +134,65 @@ def test_model_results_of_another_run_fail(tmp_path):
 
 
 # CALIBRATION TRACE
+def search_trace(decisions, final=None):
+    """A cal bench trace of six 64 us trials from 0.5 us with the given latch decisions, in the
+    columns of the cal bench's wrdata line."""
+    time = np.arange(0, 400e-6, 0.25e-6)
+    columns = {name: np.zeros_like(time) for name in datasheet.TRACE_COLUMNS}
+    columns["time"], columns["vref"], columns["out"] = time, np.full_like(time, 0.75), np.full_like(time, 0.75)
+    code, kept = np.zeros(time.size, dtype=int), 0
+    for number, decision in enumerate(decisions):
+        bit = 32 >> number
+        start = 0.5e-6 + number * 64e-6
+        trial = (time >= start) & (time < start + 64e-6)
+        strobe = (time >= start + 63e-6) & (time < start + 64e-6)
+        code[trial] = kept | bit
+        columns["strobe"][strobe] = 1.2
+        columns["cmp"][time >= start + 63e-6] = 1.2 * decision
+        kept = kept | bit if decision else kept
+    code[time >= 0.5e-6 + 6 * 64e-6] = kept if final is None else final
+    columns["done"][time >= 0.5e-6 + 6 * 64e-6] = 1.2
+    for bit in range(6):
+        columns[f"code{bit}"] = 1.2 * ((code >> bit) & 1)
+    return "\n".join(" ".join(f"{columns[name][k]:.6g}" for name in datasheet.TRACE_COLUMNS)
+                     for k in range(time.size)) + "\n"
+
+
 def test_first_sample_trace_is_picked(tmp_path):
     for sample in (10, 2, 1):
         folder = tmp_path / f"typ_sample_{sample}"
         folder.mkdir()
-        (folder / "cal_trace.txt").write_text("0 0.75 0.75 0 0\n1e-6 0.76 0.75 1.2 0\n")
+        (folder / "cal_trace.txt").write_text(search_trace([1, 0, 0, 0, 0, 1]))
     sample, path = datasheet.first_trace(tmp_path)
     assert sample == 1 and path.parent.name == "typ_sample_1"
-    assert datasheet.read_trace(path)["strobe"].tolist() == [0, 1.2]
+    assert datasheet.read_trace(path)["strobe"].max() == 1.2
 
 
-def test_trace_without_done_fails(tmp_path):
-    (tmp_path / "cal_trace.txt").write_text("0 0.75 0.75 0\n1e-6 0.76 0.75 1.2\n")
-    with pytest.raises(DatasheetError, match="5 numeric columns"):
+def test_search_is_read_from_the_trace(tmp_path):
+    (tmp_path / "cal_trace.txt").write_text(search_trace([1, 0, 0, 0, 0, 1]))
+    search = datasheet.read_trace(tmp_path / "cal_trace.txt")["search"]
+    trials = search["trials"]
+    assert [trial["code"] for trial in trials] == [32, 48, 40, 36, 34, 33]
+    assert [trial["cmp"] for trial in trials] == [1, 0, 0, 0, 0, 1]
+    assert [trial["result"] for trial in trials] == [32, 32, 32, 32, 32, 33]
+    assert search["code"][-1] == 33
+
+
+def test_trace_of_the_old_width_fails(tmp_path):
+    (tmp_path / "cal_trace.txt").write_text("0 0.75 0.75 0 0\n1e-6 0.76 0.75 1.2 0\n")
+    with pytest.raises(DatasheetError, match="holds 5 columns, the cal bench writes 14"):
+        datasheet.read_trace(tmp_path / "cal_trace.txt")
+
+
+def test_trace_ending_on_another_code_fails(tmp_path):
+    (tmp_path / "cal_trace.txt").write_text(search_trace([1, 0, 0, 0, 0, 1], final=32))
+    with pytest.raises(DatasheetError, match="ends at code 32, the last trial left 33"):
+        datasheet.read_trace(tmp_path / "cal_trace.txt")
+
+
+def test_trace_of_a_short_search_fails(tmp_path):
+    (tmp_path / "cal_trace.txt").write_text(search_trace([1, 0, 0, 0, 0]))
+    with pytest.raises(DatasheetError, match="5 strobes"):
         datasheet.read_trace(tmp_path / "cal_trace.txt")
 
 
