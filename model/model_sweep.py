@@ -143,17 +143,19 @@ def histogram(rows, lsb_mv, centre_mv, corner):
     import matplotlib.pyplot as plt
 
     values = [row[2] * 1e3 for row in rows]
-    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=100)
+    figure, axes = plt.subplots(figsize=(6, 3.9), dpi=100)
     axes.hist(values, bins=40, color="tab:blue")
     for index, edge in enumerate((centre_mv - lsb_mv / 2, centre_mv + lsb_mv / 2)):
         axes.axvline(edge, color="gray", linestyle="--", linewidth=1,
                      label="half an LSB about the dark-current offset" if index == 0 else None)
     for index, edge in enumerate((-1, 1)):
         axes.axvline(edge, color="tab:red", linewidth=1, label="specification" if index == 0 else None)
-    axes.legend(loc="upper right", fontsize=8)
     axes.set_xlabel("offset after trim (mV)")
     axes.set_ylabel("seeds")
     axes.set_title(f"Trim residual, model at {corner}, {len(rows)} seeds")
+
+    # legend below the axes, clear of the bars wherever they fall
+    axes.legend(loc="upper center", bbox_to_anchor=(0.5, -0.16), ncols=2, fontsize=8, frameon=False)
     figure.tight_layout()
     figure.savefig(PICTURE)
     plt.close(figure)
