@@ -240,8 +240,12 @@ class Canvas:
         self.variants = {}
         self.kinds = {}
         self.counts = {}
+        self.groups = []  # (name, box) of each device group, for the picture's labels only
         if pya.Library.library_by_name("SG13_dev") is None:
             raise LayoutFailure("the kit's PCell library SG13_dev is not loaded; run with KLAYOUT_PATH=$PDK_ROOT/ihp-sg13g2/libs.tech/klayout")
+
+    def group(self, name, x1, y1, x2, y2):
+        self.groups.append((name, pya.DBox(min(x1, x2), min(y1, y2), max(x1, x2), max(y1, y2))))
 
     def index(self, name):
         return self.layout.layer(*LAYERS[name])
@@ -849,9 +853,13 @@ def ota_column(canvas, design, x_left, y0):
     x_centre = x_left + half
     left, right = x_left, x_left + 2 * half
 
+    roles = {"pair": f"input pair ({a.name[1:]}, {b.name[1:]})",
+             "load": f"load ({design.load[0].name[1:]}, {design.load[1].name[1:]})",
+             "second": design.second.name[1:]}
     rows, straps, y, previous = [], [], y0, None
     well_bottom = None
-    for kind, spec in specs:
+    labels = []  # (role, bottom, top) of each placed row, for the picture
+    for (kind, spec), (_, detail) in zip(specs, items):
         if kind == "well":
             # The ntap1 PCell draws nBuLay, which keeps 1 um from N+ outside the well (NBL.e).
             y += 1.0
@@ -871,11 +879,34 @@ def ota_column(canvas, design, x_left, y0):
         y += depth + (ROW_CLEAR if previous == "row" else 0)
         placed = row(canvas, device_kind, length, width, gates, diffusions, x_centre - span / 2, y, sd_nets, gate_nets)
         rows.append(placed)
+        labels.append((bank_role(design, detail[0]) if kind == "bank" else roles[kind], y - depth, placed.top))
         y = placed.top
         previous = "row"
     top = y
     canvas.box("NWell", left - 0.5, well_bottom, right + 0.5, top + 0.3)
+    # Rows of one role next to each other (across a tie row between them) make one group.
+    merged = []
+    for role, bottom, row_top in labels:
+        if merged and merged[-1][0] == role and bottom - merged[-1][2] < 3.0:
+            merged[-1][2] = row_top
+        else:
+            merged.append([role, bottom, row_top])
+    for role, bottom, row_top in merged:
+        canvas.group(role, left, bottom, right, row_top)
     return Column(rows, straps, left, right, top)
+
+
+def bank_role(design, device):
+    """The name of a bank row in the picture. The tail and ibp diode rows are too thin to name one
+    by one, so they share a name, as the README's group does."""
+    if device.drain == "out":
+        return f"sink ({device.name[1:]})"
+    members = [d for _, diodes, others in design.banks for d in diodes + others if device in diodes + others]
+    tails = [d.name[1:] for d in members if d.drain == design.pair[0].source]
+    diodes = [d.name[1:] for d in members if d.drain == d.gate]
+    if device.drain == device.gate or device.drain == design.pair[0].source:
+        return f"tail ({', '.join(tails)}) and ibp diode ({', '.join(diodes)})"
+    return device.name[1:]
 
 
 # PASSIVES
@@ -969,6 +1000,9 @@ def passives(canvas, design, column, buses, x):
     fold_b, pd_end = resistor(canvas, rf.w, half, px, rf_b)
     canvas.box("Metal1", fold_a[0] - 0.15, fold_a[1], fold_a[0] + 0.15, fold_b[1])
     comp_end, rz_out = resistor(canvas, rz.w, rz.l, out_end[0] - rz.l - 0.89, rz_y)
+    canvas.group("Cc", *plate)
+    canvas.group("Rf, two strips", fold_a[0], rf_a, out_end[0], rf_b + rf.w)
+    canvas.group("Rz", comp_end[0], rz_y, rz_out[0], rz_y + rz.w)
     right = max(plate[2], out_end[0] + 0.5) + 1.0
 
     # out joins the two strips' ends on Metal3 and leaves on Metal4
@@ -999,7 +1033,11 @@ def draw(canvas, design):
     x0 = 17.5
     track_xs = {net: x0 - 1.0 - k * BUS for k, net in enumerate(groups)}
     array = dac_array(canvas, design, x0, base, track_xs)
-    switches = switch_column(canvas, design, (array.bottom + array.top) / 2 - len(groups) * SLICE / 2)
+    switch_base = (array.bottom + array.top) / 2 - len(groups) * SLICE / 2
+    switches = switch_column(canvas, design, switch_base)
+    canvas.group(f"DAC units and ibz diode ({design.diode.name[1:]})",
+                 array.left, array.bottom, array.right, array.top)
+    canvas.group("switches and kit inverters", 0.5, switch_base, switches.right, switch_base + len(groups) * SLICE)
     if switches.right > min(track_xs.values()) - 0.5:
         raise LayoutFailure("the switch column runs into the group tracks")
     for net, x in track_xs.items():
@@ -1088,15 +1126,76 @@ def draw(canvas, design):
 
 
 # OUTPUTS
-def picture(path):
+PICTURE_WIDTH = 1000  # pixels
+LABEL_COLOUR = "#ffffff"
+LEGEND_LINE = 5.0  # um of picture height for each line of the legend below the layout
+
+
+def scale_length(width_um):
+    """A round length of at most an eighth of the picture's width, in um."""
+    target = width_um / 8
+    step = 10 ** math.floor(math.log10(target))
+    return max(factor * step for factor in (1, 2, 5) if factor * step <= target)
+
+
+def label(view, text, x, y, xalign=pya.Annotation.AlignCenter):
+    """A text alone: a ruler of no length shows its label and nothing else."""
+    note = pya.Annotation()
+    note.p1 = note.p2 = pya.DPoint(x, y)
+    note.style = pya.Annotation.StyleLine
+    note.outline = pya.Annotation.OutlineDiag
+    note.fmt = text
+    note.main_position = pya.Annotation.PositionP1
+    note.main_xalign = xalign
+    note.main_yalign = pya.Annotation.AlignCenter
+    view.insert_annotation(note)
+
+
+def annotate(view, groups, box, legend_lines):
+    """Numbered group outlines, a legend of their names below the layout and a scale bar, as
+    rulers on the view: they are drawn on the picture only and never enter the layout."""
+    view.set_config("ruler-color", LABEL_COLOUR)
+    view.set_config("ruler-halo", "true")
+    names = []
+    for name, area in groups:
+        if name not in names:
+            names.append(name)
+        outline = pya.Annotation()
+        outline.p1, outline.p2 = area.p1, area.p2
+        outline.style = pya.Annotation.StyleLine
+        outline.outline = pya.Annotation.OutlineBox
+        outline.fmt = outline.fmt_x = outline.fmt_y = ""
+        view.insert_annotation(outline)
+        label(view, str(names.index(name) + 1), area.center().x, area.center().y)
+    per_line = math.ceil(len(names) / legend_lines)
+    step = (box.width() - 4.0) / per_line
+    for k, name in enumerate(names):
+        line, column = divmod(k, per_line)
+        label(view, f"{k + 1} {name}", box.left + 2.0 + column * step, box.bottom - LEGEND_LINE * (line + 0.6),
+              pya.Annotation.AlignLeft)
+    length = scale_length(box.width())
+    y = box.bottom - LEGEND_LINE * (legend_lines + 0.5)
+    bar = pya.Annotation()
+    bar.p1, bar.p2 = pya.DPoint(box.right - 2.0 - length, y), pya.DPoint(box.right - 2.0, y)
+    bar.style = pya.Annotation.StyleRuler
+    bar.outline = pya.Annotation.OutlineDiag
+    bar.fmt = f"{length:g} um"
+    view.insert_annotation(bar)
+
+
+def picture(path, groups=()):
     view = pya.LayoutView()
     view.load_layout(GDS)
     view.load_layer_props(LAYER_PROPERTIES)
     view.max_hier()
     view.set_config("grid-visible", "false")
     box = view.cellview(0).cell.dbbox().enlarged(2.0, 2.0)
+    if groups:
+        lines = 4
+        annotate(view, groups, box, lines)
+        box = pya.DBox(box.left, box.bottom - LEGEND_LINE * (lines + 1.2), box.right, box.top)
     view.zoom_box(box)
-    view.save_image(path, 800, max(100, round(800 * box.height() / box.width())))
+    view.save_image(path, PICTURE_WIDTH, max(100, round(PICTURE_WIDTH * box.height() / box.width())))
 
 
 def main():
@@ -1109,7 +1208,7 @@ def main():
     os.makedirs(os.path.dirname(GDS), exist_ok=True)
     canvas.layout.write(GDS)
     os.makedirs(os.path.dirname(PICTURE), exist_ok=True)
-    picture(PICTURE)
+    picture(PICTURE, canvas.groups)
     inverters = len(design.inverters)
     print(f"core: {width:.2f} um x {height:.2f} um = {width * height:.0f} um2")
     print(f"netlist: {len(design.devices) - inverters} devices and {inverters} sg13g2_inv_1")
