@@ -11,10 +11,15 @@ vsupply vdd 0 pwl(0 0 {supply_ramp} {vdd})
 * through a kit buffer. The analog clock made the solver resolve 800 edges that no analog block
 * sees, which took 80 % of a cal run. Rising edges fall half a period after the reset release,
 * so no edge races it.
+* clock_freq and clock_duty default to the 1 MHz, 50 % clock of the sign-off; a deck may set them
+* to try the search at another clock. Rising edges fall at (k + 1/2) / clock_freq, so pick a
+* frequency whose edges miss the reset release at 5 us (500 kHz and 100 kHz hit it).
+.param clock_freq = 1e6
+.param clock_duty = 0.5
 vclock_control clock_control 0 0
 aclock clock_control clk_d clock_source
-.model clock_source d_osc(cntl_array=[0 1] freq_array=[1e6 1e6] duty_cycle=0.5 init_phase=0
-+ rise_delay=1n fall_delay=1n)
+.model clock_source d_osc(cntl_array=[0 1] freq_array=[{clock_freq} {clock_freq}] duty_cycle={clock_duty}
++ init_phase=0 rise_delay=1n fall_delay=1n)
 vreset reset_in 0 pwl(0 0 5u 0 5.002u {vdd})
 xbuf_reset rst_n reset_in vdd 0 sg13g2_buf_1
 xbuf_range range range_in vdd 0 sg13g2_buf_1
