@@ -13,6 +13,8 @@ from collections import namedtuple
 
 import numpy as np
 
+import timing_diagram
+
 ROOT = pathlib.Path(__file__).resolve().parents[1]
 CORNERS = ("typ", "slow", "fast", "skew")
 LIGHT_CORNERS = ("typ", "slow", "fast")  # the crossings note measured light at these
@@ -273,7 +275,7 @@ def read_run(config_path, build, root=ROOT):
 
 
 GENERATED = {"doc/datasheet.md", "doc/dc_transfer.png", "doc/transimpedance.png", "doc/input_noise.png",
-             "doc/calibration.png", "doc/trim_residual.png", "doc/core_layout.png"}
+             "doc/calibration.png", "doc/trim_residual.png", "doc/core_layout.png", "doc/timing_diagram.png"}
 
 
 def git_commit(root=ROOT):
@@ -467,8 +469,25 @@ def flow_area(run):
 
 
 # PINS
-def check_pins(root=ROOT):
-    """The pin table below must name exactly the ports of the top netlist and of the logic."""
+def pin_tables(text):
+    """The pin column and the block column of every table in the template that begins with a Pin column."""
+    tables, current = [], None
+    for line in text.splitlines():
+        cells = [cell.strip() for cell in line.strip().strip("|").split("|")] if line.startswith("|") else None
+        if cells is None:
+            current = None
+        elif current is None and cells[0] == "Pin":
+            if "Block" not in cells:
+                raise DatasheetError(f"the template's pin table '{line.strip()}' has no Block column")
+            current = {"block": cells.index("Block"), "pins": []}
+            tables.append(current)
+        elif current is not None and not set(line.strip()) <= set("|-: "):
+            current["pins"].append((cells[0].strip("`"), cells[current["block"]]))
+    return tables
+
+
+def check_pins(template_text, root=ROOT):
+    """Each pin table of the template must name exactly the ports of the top netlist, and only ports of the logic."""
     top = (root / "cells" / "manpd.spice").read_text()
     match = re.search(r"^\.subckt\s+manpd\s+(.*)$", top, re.MULTILINE | re.IGNORECASE)
     if not match:
@@ -476,32 +495,18 @@ def check_pins(root=ROOT):
     ports = {re.sub(r"^code\d$", "code[5:0]", port) for port in match.group(1).split()}
     rtl = (root / "rtl" / "manpd_cal.sv").read_text()
     logic = set(re.findall(r"^\s*(?:input|output)\s+logic\s+(?:\[[^\]]*\]\s*)?(\w+)", rtl, re.MULTILINE))
-    table = {pin for pin, block, *_ in PINS if block == "channel"}
-    extra = {pin for pin, block, *_ in PINS if block == "logic"}
-    if ports != table:
-        raise DatasheetError(f"the pin table does not match cells/manpd.spice: {sorted(ports ^ table)}")
-    if not extra <= logic:
-        raise DatasheetError(f"the logic has no port {sorted(extra - logic)}")
-
-
-PINS = [
-    ("vdd", "channel", "supply", "Positive supply"),
-    ("vss", "channel", "ground", "Ground"),
-    ("vref", "channel", "input", "0.75 V reference for the input and the latch"),
-    ("pd", "channel", "input", "Photodiode anode (the cathode goes to vdd)"),
-    ("out", "channel", "output", "Voltage output, 0.75 V in the dark and 0.25 V at 20 uA"),
-    ("code[5:0]", "channel", "input", "Trim code from the logic (code0 to code5), a higher code lowers out"),
-    ("cal", "channel", "input", "High during the search, which enables the half-LSB centring unit"),
-    ("follow", "channel", "input", "Closes S_in so that the OTA input follows pd, high in normal operation"),
-    ("short", "channel", "input", "Closes S_sh, which ties the OTA input to vref in the short phase"),
-    ("strobe", "channel", "input", "Latch strobe, in the last cycle of each trial"),
-    ("cmp", "channel", "output", "Latch decision, 1 when out is above vref"),
-    ("range", "channel", "input", "High for the 200 uA range (2.5 kOhm), low for 20 uA (25 kOhm); the logic takes it too "
-     "and calibrates again on every change, which needs the laser off"),
-    ("clk", "logic", "input", "1 MHz clock"),
-    ("rst_n", "logic", "input", "Active-low reset, synchronised for 2 cycles"),
-    ("done", "logic", "output", "High once the trim code is final"),
-]
+    tables = pin_tables(template_text)
+    if not tables:
+        raise DatasheetError("the template has no pin table")
+    for number, found in enumerate(tables, start=1):
+        channel = {pin for pin, block in found["pins"] if block == "channel"}
+        extra = {pin for pin, block in found["pins"] if block == "logic"}
+        if ports != channel:
+            raise DatasheetError(f"pin table {number} of the template does not match cells/manpd.spice: "
+                                 f"{sorted(ports ^ channel)}")
+        if not extra <= logic:
+            raise DatasheetError(f"pin table {number} of the template names {sorted(extra - logic)}, "
+                                 f"which the logic does not have")
 
 
 # CROSSINGS NOTE
@@ -734,223 +739,143 @@ def corner_table(config):
     return table(["Corner", "MOS", "Supply", "Temperature", "Resistors and capacitors"], lines)
 
 
-def light_text(light, crossings_title, offset_row):
-    slopes = light["slopes"]
+def light_figures(light, offset_row):
+    """The figures of light during calibration, for the template."""
     worst = light["worst"]
-    listed = " or ".join(significant(value) for value in light["still"])
-    inside = offset_row.low <= worst["offset"] <= offset_row.high
-    if light["moved"]:
-        moved = " and ".join(significant(value) for value in light["moved"])
-        steps = "one step" if light["step"] == 1 else f"up to {light['step']} steps"
-        codes = f"No trim code moved at {listed} uA at any corner. At {moved} uA some codes moved by {steps}."
-    else:
-        codes = f"No trim code moved at any corner, at {listed} uA."
-    measured = f", measured on the first trial of seed {light['slope_seed']}" if light["slope_seed"] else ""
-    return "\n".join([
-        f"A photocurrent that is present during calibration shifts the trim. Referred to the input, the shift is "
-        f"{slopes['typ']:.3f}, {slopes['slow']:.3f} and {slopes['fast']:.3f} mV per uA at typ, slow and fast"
-        f"{measured}.",
-        f"{codes} The worst offset after calibration was {worst['offset']:+.2f} mV, at {worst['corner']} with "
-        f"{significant(worst['light'])} uA (seed {worst['seed']}), which is "
-        f"{'within' if inside else 'outside'} the {limit_text(offset_row)} {offset_row.unit} of `{offset_row.name}`.",
-        f"These figures come from the cal and cal_light benches on the schematic, seeds "
-        f"{' and '.join(light['seeds'])} at each corner (the note {crossings_title}, section Light during "
-        f"calibration).",
-        "",
-        "The laser must be off during calibration, because the search cannot tell light from offset.",
-    ])
-
-
-def write_document(path, context):
-    runs, model, light = context["runs"], context["model"], context["light"]
-    channel, core = runs
-    width, height = context["core_size"]
-    commit = context["commit"]
-    cal_sample, cal_offset = context["cal_sample"], context["cal_offset"]
-    residual = model["residual"]
-    codes = residual["code"]
-    linearity = model["linearity"]["current_ua"]
-
-    origin = " and ".join(f"the {run['name']} sign-off run (SIGNOFF {run['report']['verdict']}, report of {run['time']})"
-                          for run in runs)
-    at_commit = f" at commit {commit}" if commit else ""
-    text = [
-        f"This file is generated by doc/datasheet.py from {origin}{at_commit}, and must not be edited by hand.",
-        "",
-        "# manpd datasheet",
-        "",
-        "manpd is a transimpedance channel for the monitor photodiode of a laser driver, in IHP SG13G2 with "
-        "sg13_lv devices. It converts 0.5 to 20 uA of photocurrent into a voltage with a gain of 25 kOhm, "
-        "or 5 to 200 uA with 2.5 kOhm when `range` is high.",
-        "The photodiode's cathode is tied to the supply and its anode to `pd`. A two-stage Miller OTA holds `pd` "
-        "at the 0.75 V reference through the rppd feedback resistor, so `out` falls from 0.75 V in the dark to "
-        "0.25 V at full scale.",
-        "",
-        "At power-up, with the laser off, the calibration logic trims the OTA's offset with a 6-bit current DAC. "
-        "A successive-approximation search runs six trials of 64 clock cycles, MSB first from code 32, and "
-        "asserts `done` when the code is final.",
-        "",
-        "## Pins",
-        "",
-        "The logic drives code[5:0], cal, follow, short and strobe of the channel and takes cmp, each line through "
-        "one kit buffer.",
-        "",
-        table(["Pin", "Block", "Direction", "Function"], PINS),
-        "",
-        "## Operating conditions",
-        "",
-        table(["Parameter", "Value"], context["conditions"]),
-        "",
-        "The rows are simulated at these corners.",
-        "",
-        corner_table(channel["config"]),
-        "",
-        "## Sign-off runs",
-        "",
-        table(["Run", "Command", "Verdict", "Report written"],
-              [[f"{run['name']} sign-off", f"`{run['command']}`", f"SIGNOFF {run['report']['verdict']}", run["time"]]
-               for run in runs]),
-        "",
-        "## Electrical characteristics",
-        "",
-        "The channel's benches simulate the extracted core (the OTA and the trim DAC, with wiring capacitance) "
-        "with the reference, the calibration switches and the latch as schematics. A row held at one corner "
-        "reads n/a at the others. Against a one-sided limit a cell gives the worst value at that corner, over "
-        "its mismatch samples and bench conditions. Against a two-sided limit, or with none, it gives the "
-        "range. The noise row is an estimate from .noise.",
-        "",
-        "### Rows of the specification",
-        "",
-        rows_table(runs, locked=True),
-        "",
-        "### Project rows",
-        "",
-        rows_table(runs, locked=False),
-        "",
-        "### The two ranges",
-        "",
-        "`range` selects the full scale. Each cell gives the worst value over the three corners and the mismatch "
-        "samples against a one-sided limit, and the spread otherwise, with the row's limit in parentheses. The "
-        "200 uA range's limits are the project's own rows.",
-        "",
-        range_table(channel),
-        "",
-        "### DC transfer",
-        "",
-        "![DC transfer](dc_transfer.png)",
-        "",
-        "The output and its deviation from the least-squares line, in % of the output swing, from the model "
-        "bench of the manpd sign-off run. The transistor curves are the extracted core at each corner, and the "
-        "dashed curve is the Verilog-A model at typ.",
-        "",
-        "### Transimpedance",
-        "",
-        "![Transimpedance](transimpedance.png)",
-        "",
-        "|Z| from the 2 pF photodiode source to `out`, on the extracted core, from the model bench of the manpd "
-        "sign-off run.",
-        "",
-        "### Input noise",
-        "",
-        "![Input noise](input_noise.png)",
-        "",
-        "Input-referred current noise density at zero photocurrent on the extracted core, estimated from .noise "
-        "in the model bench of the manpd sign-off run.",
-        "",
-        "## Area",
-        "",
-        f"The core (the OTA and the trim DAC) measures {width:.2f} x {height:.2f} um ({width * height:,.0f} um2), "
-        f"the bounding box of build/gds/core.gds as signed off in the core sign-off run. The calibration logic "
-        f"takes {context['logic_area']:,.0f} um2 of standard cells after routing, fill cells left out, from the "
-        f"flow bench of the manpd sign-off run.",
-        "",
-        "![Core layout](core_layout.png)",
-        "",
-        "The core layout, drawn by layout/core.py.",
-        "",
-        "## Model results",
-        "",
-        f"The Verilog-A model, fitted at {model['corner']}, gives a nonlinearity of "
-        f"{significant(model['nonlinearity_pct'], 3)} % of full scale over the full sweep from "
-        f"{significant(linearity.min())} to {significant(linearity.max())} uA ({len(linearity)} points).",
-        "",
-        f"Over {model['seeds']:,} mismatch seeds at {model['corner']}, the trim residual has a standard deviation of "
-        f"{significant(model['residual_sigma_mv'], 3)} mV and a worst value of "
-        f"{model['worst_residual_mv']:+.3f} mV. {model['residual_within_1mv']:,} of {model['seeds']:,} seeds "
-        f"end within the specification's +-1 mV and {model['residual_within_half_mv']:,} within the stretch row's "
-        f"+-0.5 mV, and the final codes run from {int(codes.min())} to {int(codes.max())}. Each seed draws its raw "
-        f"offset and the six bit weights of the DAC independently from normal distributions with the mean and sigma "
-        f"of {model['dac_samples']} dac bench samples at {model['corner']} (LSB {significant(model['lsb_mv'], 3)} mV):",
-        "",
-        table(["Parameter", "Mean (mV)", "Sigma (mV)"],
-              [[f"`{name}`", significant(model["trim_mean"][name] * 1e3, 4),
-                significant(model["trim_sigma"][name] * 1e3, 3)] for name in model["trim_mean"]]),
-        "",
-        "![Trim residual](trim_residual.png)",
-        "",
-        f"These results come from `make model` ({model['run']}), written {model['time']}.",
-        "",
-        "The model bench fits the model at each corner of the manpd sign-off run. The fitted values are these:",
-        "",
-        table(["Corner", "Rf (kOhm)", "Gain-bandwidth (MHz)", "Trim LSB (mV)"],
-              [[corner, significant(context["bench"][corner]["parameters"]["rf"] / 1e3),
-                significant(context["bench"][corner]["parameters"]["gbw"] / 1e6, 3),
-                significant(abs(context["bench"][corner]["parameters"]["trim_bit0"]) * 1e3, 3)]
-               for corner in CORNERS if corner in context["bench"]]),
-        "",
-        "## Calibration",
-        "",
-        "Each trial first settles the TIA as a unity-gain follower of `vref` (follow high). S_in then opens and "
-        "S_sh ties the OTA input to `vref` (short high), so the open-loop OTA integrates its residual offset, "
-        "and the latch compares `out` with `vref` at the strobe. The logic keeps the trial bit when cmp is 1.",
-        "",
-        "![Calibration](calibration.png)",
-        "",
-        f"Sample {cal_sample} at typ, from the cal bench of the manpd sign-off run. Its offset after calibration is "
-        f"{cal_offset:+.3f} mV.",
-        "",
-        "### Light during calibration",
-        "",
-        light_text(light, context["crossings_title"], context["offset_row"]),
-        "",
-        "## Not met",
-        "",
-    ]
-
-    open_rows = [f"`{result['row'].name}` ({result['status']})" for run in runs for result in run["rows"]
-                 if result["status"] not in ("met", "stretch met", "reported")]
-    if open_rows:
-        text += ["These rows are not met in the sign-off runs: " + ", ".join(open_rows) + ".", ""]
-    else:
-        text += ["Every row is met in the sign-off runs.", ""]
-    items = [[title, f"`{key}`", reason] for title, entries in context["pending"] for key, reason in entries]
-    if items:
-        text += ["The open items of the project stand as follows.", "", table(["Group", "Item", "Reason"], items), ""]
-    else:
-        text += ["No open item is listed.", ""]
-
-    document = "\n".join(text).rstrip() + "\n"
-    pathlib.Path(path).write_text(document)
+    return {
+        **light,
+        "still_text": " or ".join(significant(value) for value in light["still"]),
+        "moved_text": " and ".join(significant(value) for value in light["moved"]),
+        "worst_light": significant(worst["light"]),
+        "inside": offset_row.low <= worst["offset"] <= offset_row.high,
+    }
 
 
 def conditions(config):
     supplies = [corner["vdd"] for corner in config["corner"]]
     temperatures = [corner["temp"] for corner in config["corner"]]
-    return [
-        ["Supply", f"{min(supplies)} to {max(supplies)} V"],
-        ["Temperature", f"{min(temperatures)} to {max(temperatures)} C"],
-        ["Photocurrent", "0.5 to 20 uA (range low), 5 to 200 uA (range high)"],
-        ["Photodiode", "2 pF, dark current up to 5 nA"],
-        ["Reference (vref)", "0.75 V"],
-        ["Clock (clk)", "1 MHz"],
-        ["Load on out", "1 pF"],
-    ]
+    return {"supply_min": min(supplies), "supply_max": max(supplies),
+            "temp_min": min(temperatures), "temp_max": max(temperatures)}
+
+
+def row_values(run, name, corner=None):
+    """The values of one row of a run, at one corner or at all."""
+    entries = run["values"].get(name)
+    if not entries:
+        raise DatasheetError(f"the datasheet needs values of {name}, which the {run['name']} run lacks")
+    return [entry.value for entry in entries if corner is None or entry.corner == corner]
+
+
+def integration_figures(channel):
+    """Sign-off figures that the Integration section quotes."""
+    rows = {row.name: row for row in channel["config"]["rows"]}
+    range_current = {corner: max(row_values(channel, "supply_current_range", corner))
+                     for corner in rows["supply_current_range"].corners}
+    return {
+        "supply_reset": max(row_values(channel, "supply_current", "typ")),
+        "supply_limit": significant(rows["supply_current"].high),
+        "supply_range": range_current,
+        "startup": max(row_values(channel, "startup")),
+        "setup_slack": min(row_values(channel, "flow_setup_slack")),
+        "hold_slack": min(row_values(channel, "flow_hold_slack")),
+        "cal_cycles": max(row_values(channel, "cal_cycles")),
+        "cycles_limit": significant(rows["cal_cycles"].high),
+        "offset_limit": limit_text(rows["offset_trimmed"]),
+        "offset_trimmed": {corner: signed_range(min(row_values(channel, "offset_trimmed", corner)),
+                                                max(row_values(channel, "offset_trimmed", corner)))
+                           for corner in rows["offset_trimmed"].corners},
+    }
+
+
+TEMPLATE = "datasheet.md.j2"
+
+
+def render(template_path, context):
+    """The datasheet's text, with every variable the template names present in the context."""
+    try:
+        import jinja2
+    except ImportError:
+        raise DatasheetError("the jinja2 module is missing; install requirements.txt") from None
+    template_path = pathlib.Path(template_path)
+    environment = jinja2.Environment(
+        loader=jinja2.FileSystemLoader(template_path.parent), undefined=jinja2.StrictUndefined,
+        trim_blocks=True, lstrip_blocks=True, keep_trailing_newline=True, autoescape=False)
+    environment.filters.update(significant=significant, signed=signed_range, limit=limit_text,
+                               fmt=lambda value, spec: format(value, spec))
+    try:
+        text = environment.get_template(template_path.name).render(**context)
+    except jinja2.TemplateNotFound:
+        raise DatasheetError(f"the template {template_path} is missing") from None
+    except jinja2.TemplateSyntaxError as error:
+        raise DatasheetError(f"{template_path}:{error.lineno}: {error.message}") from None
+    except jinja2.UndefinedError as error:
+        raise DatasheetError(f"{template_path}: {error.message}; the generator does not provide it") from None
+    return re.sub(r"\n{3,}", "\n\n", text).rstrip() + "\n"
+
+
+def document_context(runs, model, light, bench, core_size, logic_area, commit, cal_sample, cal_offset, pending,
+                     offset_row, timing):
+    """Every figure and table of the datasheet, for the template."""
+    channel, core = runs
+    width, height = core_size
+    codes = model["residual"]["code"]
+    linearity = model["linearity"]["current_ua"]
+    open_rows = [f"`{result['row'].name}` ({result['status']})" for run in runs for result in run["rows"]
+                 if result["status"] not in ("met", "stretch met", "reported")]
+    items = [[title, f"`{key}`", reason] for title, entries in pending for key, reason in entries]
+    return {
+        "runs": [{"name": run["name"], "verdict": run["report"]["verdict"], "time": run["time"],
+                  "command": run["command"]} for run in runs],
+        "commit": commit,
+        "conditions": conditions(channel["config"]),
+        "corner_table": corner_table(channel["config"]),
+        "spec_table": rows_table(runs, locked=True),
+        "project_table": rows_table(runs, locked=False),
+        "range_table": range_table(channel),
+        "core": {"width": width, "height": height, "area": width * height},
+        "logic_area": logic_area,
+        "model": {**{key: model[key] for key in MODEL_KEYS}, "time": model["time"],
+                  "linearity_from": significant(linearity.min()), "linearity_to": significant(linearity.max()),
+                  "linearity_points": len(linearity), "code_min": int(codes.min()), "code_max": int(codes.max())},
+        "trim_table": table(["Parameter", "Mean (mV)", "Sigma (mV)"],
+                            [[f"`{name}`", significant(model["trim_mean"][name] * 1e3, 4),
+                              significant(model["trim_sigma"][name] * 1e3, 3)] for name in model["trim_mean"]]),
+        "fit_table": table(["Corner", "Rf (kOhm)", "Gain-bandwidth (MHz)", "Trim LSB (mV)"],
+                           [[corner, significant(bench[corner]["parameters"]["rf"] / 1e3),
+                             significant(bench[corner]["parameters"]["gbw"] / 1e6, 3),
+                             significant(abs(bench[corner]["parameters"]["trim_bit0"]) * 1e3, 3)]
+                            for corner in CORNERS if corner in bench]),
+        "cal": {"sample": cal_sample, "offset": cal_offset},
+        "light": light_figures(light, offset_row),
+        "offset_row": {"name": offset_row.name, "limit": limit_text(offset_row), "unit": offset_row.unit},
+        "open_rows": open_rows,
+        "pending_table": table(["Group", "Item", "Reason"], items) if items else None,
+        "integration": integration_figures(channel),
+        "timing": timing,
+    }
 
 
 # MAIN
+def read_timing(root, channel):
+    """Cycle counts of the logic from its Icarus run, which must agree with the cal bench of the sign-off run."""
+    try:
+        run = timing_diagram.simulate(root)
+    except timing_diagram.TimingError as error:
+        raise DatasheetError(str(error)) from None
+    signed = set(row_values(channel, "cal_cycles"))
+    if signed != {run["cycles"]["done"]}:
+        raise DatasheetError(f"the RTL raises done at edge {run['cycles']['done']}, but the cal bench of the "
+                             f"{channel['name']} run counted {', '.join(significant(value) for value in sorted(signed))}")
+    return run
+
+
 def build_datasheet(build, doc, root=ROOT):
     build, doc = pathlib.Path(build), pathlib.Path(doc)
-    check_pins(root)
+    template = root / "doc" / TEMPLATE
+    try:
+        check_pins(template.read_text(), root)
+    except OSError as error:
+        raise DatasheetError(f"cannot read {template} ({error.strerror})") from None
     runs = [read_run(root / "signoff" / "manpd.toml", build, root), read_run(root / "signoff" / "core.toml", build, root)]
     channel, core = runs
 
@@ -978,6 +903,13 @@ def build_datasheet(build, doc, root=ROOT):
     crossings = root / "doc" / "crossings.md"
     light = read_light_results(crossings)
     pending = read_pending(root / "signoff" / "pending")
+    timing = read_timing(root, channel)
+
+    # The text is rendered before anything is written too.
+    offset_row = next(row for row in channel["config"]["rows"] if row.name == "offset_trimmed")
+    text = render(template, document_context(
+        runs, model, light, bench, (width, height), logic_area, git_commit(root),
+        sample, cal_offset[0], pending, offset_row, timing["cycles"]))
 
     # Every input is read before anything is written, so a failure leaves the old datasheet whole.
     plot_dc_transfer(bench, doc / "dc_transfer.png")
@@ -986,12 +918,8 @@ def build_datasheet(build, doc, root=ROOT):
     plot_calibration(trace, doc / "calibration.png")
     for picture in pictures:
         shutil.copyfile(picture, doc / picture.name)
-    write_document(doc / "datasheet.md", {
-        "runs": runs, "model": model, "light": light, "bench": bench, "core_size": (width, height),
-        "logic_area": logic_area, "commit": git_commit(root), "cal_sample": sample, "cal_offset": cal_offset[0],
-        "crossings_title": light["title"], "pending": pending, "conditions": conditions(channel["config"]),
-        "offset_row": next(row for row in channel["config"]["rows"] if row.name == "offset_trimmed"),
-    })
+    timing_diagram.draw(timing, doc / "timing_diagram.png")
+    (doc / "datasheet.md").write_text(text)
 
 
 def main(argv=None):

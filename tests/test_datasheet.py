@@ -185,3 +185,61 @@ def test_corners_follow_the_configuration():
 def test_unknown_corner_fails():
     with pytest.raises(datasheet.DatasheetError, match="no column for corner hot"):
         datasheet.run_corners({"corner": [{"name": "typ"}, {"name": "hot"}]})
+
+
+# TEMPLATE
+def write_template(tmp_path, text):
+    path = tmp_path / "sheet.md.j2"
+    path.write_text(text)
+    return path
+
+
+def test_template_renders_with_the_number_filters(tmp_path):
+    path = write_template(tmp_path, "{{ gain | significant }} kOhm, {{ offset | fmt('+.3f') }} mV, "
+                                    "{{ low | signed(high) }} mV\n\n\n\nend\n")
+    text = datasheet.render(path, {"gain": 24.9612, "offset": -0.0705, "low": -0.194, "high": 0.043})
+    assert text == "24.96 kOhm, -0.070 mV, -0.194 to +0.043 mV\n\nend\n"
+
+
+def test_missing_template_variable_fails(tmp_path):
+    path = write_template(tmp_path, "Offset {{ offset }} mV, span {{ span }} mV\n")
+    with pytest.raises(DatasheetError, match="'span' is undefined"):
+        datasheet.render(path, {"offset": 0.1})
+
+
+def test_missing_template_fails(tmp_path):
+    with pytest.raises(DatasheetError, match="is missing"):
+        datasheet.render(tmp_path / "none.md.j2", {})
+
+
+def test_broken_template_fails(tmp_path):
+    path = write_template(tmp_path, "line\n{% if offset %}\nno end\n")
+    with pytest.raises(DatasheetError, match="sheet.md.j2"):
+        datasheet.render(path, {"offset": 1})
+
+
+def test_template_parses():
+    import jinja2
+    source = (ROOT / "doc" / datasheet.TEMPLATE).read_text()
+    jinja2.Environment().parse(source)
+
+
+# PINS
+def test_pin_tables_of_the_template_match_the_netlist():
+    text = (ROOT / "doc" / datasheet.TEMPLATE).read_text()
+    datasheet.check_pins(text)
+    assert len(datasheet.pin_tables(text)) == 2
+
+
+def test_pin_table_without_a_port_fails():
+    text = (ROOT / "doc" / datasheet.TEMPLATE).read_text()
+    lines = [line for line in text.splitlines() if not line.startswith("| strobe | channel | 0 and vdd")]
+    with pytest.raises(DatasheetError, match="pin table 2 .*'strobe'"):
+        datasheet.check_pins("\n".join(lines))
+
+
+def test_pin_table_with_an_unknown_logic_pin_fails():
+    text = (ROOT / "doc" / datasheet.TEMPLATE).read_text()
+    text = text.replace("| done | logic | output |", "| clock | logic | input | Clock |\n| done | logic | output |")
+    with pytest.raises(DatasheetError, match="pin table 1 .*'clock'"):
+        datasheet.check_pins(text)
