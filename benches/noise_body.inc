@@ -11,7 +11,9 @@ let ibias_ua = (@n.xdut.xbias.xmza.nsg13_lv_pmos[ids] + @n.xdut.xbias.xmzb.nsg13
 echo "ibias_ua = $&ibias_ua"
 set ibias = $&ibias_ua
 
-noise v(out) iph dec 20 1k 150k 1
+* A decade sweep stops at its last point below 150 kHz (141 kHz at 20 a decade), so the band is
+* swept in 100 Hz steps to end on 150 kHz exactly.
+noise v(out) iph lin 1491 1k 150k 1
 setplot noise2
 let in_rms_na = inoise_total * 1e9
 * Every device total goes to a file, from which the post script takes the shares.

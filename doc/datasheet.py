@@ -798,8 +798,27 @@ def read_timing(root, channel):
     return run
 
 
+# Each input of the datasheet, with the command that makes it and its time on 8 cores.
+INPUTS = {
+    "signoff/manpd/report.json": "make check (about 25 minutes)",
+    "signoff/core/report.json": "make check (about 25 minutes)",
+    "model/results.json": "make model CORNER=typ (about 3 minutes)",
+    "gds/core_layout.png": "make layout (about 10 seconds)",
+    "model/trim_residual.png": "make model CORNER=typ (about 3 minutes)",
+}
+
+
+def missing_inputs(build):
+    missing = [(build / path, command) for path, command in INPUTS.items() if not (build / path).exists()]
+    if missing:
+        commands = list(dict.fromkeys(command for _, command in missing))
+        raise DatasheetError(f"{', '.join(str(path) for path, _ in missing)} "
+                             f"{'is' if len(missing) == 1 else 'are'} missing; run {', then '.join(commands)}")
+
+
 def build_datasheet(build, doc, root=ROOT):
     build, doc = pathlib.Path(build), pathlib.Path(doc)
+    missing_inputs(build)
     template = root / "doc" / TEMPLATE
     try:
         check_pins(template.read_text(), root)

@@ -75,10 +75,12 @@ echo "bw_khz = $&bw_khz"
 wrdata response.txt mag(v(out))
 
 * INPUT NOISE
+* The fit takes the density at 20 points a decade. That sweep stops at 141 kHz, so the band's
+* total comes from a second sweep in 100 Hz steps that ends on 150 kHz, as the noise bench's does.
 noise v(out) iph dec 20 1k 150k 1
 setplot previous
 wrdata noise.txt inoise_spectrum
-setplot next
+noise v(out) iph lin 1491 1k 150k 1
 let in_rms_na = inoise_total * 1e9
 echo "in_rms_na = $&in_rms_na"
 .endc

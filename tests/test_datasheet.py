@@ -290,3 +290,9 @@ def test_pin_table_with_an_unknown_logic_pin_fails():
     text = text.replace("| done | logic | output |", "| clock | logic | input | Clock |\n| done | logic | output |")
     with pytest.raises(DatasheetError, match="pin table 1 .*'clock'"):
         datasheet.check_pins(text)
+
+
+def test_missing_inputs_name_their_commands(tmp_path):
+    with pytest.raises(DatasheetError, match=r"report.json.* missing; run make check \(about 25 minutes\), then "
+                                             r"make model CORNER=typ"):
+        datasheet.missing_inputs(tmp_path)
