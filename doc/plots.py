@@ -136,8 +136,7 @@ def plot_input_noise(bench, path, limit):
         total = integrated_noise(frequency, density) * 1e9
         at_band = noise_up_to(frequency, density, BAND_HZ) * 1e9
         bottom.semilogx(np.append(frequency, BAND_HZ), np.append(total, at_band), color=line.get_color(),
-                        label=f"{corner}: {at_band:.2f} nA at {BAND_HZ / 1e3:g} kHz "
-                              f"({total[-1]:.2f} nA to the last .noise point, {frequency[-1] / 1e3:.0f} kHz)")
+                        label=f"{corner}: {at_band:.2f} nA at {BAND_HZ / 1e3:g} kHz")
         bottom.plot(BAND_HZ, at_band, "o", color=line.get_color(), markersize=3)
     from matplotlib.ticker import ScalarFormatter
     top.yaxis.set_major_formatter(ScalarFormatter())
