@@ -348,6 +348,10 @@ signed off. SIGNOFF OPEN means that every failing item stands in signoff/pending
 | scripts/ | The helpers of the Makefile: the value checks, the cal and range-change reports and the summary of `make sim` |
 | tests/ | The Python tests, their cases (tests/cases) and the planted faults (tests/faults) |
 
+Moving the scripts into these folders changed no figure. The values.csv of both sign-off runs of
+the clean-clone CI at commit de39c0e, before the move, and of `make check` at commit 60827e8,
+after it, are identical (274 values of the channel and 4 of the core).
+
 ## Documents
 
 - doc/design_review.rst keeps the review of the plan, one row a finding, with the run that covers it.
