@@ -800,11 +800,11 @@ def read_timing(root, channel):
 
 # Each input of the datasheet, with the command that makes it and its time on 8 cores.
 INPUTS = {
-    "signoff/manpd/report.json": "make check (about 25 minutes)",
-    "signoff/core/report.json": "make check (about 25 minutes)",
-    "model/results.json": "make model CORNER=typ (about 3 minutes)",
+    "signoff/manpd/report.json": "make check (about 23 minutes)",
+    "signoff/core/report.json": "make check (about 23 minutes)",
+    "model/results.json": "make model CORNER=typ (about 4 minutes)",
     "gds/core_layout.png": "make layout (about 10 seconds)",
-    "model/trim_residual.png": "make model CORNER=typ (about 3 minutes)",
+    "model/trim_residual.png": "make model CORNER=typ (about 4 minutes)",
 }
 
 

@@ -293,6 +293,6 @@ def test_pin_table_with_an_unknown_logic_pin_fails():
 
 
 def test_missing_inputs_name_their_commands(tmp_path):
-    with pytest.raises(DatasheetError, match=r"report.json.* missing; run make check \(about 25 minutes\), then "
+    with pytest.raises(DatasheetError, match=r"report.json.* missing; run make check \(about 23 minutes\), then "
                                              r"make model CORNER=typ"):
         datasheet.missing_inputs(tmp_path)

@@ -53,7 +53,7 @@ sign-off run named under the table.
 | -3 dB bandwidth, 2 pF source, 0 and 20 uA (kHz) | at least 150 | 1469 | 1131 | 1890 | 1082 | met |
 | Peaking, 0 and 20 uA (dB) | below 1 | 0.07 | 0.42 | 0.11 | 0.00 | met |
 | Phase margin at 0 and 20 uA, top's loads (deg) | at least 60 | 67.3 | 63.6 | 66.2 | 74.0 | met |
-| Input noise, 1 to 150 kHz (nA rms, from .noise) | below 1.5 | 0.90 | 0.82 | 1.02 | 1.08 | met |
+| Input noise, 1 to 150 kHz (nA rms, from .noise) | below 1.5 | 0.93 | 0.84 | 1.04 | 1.11 | met |
 | Trim span, half range (mV) | at least 15 | 18.0 | 19.4 | 17.3 | 18.3 | met |
 | DAC worst step error, 5 seeds each (LSB) | at most 0.5 (own row) | 0.25 | 0.30 | 0.20 | | met |
 | Offset drift to -20 and 85 C, code held, 5 seeds each (mV) | within +-0.5 (own row) | -0.04 to -0.01 | +0.19 to +0.28 | -0.01 to +0.08 | | met |
@@ -69,8 +69,12 @@ sign-off run named under the table.
 | Routed logic, worst setup and hold slack at slow and fast Liberty, 5 % derate (ns) | at least 0 | 299.1, 0.104 | | | | met |
 | Routed logic, detailed-route violations | 0 | 0 | | | | met |
 
-Run: `signoff run signoff/manpd.toml` and `signoff run signoff/core.toml` on 2026-12-26 at commit
-0e0c08a. Both verdicts were SIGNOFF PASS, the core's with zero DRC errors and LVS matched. The
+Run: `make check` on a fresh clone on 2026-12-26 at commit 4f55798, which runs `signoff run` on
+signoff/manpd.toml and signoff/core.toml. The core's verdict was SIGNOFF PASS, with zero DRC errors
+and LVS matched. The channel's was SIGNOFF OPEN, because the 200 uA range's noise misses at skew
+and stands in signoff/pending (below). Every other figure equals that of the run at commit 0e0c08a.
+The noise figures rose when the benches began to integrate up to 150 kHz rather than 141 kHz
+(doc/failures.md). The
 channel's benches take the extracted core with every matched finger kept as Magic writes it and
 the shorted dummies dropped (layout/reduce_extracted.py, doc/extraction.md). A blank cell is a
 corner where the row does not run. The skew corner (fast NMOS, slow PMOS, 1.08 V, 85 C) holds
@@ -187,8 +191,8 @@ the core was not redrawn.
   moves the dark offset by 0.015 mV. Every channel bench includes the block.
 
 The range's rows are project rows in signoff/manpd.toml, with the specification's 25 kOhm limits
-scaled to the range where the row is a current. All of them are met in the sign-off run named above
-(commit 0e0c08a):
+scaled to the range where the row is a current. All of them but the noise at skew are met in the
+sign-off run named above (commit 4f55798):
 
 | Figure, 200 uA range | Limit (own rows) | typ | slow | fast | skew |
 |---|---|---|---|---|---|
@@ -197,7 +201,7 @@ scaled to the range where the row is a current. All of them are met in the sign-
 | -3 dB bandwidth, 0 and 200 uA (kHz) | at least 150 | 726 | 564 | 953 | 528 |
 | Peaking, 0 and 200 uA (dB) | below 1 | 0 | 0.05 | 0 | 0 |
 | Phase margin at 0 and 200 uA (deg) | at least 60 | 86.0 | 83.6 | 85.7 | 86.2 |
-| Input noise, 1 to 150 kHz (nA rms, from .noise) | at most 15 | 11.6 | 10.8 | 12.7 | 14.5 |
+| Input noise, 1 to 150 kHz (nA rms, from .noise) | at most 15 | 12.2 | 11.4 | 13.3 | 15.3, missed |
 | Offset after calibration in the range, 5 seeds each (mV) | within +-1 | -0.13 to +0.07 | -0.09 to +0.11 | -0.20 to +0.04 | |
 | Cycles to done, 5 seeds each | at most 400 | 387 | 387 | 387 | |
 | Offset after a range change under light, up and down (mV) | within +-1 | -0.20, -0.23 | | | |
@@ -207,6 +211,11 @@ scaled to the range where the row is a current. All of them are met in the sign-
 | Sinks at 200 uA and 0.20 V (uA) | at least 204 at slow | | 234.5 | | |
 | Model against transistors, DC transfer, 5 to 200 uA (% of full scale) | within 0.5 | 0.0029 | 0.0137 | 0.0038 | |
 | Supply current at zero input (uA) | reported | 395.4 | 289.4 | 548.7 | 472.8 |
+
+The range's noise at skew is 15.26 nA against its 15 nA. Most of it is the reference's noise, which
+the boost mirrors 85 times onto `out`, and a first filter on the boost's gate cost the range its
+dark operating point at skew (doc/failures.md). The row stands in signoff/pending until the second
+stage is redesigned.
 
 A range change after calibration keeps the code found at power-up, and two benches show what that
 leaves. benches/range_hold.sp sets the code by a DC search in one range, as the drift bench does,
@@ -261,7 +270,7 @@ The targets use these tools, each on the PATH:
 | Tool | Used by |
 |---|---|
 | make, g++ | every target; g++ builds the d_cosim library |
-| Python 3.11 with venv | every script; the packages are pinned in requirements.txt |
+| Python 3.11 or later, with venv | every script; the packages are pinned in requirements.txt |
 | ngspice 45 with OSDI and vlnggen | every bench, `make size`, `make cosim` |
 | Verilator | `make cosim`, through ngspice's vlnggen |
 | Icarus Verilog (iverilog, vvp) | the reset test of `make logic` |
@@ -288,7 +297,7 @@ make                                                # d_cosim library, Verilog-A
 make check                                          # pytest, then signoff run on each configuration
 ```
 
-The clone needs about 0.6 GB once `make check` has run, nearly all of it under build/ (the
+The clone needs about 0.65 GB once every target has run, nearly all of it under build/ (the
 virtual environment, the sign-off runs and the extraction). `.ci/run` does the same as above in
 the clone's own virtual environment, with an empty HOME, and prints signoff/pending at the end.
 
@@ -297,23 +306,23 @@ the clone's own virtual environment, with an empty HOME, and prints signoff/pend
 Every run target writes into build/ alone. The GDS and the extraction are files that `make`
 rebuilds only when the core's netlist or the drawing scripts change, and two runs in one clone
 never draw or extract at the same time. Only `make datasheet` and `make size` write committed
-files. The times were taken on the 8-core machine of the project (see the note at the end of
-doc/timing.md).
+files. The times were taken on a fresh clone on the project's 8-core machine on 2026-12-26 (commit
+4f55798), each target alone, in the order of the set-up above.
 
 | Target | What it does | Time |
 |---|---|---|
-| `make` | Builds the calibration logic for ngspice's d_cosim through Verilator (build/cosim), compiles the Verilog-A channel with OpenVAF (build/model/manpd.osdi), draws the core (build/gds/core.gds), extracts it with Magic through `signoff extract` and writes the netlist without its shorted dummies that the channel's benches simulate (build/extracted/core_reduced.spice). | TIME_MAKE |
-| `make size` | gm/ID tables of sg13_lv from ngspice, then the lowest-current OTA that meets the slew-rate, GBW, phase-margin and noise constraints. Prints gm/ID, ID/(W/L), W and L of each device, writes build/sizing/ota_sizes.spice and says whether it equals cells/ota_sizes.spice, the record that cells/ota.spice follows. | TIME_SIZE |
-| `make layout` | Draws the core into build/gds/core.gds and build/gds/core_layout.png, then prints its size and the measured LU.b and wide-line spaces. Exits with an error when a rule is broken. | TIME_LAYOUT |
-| `make cal SEED=7` | One mismatch sample of the whole channel through calibration at the typical corner. Prints the trim code, the offset before and after trim, and the cycles to done. `RANGE=1` calibrates in the 200 uA range. | TIME_CAL |
-| `make sim CORNER=slow` | Every bench at one corner (typ, slow, fast or skew), or at several with commas (`CORNER=typ,slow`), through `signoff sim` into build/sim-CORNER. | TIME_SIM |
-| `make model CORNER=typ` | Fits the Verilog-A channel at one corner, runs ten dac bench samples there, then the model's full linearity sweep and the trim residual over 1,000 seeds (doc/model.md). Writes build/model/results.json and build/model/trim_residual.png. | TIME_MODEL |
-| `make range-change SEED=1` | Both directions of the mode-change bench on five mismatch samples at typ (seeds 10001 to 10005), with a line for each run. | TIME_RANGE |
-| `make logic` | The logic bench alone: the search around the model in d_cosim, and the reset test in Icarus. | TIME_LOGIC |
-| `make flow` | The calibration logic through the OpenROAD flow on sg13g2_stdcell, with its slack at the slow and fast Liberty. | TIME_FLOW |
-| `make test` | The Python tests. | TIME_TEST |
-| `make check` | The tests, then `signoff run` on each configuration in signoff/. This is the test command of CI. | TIME_CHECK |
-| `make datasheet` | Writes doc/datasheet.md and its plots from the last `make check` and the last `make model CORNER=typ`, and copies the layout and trim-residual pictures into doc/. | TIME_DATASHEET |
+| `make` | Builds the calibration logic for ngspice's d_cosim through Verilator (build/cosim), compiles the Verilog-A channel with OpenVAF (build/model/manpd.osdi), draws the core (build/gds/core.gds), extracts it with Magic through `signoff extract` and writes the netlist without its shorted dummies that the channel's benches simulate (build/extracted/core_reduced.spice). | 13 s on a fresh clone |
+| `make size` | gm/ID tables of sg13_lv from ngspice, then the lowest-current OTA that meets the slew-rate, GBW, phase-margin and noise constraints. Prints gm/ID, ID/(W/L), W and L of each device, writes build/sizing/ota_sizes.spice and says whether it equals cells/ota_sizes.spice, the record that cells/ota.spice follows. | 1 s |
+| `make layout` | Draws the core into build/gds/core.gds and build/gds/core_layout.png, then prints its size and the measured LU.b and wide-line spaces. Exits with an error when a rule is broken. | about 10 s when the core has changed, nothing otherwise |
+| `make cal SEED=7` | One mismatch sample of the whole channel through calibration at the typical corner. Prints the trim code, the offset before and after trim, and the cycles to done. `RANGE=1` calibrates in the 200 uA range. | 79 s |
+| `make sim CORNER=slow` | Every bench at one corner (typ, slow, fast or skew), or at several with commas (`CORNER=typ,slow`), through `signoff sim` into build/sim-CORNER. | 6 min |
+| `make model CORNER=typ` | Fits the Verilog-A channel at one corner, runs ten dac bench samples there, then the model's full linearity sweep and the trim residual over 1,000 seeds (doc/model.md). Writes build/model/results.json and build/model/trim_residual.png. | 4 min 17 s |
+| `make range-change SEED=1` | Both directions of the mode-change bench on five mismatch samples at typ (seeds 10001 to 10005), with a line for each run. | 8 min 8 s |
+| `make logic` | The logic bench alone: the search around the model in d_cosim, and the reset test in Icarus. | 5 s |
+| `make flow` | The calibration logic through the OpenROAD flow on sg13g2_stdcell, with its slack at the slow and fast Liberty. | 59 s |
+| `make test` | The Python tests. | 4 s |
+| `make check` | The tests, then `signoff run` on each configuration in signoff/. This is the test command of CI. | 23 min |
+| `make datasheet` | Writes doc/datasheet.md and its plots from the last `make check` and the last `make model CORNER=typ`, and copies the layout and trim-residual pictures into doc/. | 3 s |
 
 A seed maps to its mismatch samples as `signoff sim --seed` draws them: seed S runs samples
 S*10000+1 upwards. `signoff sim` takes no fewer than two samples, so `make cal SEED=7` runs
