@@ -133,3 +133,11 @@ The clean-clone `.ci/run` with an empty HOME on commit de39c0e (2026-12-26) took
 fingers and range_hold, and its four planted faults 304 s. The core's configuration and the builds
 took the rest. Its values.csv equals that of the sign-off run at commit 0e0c08a. The commits after
 it change documents only.
+
+## Clean-clone CI after the move
+
+The clean-clone `.ci/run` with an empty HOME on commit 4eab59b (2026-12-26) took 24 min 52 s on
+8 cores and exited 0. The core's verdict was SIGNOFF PASS and the channel's SIGNOFF OPEN, with
+noise_range at skew as its only open row (signoff/pending). Its values.csv of both configurations
+equals that of `make check` on a fresh clone at commit 4f55798, whose datasheet is committed. The
+times of the make targets on that fresh clone are in the README.
