@@ -812,6 +812,9 @@ def missing_inputs(build):
     missing = [(build / path, command) for path, command in INPUTS.items() if not (build / path).exists()]
     if missing:
         commands = list(dict.fromkeys(command for _, command in missing))
+        # make check builds the layout on its way, so it is not named a second time.
+        if any(command.startswith("make check") for command in commands):
+            commands = [command for command in commands if not command.startswith("make layout")]
         raise DatasheetError(f"{', '.join(str(path) for path, _ in missing)} "
                              f"{'is' if len(missing) == 1 else 'are'} missing; run {', then '.join(commands)}")
 

@@ -330,3 +330,12 @@ the core's matched fingers kept separate.
      - each block's configuration, the latch offset row, a table of extracted against estimated loads
      - Open. The locked rows of the bias, calsw, latch, range and top are copied and stand in
        signoff/pending until each block is drawn.
+   * - 27
+     - Found while mending the plots, not by the review: the noise benches swept 20 points a decade,
+       which has no point between 141 and 158 kHz, so every noise row left out the top of its 1 to
+       150 kHz band and read about 3 % low.
+     - high
+     - The noise bench and the model bench's total sweep 1 to 150 kHz in 100 Hz steps.
+     - noise and noise_range at the four corners on the extracted core (make check at 4f55798)
+     - Fixed in the benches. noise at skew is 1.11 nA (limit 1.5). noise_range at skew is 15.26 nA
+       against 15 nA and stands in signoff/pending with one recorded attempt (doc/failures.md).

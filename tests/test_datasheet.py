@@ -296,3 +296,15 @@ def test_missing_inputs_name_their_commands(tmp_path):
     with pytest.raises(DatasheetError, match=r"report.json.* missing; run make check \(about 23 minutes\), then "
                                              r"make model CORNER=typ"):
         datasheet.missing_inputs(tmp_path)
+
+
+def test_missing_inputs_name_the_layout_only_without_make_check(tmp_path):
+    with pytest.raises(DatasheetError) as stop:
+        datasheet.missing_inputs(tmp_path)
+    assert "make layout" not in str(stop.value)
+    for path in ("signoff/manpd/report.json", "signoff/core/report.json", "model/results.json",
+                 "model/trim_residual.png"):
+        (tmp_path / path).parent.mkdir(parents=True, exist_ok=True)
+        (tmp_path / path).write_text("")
+    with pytest.raises(DatasheetError, match=r"core_layout.png is missing; run make layout"):
+        datasheet.missing_inputs(tmp_path)

@@ -58,8 +58,8 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 
 - **The 200 uA range peaked by 2.4 dB at full scale.** Once the ac_range bench also ran at 200 uA, the response at slow rose 2.44 dB above its low-frequency value near 4.7 MHz, and the cold crossings gave 1.47 to 2.26 dB (ff and ss MOS at -20 C). The loop itself kept 86 degrees of margin at its crossover, but past it the output stage turned inductive. M6b's gate is far larger than Cc and reaches the first stage only through Rz and the long gate switch, so the Miller capacitor no longer holds M6b's gate to `out` and the output resonates with its load. We tried three changes at slow on the extracted core (signoff sim ac_range, 2026-12-25). The gate switch four times wider gave 1.64 dB, and an RC snubber of 3 kOhm and 5 pF on `out` gave 1.38 dB. A capacitor from `out` to M6b's gate gave 0.03 dB, but fixed to the gate it loaded `out` in the 25 kOhm range and took that range's margin to 60.1 degrees. The capacitor (2 pF of cmim) is now switched to M6b's gate with the range and parked on `out` otherwise. The range's peaking is 0 to 0.05 dB at every corner and cold crossing, its bandwidth at slow went from 877 to 564 kHz, and the 25 kOhm range's figures did not move (63.57 against 63.60 degrees at slow). The range's noise rose with it, to 14.5 nA at skew against the 15 nA row (13.7 nA before), so that row now has the least margin of the range.
 
-- **The noise benches stopped at 141 kHz.** The noise rows are taken over 1 to 150 kHz, but `noise ... dec 20 1k 150k` has no point between 141.25 and 158.5 kHz, and ngspice integrates up to its last point, so every noise figure left out the top 6 % of the band. The integrated curve of the mended noise plot showed it: at typ the density integrated to 150 kHz gives 0.925 nA against the bench's 0.901 nA. The noise bench and the model bench's total now sweep 1 to 150 kHz in 100 Hz steps (the model's fit still takes the decade sweep). The 25 kOhm figure at skew moved from 1.08 to 1.11 nA (limit 1.5), and the 200 uA range at skew from 14.52 to 15.26 nA, over the specification's 15 nA (`signoff sim signoff/manpd.toml noise_range noise --corner skew`, 2026-12-26). The row stands in signoff/pending.
-- **The range's noise is the reference's, carried by the boost.** In that skew run the bias cell's devices give about 37 % of the output noise power (xbias.xmp2 alone 25 %), the input pair 16 % and the load 24 %. The boost mirrors ibp 85 times onto out, so the reference's noise current reaches the output node, where the loop suppresses it less and less as the first stage's gain falls with frequency. First attempt: a 1 MOhm rhigh strip between MB4's diode and MB5's gate, with MB5's own gate capacitance, gave 10.57 nA at skew and 8.58 nA at typ, and kept the range's phase margin (85.6 deg at slow, full scale), but the ac_range bench's dark operating point at skew then had no solution (gmin and source stepping and the transient op all failed at vref, as they did before `rshunt`, and rshunt at 1e11 did not help). The circuit is left as it was; the next redesign of the second stage takes the boost with it.
+- **The noise benches stopped at 141 kHz.** The noise rows are taken over 1 to 150 kHz, but `noise ... dec 20 1k 150k` has no point between 141.25 and 158.5 kHz, and ngspice integrates up to its last point, so every noise figure left out the top 6 % of the band. The integrated curve of the mended noise plot showed it: at typ the density integrated to 150 kHz gives 0.925 nA against the bench's 0.901 nA. The noise bench and the model bench's total now sweep 1 to 150 kHz in 100 Hz steps (the model's fit still takes the decade sweep). The 25 kOhm figure at skew moved from 1.08 to 1.11 nA (limit 1.5), and the 200 uA range at skew from 14.52 to 15.26 nA, over the specification's 15 nA (`signoff sim signoff/manpd.toml noise_range noise --corner skew` on the extracted core, 2026-12-26). The row stands in signoff/pending.
+- **The range's noise is the reference's, carried by the boost.** In that skew run the bias cell's devices give about 37 % of the output noise power (xbias.xmp2 alone 25 %), the input pair 16 % and the load 24 %. The boost mirrors ibp 85 times onto out, so the reference's noise current reaches the output node, where the loop suppresses it less and less as the first stage's gain falls with frequency. First attempt: a 1 MOhm rhigh strip between MB4's diode and MB5's gate, with MB5's own gate capacitance, gave 10.57 nA at skew and 8.58 nA at typ (noise_range, extracted core), and kept the range's phase margin (85.6 deg at slow, full scale), but the ac_range bench's dark operating point at skew then had no solution (gmin and source stepping and the transient op all failed at vref, as they did before `rshunt`, and rshunt at 1e11 did not help). The circuit is left as it was; the next redesign of the second stage takes the boost with it.
 
 ## Model
 
