@@ -9,18 +9,18 @@ sys.path[:0] = [str(ROOT / "benches" / "logic"), str(ROOT / "benches")]
 import logic_bench  # noqa: E402
 from command_bench import BenchError  # noqa: E402
 
-HEADER = "name,vos_zero,trim_bit0,trim_bit1,trim_bit2,trim_bit3,trim_bit4,trim_bit5,trim_centre,range,range_edge,range_width\n"
-WEIGHTS = ",-0.55e-3,-1.1e-3,-2.2e-3,-4.4e-3,-8.8e-3,-17.6e-3,0.275e-3,0,,\n"
+HEADER = "name,vos_zero,vos_range,trim_bit0,trim_bit1,trim_bit2,trim_bit3,trim_bit4,trim_bit5,trim_centre,range,range_edge,range_width\n"
+WEIGHTS = ",0,-0.55e-3,-1.1e-3,-2.2e-3,-4.4e-3,-8.8e-3,-17.6e-3,0.275e-3,0,,\n"
 
 
-def trim(vos_zero):
-    parameters = {"vos_zero": vos_zero, "trim_centre": 0.275e-3}
+def trim(vos_zero, vos_range=0.0):
+    parameters = {"vos_zero": vos_zero, "vos_range": vos_range, "trim_centre": 0.275e-3}
     parameters.update({f"trim_bit{bit}": -0.55e-3 * 2 ** bit for bit in range(6)})
     return parameters
 
 
-def case(vos_zero=17.6e-3, level=0, edge=None, width=None):
-    return logic_bench.Case("mid_zero", trim(vos_zero), level, edge, width)
+def case(vos_zero=17.6e-3, level=0, edge=None, width=None, vos_range=0.0):
+    return logic_bench.Case("mid_zero", trim(vos_zero, vos_range), level, edge, width)
 
 
 def write_cases(tmp_path, text):
@@ -32,26 +32,32 @@ def write_cases(tmp_path, text):
 # EXPECTED CODE
 def test_code_known_by_hand():
     # 19.1 mV at code 0 with 0.275 mV of centring: code 35 leaves +0.125 mV, code 36 leaves -0.425 mV.
-    assert logic_bench.expected_code(trim(19.1e-3)) == 35
+    assert logic_bench.expected_code(trim(19.1e-3), 0) == 35
 
 
 def test_swapped_sign_mirrors_about_mid_scale():
     # +1.5 mV and -1.5 mV about code 32 (17.6 mV at code 0)
-    assert logic_bench.expected_code(trim(17.6e-3 + 1.5e-3)) == 35
-    assert logic_bench.expected_code(trim(17.6e-3 - 1.5e-3)) == 29
+    assert logic_bench.expected_code(trim(17.6e-3 + 1.5e-3), 0) == 35
+    assert logic_bench.expected_code(trim(17.6e-3 - 1.5e-3), 0) == 29
+
+
+def test_range_offset_moves_the_code():
+    # 2.2 mV more offset with range high is four codes more.
+    assert logic_bench.expected_code(trim(19.1e-3, 2.2e-3), 0) == 35
+    assert logic_bench.expected_code(trim(19.1e-3, 2.2e-3), 1) == 39
 
 
 def test_ends_of_the_span():
-    assert logic_bench.expected_code(trim(40e-3)) == 63
-    assert logic_bench.expected_code(trim(34.397e-3)) == 63
-    assert logic_bench.expected_code(trim(34.353e-3)) == 62
-    assert logic_bench.expected_code(trim(0.297e-3)) == 1
-    assert logic_bench.expected_code(trim(0.253e-3)) == 0
-    assert logic_bench.expected_code(trim(-5e-3)) == 0
+    assert logic_bench.expected_code(trim(40e-3), 0) == 63
+    assert logic_bench.expected_code(trim(34.397e-3), 0) == 63
+    assert logic_bench.expected_code(trim(34.353e-3), 0) == 62
+    assert logic_bench.expected_code(trim(0.297e-3), 0) == 1
+    assert logic_bench.expected_code(trim(0.253e-3), 0) == 0
+    assert logic_bench.expected_code(trim(-5e-3), 0) == 0
 
 
 def test_committed_cases_reach_both_ends():
-    codes = [logic_bench.expected_code(case.parameters) for case in logic_bench.read_cases(logic_bench.CASES)]
+    codes = [logic_bench.expected_code(case.parameters, case.range) for case in logic_bench.read_cases(logic_bench.CASES)]
     assert 0 in codes and 63 in codes and 31 in codes and 32 in codes
 
 
@@ -81,13 +87,20 @@ def test_range_change_after_done_holds_the_code():
 
 
 def test_range_change_about_done():
-    # A restart at edge 387 comes before done, and one at 388 or 389 ends a done of one or two cycles.
+    # Edge 386 takes a change at 385, so done waits and follows the restart at 388.
     assert logic_bench.search_starts((384,)) == [2, 387]
     assert logic_bench.expected_timing((384,))[0] == 772
     assert logic_bench.search_starts((385,)) == [2, 388]
-    assert logic_bench.search_starts((386,)) == [2, 389]
-    assert logic_bench.expected_timing((386,))[1]["done_before_edge"] == 1
-    # Edge 388 is the first to see the change, and done rose at 387.
+    first, change = logic_bench.expected_timing((385,))
+    assert first == 773
+    assert change == {"done_before_edge": 0, "done_after_edge": 0, "code_after_edge": 32,
+                      "change_to_done": 388, "restarts": 1}
+    # Edge 387 takes a change at 386 and raises done, so the code is held.
+    assert logic_bench.search_starts((386,)) == [2]
+    first, change = logic_bench.expected_timing((386,))
+    assert first == 387
+    assert change == {"done_before_edge": 1, "done_after_edge": 1, "code_after_edge": None,
+                      "change_to_done": 0, "restarts": 0}
     assert logic_bench.search_starts((387,)) == [2]
 
 
@@ -96,16 +109,24 @@ def test_pulses():
     assert logic_bench.search_starts((400, 401)) == [2]
     assert logic_bench.search_starts((150, 151)) == [2, 153, 154]
     assert logic_bench.expected_timing((150, 151))[0] == 539
-    # The return is seen after done, but the first edge's restart is on its way.
-    assert logic_bench.search_starts((386, 387)) == [2, 389, 390]
-    assert logic_bench.search_starts((386, 388)) == [2, 389, 391]
-    assert logic_bench.expected_timing((386, 388))[1]["done_before_edge"] == 0
-    assert logic_bench.search_starts((386, 389)) == [2, 389, 392]
+    # A pulse from 385 restarts twice, and done waits for the second restart.
+    assert logic_bench.search_starts((385, 386)) == [2, 388, 389]
+    assert logic_bench.expected_timing((385, 386))[0] == 774
+    # A pulse from 386 is held at both edges, one, two or three cycles wide.
+    assert logic_bench.search_starts((386, 387)) == [2]
+    assert logic_bench.search_starts((386, 388)) == [2]
+    assert logic_bench.search_starts((386, 389)) == [2]
 
 
-def test_done_does_not_rise_on_a_restart_edge():
-    assert logic_bench.done_rises([2, 387]) == [772]
-    assert logic_bench.done_rises([2, 388]) == [387, 773]
+def test_search_level():
+    assert logic_bench.search_level(case(level=0)) == 0
+    assert logic_bench.search_level(case(level=1, edge=200)) == 0
+    assert logic_bench.search_level(case(level=0, edge=385)) == 1
+    assert logic_bench.search_level(case(level=0, edge=386)) == 0
+    assert logic_bench.search_level(case(level=1, edge=150, width=1)) == 1
+    assert logic_bench.search_level(case(level=0, edge=385, width=1)) == 0
+    assert logic_bench.search_level(case(level=0, edge=200, width=300)) == 0
+    assert logic_bench.search_level(case(level=0, edge=200, width=400)) == 1
 
 
 def test_case_changes():
@@ -180,12 +201,13 @@ finished = 1
 cycles_to_done = 387
 code = 32
 offset_after_mv = -0.1248
+done_fell = 0
 """
 
 
 def test_figures_are_read():
     figures = logic_bench.read_figures(OUTPUT, logic_bench.FIGURES)
-    assert figures == {"finished": 1, "cycles_to_done": 387, "code": 32, "offset_after_mv": -0.1248}
+    assert figures == {"finished": 1, "cycles_to_done": 387, "code": 32, "offset_after_mv": -0.1248, "done_fell": 0}
 
 
 @pytest.mark.parametrize("text, message", [
@@ -223,7 +245,7 @@ def test_fractional_code_fails():
 
 
 # VERDICT
-FIGURES = {"finished": 1, "cycles_to_done": 387, "code": 32, "offset_after_mv": -0.125}
+FIGURES = {"finished": 1, "cycles_to_done": 387, "code": 32, "offset_after_mv": -0.125, "done_fell": 0}
 AFTER_DONE = dict(FIGURES, done_before_edge=1, done_after_edge=1, code_after_edge=32, change_to_done=0, lines_moved=0)
 MID_SEARCH = dict(FIGURES, cycles_to_done=588, done_before_edge=0, done_after_edge=0, code_after_edge=32,
                   change_to_done=388, lines_moved=9)
@@ -237,6 +259,22 @@ def test_verdicts():
     assert logic_bench.judge(case(), dict(FIGURES, cycles_to_done=388))[0] is True
     missed, line = logic_bench.judge(case(), dict(FIGURES, finished=0, cycles_to_done=0))
     assert missed and "no done" in line
+    missed, line = logic_bench.judge(case(), dict(FIGURES, done_fell=1))
+    assert missed and "done fell with rst_n high" in line
+    with pytest.raises(BenchError, match="out of range"):
+        logic_bench.judge(case(), dict(FIGURES, done_fell=2))
+
+
+def test_verdicts_with_a_range_offset():
+    # 2.2 mV more with range high: code 35 in the low range and 39 in the high one.
+    restarted = dict(MID_SEARCH, code=39, cycles_to_done=773, change_to_done=388, done_before_edge=0)
+    assert logic_bench.judge(case(19.1e-3, edge=385, vos_range=2.2e-3), restarted)[0] is False
+    held = dict(AFTER_DONE, code=35, code_after_edge=35)
+    assert logic_bench.judge(case(19.1e-3, edge=386, vos_range=2.2e-3), held)[0] is False
+    # The pulse of the fault: done at 387 on the low range's code, then the search again.
+    pulse = dict(MID_SEARCH, code=39, cycles_to_done=387, change_to_done=388, done_before_edge=1, done_fell=1)
+    missed, line = logic_bench.judge(case(19.1e-3, edge=386, vos_range=2.2e-3), pulse)
+    assert missed and "code 39 against 35" in line and "done fell" in line
 
 
 def test_verdicts_after_a_range_change():

@@ -33,7 +33,7 @@ aout [code5_d code4_d code3_d code2_d code1_d code0_d cal_d follow_d short_d str
 * benches/logic/logic_bench.py writes each case's parameters as a .param line under the title
 * and replaces $ROOT, so this deck does not run on its own. A case that holds range places
 * range_edge at the end of the run, and a lasting change places its return after the end.
-.model channel manpd_channel vos_zero={vos_zero}
+.model channel manpd_channel vos_zero={vos_zero} vos_range={vos_range}
 + trim_bit0={trim_bit0} trim_bit1={trim_bit1} trim_bit2={trim_bit2}
 + trim_bit3={trim_bit3} trim_bit4={trim_bit4} trim_bit5={trim_bit5}
 + trim_centre={trim_centre}
@@ -50,14 +50,19 @@ save out vref rst_n range cal follow short strobe done code0 code1 code2 code3 c
 tran 10n $&stop_time 0 200n
 
 * RESET RELEASE AND DONE
+* rst_n stays high from the release, so done must stay high from its first rise to the end.
 meas tran t_release when v(rst_n) = 0.6 rise = 1
 meas tran done_peak max v(done)
 let finished = 0
 let cycles_to_done = 0
+let done_fell = 0
 if done_peak > 0.6
   let finished = 1
   meas tran t_done when v(done) = 0.6 rise = 1
   let cycles_to_done = floor((t_done - t_release) / 1u + 0.5)
+  let t_risen = t_done + 0.1u
+  meas tran done_low min v(done) from = t_risen to = stop_time
+  let done_fell = done_low lt 0.6
 end
 
 * LEVELS AT THE END
@@ -78,6 +83,7 @@ echo "finished = $&finished"
 echo "cycles_to_done = $&cycles_to_done"
 echo "code = $&code"
 echo "offset_after_mv = $&offset_after_mv"
+echo "done_fell = $&done_fell"
 
 * LAST RANGE CHANGE
 * A restart would fall 2.5 us after the change, and the levels are read 0.25 us either side of it.

@@ -23,9 +23,9 @@ OSDI = ROOT / "build" / "model" / "manpd.osdi"
 
 BITS = 6
 TRIM = tuple(f"trim_bit{bit}" for bit in range(BITS))
-PARAMETERS = ("vos_zero",) + TRIM + ("trim_centre",)
+PARAMETERS = ("vos_zero", "vos_range") + TRIM + ("trim_centre",)
 RANGE_COLUMNS = ("range", "range_edge", "range_width")
-FIGURES = ("finished", "cycles_to_done", "code", "offset_after_mv")
+FIGURES = ("finished", "cycles_to_done", "code", "offset_after_mv", "done_fell")
 CHANGE_FIGURES = ("done_before_edge", "done_after_edge", "code_after_edge", "change_to_done", "lines_moved")
 PROCESSES = 2
 TOOLS = ("ngspice", "iverilog", "vvp")
@@ -122,59 +122,62 @@ def read_cases(path):
 
 
 # EXPECTED CODE
-def offset(parameters, code, cal):
-    total = parameters["vos_zero"] + parameters["trim_centre"] * cal
+def offset(parameters, code, cal, level):
+    total = parameters["vos_zero"] + parameters["vos_range"] * level + parameters["trim_centre"] * cal
     for bit in range(BITS):
         if code >> bit & 1:
             total += parameters[f"trim_bit{bit}"]
     return total
 
 
-def expected_code(parameters):
-    above = [code for code in range(2 ** BITS) if offset(parameters, code, 1) > 0]
+def expected_code(parameters, level):
+    above = [code for code in range(2 ** BITS) if offset(parameters, code, 1, level) > 0]
     return max(above, default=0)
 
 
 # EXPECTED TIMING
-# A change at cycle c falls between rising edges c and c + 1 after the release. It restarts the
-# search at edge c + 3 when done was still low after edge c, or when a restart lands at edge
-# c + 1 or c + 2. Otherwise the code and done are held.
+# A change at cycle c falls between rising edges c and c + 1 after the release, so the first
+# synchronising flop takes it at edge c + 1. A change taken before the edge at which the running
+# search would raise done restarts the search at edge c + 3, and done waits for the restart.
+# A change taken at that edge or later is held, and done stays high until reset.
+def restarting_changes(changes):
+    start = SYNC_CYCLES
+    taken = []
+    for change in changes:
+        if change + 1 < start + SEARCH_CYCLES:
+            start = change + RANGE_CYCLES
+            taken.append(change)
+    return taken
+
+
 def search_starts(changes):
     """Rising edges at which trial cycle 0 of each search falls."""
-    starts = [SYNC_CYCLES]
-    for change in changes:
-        pending = starts[-1] > change
-        done = change >= starts[-1] + SEARCH_CYCLES
-        if pending or not done:
-            starts.append(change + RANGE_CYCLES)
-    return starts
+    return [SYNC_CYCLES] + [change + RANGE_CYCLES for change in restarting_changes(changes)]
 
 
-def done_rises(starts):
-    """Edges at which done rises. A restart on the edge of done comes first."""
-    ends = [start + SEARCH_CYCLES for start in starts]
-    return [end for end, following in zip(ends, starts[1:] + [math.inf]) if end < following]
-
-
-def done_after(starts, edge):
-    start = max(start for start in starts if start <= edge)
-    return int(edge >= start + SEARCH_CYCLES)
+def search_level(case):
+    """The range level under which the last search runs."""
+    taken = restarting_changes(case.changes)
+    if not taken:
+        return case.range
+    flips = sum(change <= taken[-1] for change in case.changes)
+    return case.range ^ flips % 2
 
 
 def expected_timing(changes):
-    """Cycles from the release to the first done, and what the last range change should leave."""
-    starts = search_starts(changes)
-    first_done = done_rises(starts)[0]
+    """Cycles from the release to done, and what the last range change should leave."""
+    taken = restarting_changes(changes)
+    done = search_starts(changes)[-1] + SEARCH_CYCLES
     if not changes:
-        return first_done, None
+        return done, None
     last = changes[-1]
-    restarted = starts[-1] == last + RANGE_CYCLES
-    return first_done, {
-        "done_before_edge": done_after(starts, last + RANGE_CYCLES - 1),
-        "done_after_edge": done_after(starts, last + RANGE_CYCLES),
+    restarted = bool(taken) and taken[-1] == last
+    return done, {
+        "done_before_edge": int(last + RANGE_CYCLES - 1 >= done),
+        "done_after_edge": int(last + RANGE_CYCLES >= done),
         "code_after_edge": START_CODE if restarted else None,
         "change_to_done": CHANGE_TO_DONE if restarted else 0,
-        "restarts": len(starts) - 1,
+        "restarts": len(taken),
     }
 
 
@@ -219,13 +222,15 @@ def figures_of(case):
 
 
 def judge(case, figures):
-    want = expected_code(case.parameters)
+    level = search_level(case)
+    want = expected_code(case.parameters, level)
     want_cycles, want_change = expected_timing(case.changes)
     finished = whole(figures, "finished")
+    fell = whole(figures, "done_fell")
     cycles = whole(figures, "cycles_to_done")
     code = whole(figures, "code")
-    if finished not in (0, 1) or not 0 <= code < 2 ** BITS:
-        raise BenchError(f"case {case.name}: finished = {finished} and code = {code} are out of range")
+    if finished not in (0, 1) or fell not in (0, 1) or not 0 <= code < 2 ** BITS:
+        raise BenchError(f"case {case.name}: finished = {finished}, done_fell = {fell} and code = {code} are out of range")
 
     misses = []
     if not finished:
@@ -234,6 +239,8 @@ def judge(case, figures):
         misses.append(f"done after {cycles} cycles against {want_cycles}")
     if code != want:
         misses.append(f"code {code} against {want}")
+    if fell:
+        misses.append("done fell with rst_n high")
 
     change = ""
     if case.changes:
@@ -241,7 +248,7 @@ def judge(case, figures):
             value = whole(figures, name)
             if value != want_change[name]:
                 misses.append(f"{name} {value} against {want_change[name]}")
-        # A held code is the code of the first search.
+        # A held code is the code of the last search.
         want_edge_code = want if want_change["code_after_edge"] is None else want_change["code_after_edge"]
         edge_code = whole(figures, "code_after_edge")
         if edge_code != want_edge_code:
@@ -255,8 +262,8 @@ def judge(case, figures):
         change = f" to {1 - case.range} at {case.range_edge}{pulse}"
 
     verdict = "MISS, " + ", ".join(misses) if misses else "ok"
-    line = (f"{case.name:22s} vos_zero {case.parameters['vos_zero'] * 1e3:+8.3f} mV  range {case.range}{change:14s}  "
-            f"expected {want:2d}  code {code:2d}  cycles {cycles:3d}  "
+    line = (f"{case.name:24s} vos_zero {case.parameters['vos_zero'] * 1e3:+8.3f} mV  range {case.range}{change:14s}  "
+            f"searched in {level}  expected {want:2d}  code {code:2d}  cycles {cycles:3d}  "
             f"offset after {figures['offset_after_mv']:+7.3f} mV  {verdict}")
     return bool(misses), line
 

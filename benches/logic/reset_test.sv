@@ -18,7 +18,8 @@ module reset_test;
   localparam int RESET_VALUE = 1;
   localparam int SEQUENCE = 2;
   localparam int DONE_CYCLE = 3;
-  localparam int CHECKS = 4;
+  localparam int DONE_HELD = 4;
+  localparam int CHECKS = 5;
 
   logic       clk, rst_n, cmp, range;
   logic [5:0] code;
@@ -49,6 +50,7 @@ module reset_test;
   bit          reset_pending = 0;         // rst_n fell, no clock edge yet
   bit          released = 0;
   bit          done_seen = 0;
+  bit          done_risen = 0;            // done rose since rst_n last fell
   bit          cmp_random = 0;
   int          edges = 0;                 // rising edges since the release
   int          start_edge;                // edge that starts trial cycle 0 of the running search
@@ -97,10 +99,19 @@ module reset_test;
       fail(UNKNOWN, $sformatf("code %b cal %b follow %b short %b strobe %b done %b",
                               code, cal, follow, short, strobe, done));
 
+  // DONE HELD UNTIL RESET
+  always @(posedge done)
+    if (rst_n === 1'b1) done_risen = 1;
+
+  always @(negedge done)
+    if (done_risen && rst_n === 1'b1)
+      fail(DONE_HELD, $sformatf("done fell at edge %0d after release with rst_n high", edges));
+
   // EXPECTED OUTPUTS AFTER EACH RISING EDGE
   always @(posedge clk) begin
     logic [5:0] want_code;
     logic       want_cal, want_follow, want_short, want_strobe, want_done;
+    bit         done_next;                // done after this edge
     int         cycle;
 
     if (reset_pending) begin
@@ -108,18 +119,21 @@ module reset_test;
       reset_pending = 0;
     end
 
-    // The level that the first edge after the release sees is no change. A change restarts the
-    // search when done was low before this edge, or when a restart lands at this edge or the next.
+    // The level that the first edge after the release sees is no change. Done rises at the end of
+    // a search unless a change was taken at the previous edge, because its restart is on the way.
+    // A change restarts the search when done is still low after this edge, and is held otherwise.
+    done_next = model_done;
     if (released) begin
       bit changed, restarting;
       edges++;
       changed = edges > 1 && range !== range_sampled;
-      restarting = changed && (!model_done || changes != '0);
       if (changes[RANGE_SYNC_CYCLES - 1]) begin
         start_edge = edges;
         done_seen = 0;
         decisions = 'x;
       end
+      done_next = model_done || (edges - start_edge >= SEARCH_CYCLES && !changes[0]);
+      restarting = changed && !done_next;
       changes = {changes[RANGE_SYNC_CYCLES - 2:0], restarting};
       if (restarting)
         change_edge = edges;
@@ -157,7 +171,7 @@ module reset_test;
         want_done = 1'b0;
       end else begin
         want_code = code_of(TRIALS);
-        want_done = cycle >= SEARCH_CYCLES;
+        want_done = done_next;
         want_cal = !want_done;
         {want_follow, want_short, want_strobe} = 3'b100;
       end
@@ -198,6 +212,7 @@ module reset_test;
     released = 0;
     reset_pending = 1;
     ignored = 0;
+    done_risen = 0;
   endtask
 
   task automatic release_reset(input logic level);
@@ -279,35 +294,49 @@ module reset_test;
     check_ignored(0);
 
     // RANGE EDGES ABOUT DONE
-    // The first edge to see the change is edge 387, which raises done, so the search restarts.
+    // Edge 386 takes the change, so done waits for the restart at edge 388.
+    #137 assert_reset("range_before_done", 1'b0);
+    #1550 release_reset(1'b0);
+    change_range("range_before_done", CYCLES_TO_DONE - 2);
+    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+    check_ignored(0);
+
+    // Edge 387 takes the change and raises done, so the code is held.
     #137 assert_reset("range_on_done", 1'b0);
     #1550 release_reset(1'b0);
     change_range("range_on_done", CYCLES_TO_DONE - 1);
     repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
-    check_ignored(0);
+    check_ignored(1);
 
-    // One edge later the code is held.
+    // One edge later the code is held too.
     #137 assert_reset("range_after_done_edge", 1'b0);
     #1550 release_reset(1'b0);
     change_range("range_after_done_edge", CYCLES_TO_DONE);
     repeat (CYCLES_AFTER_DONE) @(posedge clk);
     check_ignored(1);
 
-    // A pulse whose return comes after done restarts twice, because its first edge is on the way.
+    // A pulse that starts one cycle earlier restarts twice, and done waits for the second restart.
+    #137 assert_reset("range_pulse_before_done", 1'b0);
+    #1550 release_reset(1'b0);
+    change_range("range_pulse_before_done", CYCLES_TO_DONE - 2);
+    change_range("range_pulse_before_done", 0);
+    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+    check_ignored(0);
+
+    // Both edges of a pulse that starts on done are held, one or two cycles wide.
     #137 assert_reset("range_pulse_on_done", 1'b0);
     #1550 release_reset(1'b0);
     change_range("range_pulse_on_done", CYCLES_TO_DONE - 1);
     change_range("range_pulse_on_done", 0);
     repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
-    check_ignored(0);
+    check_ignored(2);
 
-    // Two cycles wide, the return reaches the first stage on the edge of the first restart.
     #137 assert_reset("range_pulse_2_on_done", 1'b0);
     #1550 release_reset(1'b0);
     change_range("range_pulse_2_on_done", CYCLES_TO_DONE - 1);
     change_range("range_pulse_2_on_done", 2);
     repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
-    check_ignored(0);
+    check_ignored(2);
 
     // RANGE EDGE BETWEEN THE FIRST TWO EDGES AFTER THE RELEASE
     #137 assert_reset("range_at_release", 1'b1);
