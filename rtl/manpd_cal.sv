@@ -26,6 +26,7 @@ module manpd_cal (
   logic [1:0] range_sync;
   logic       range_seen;  // synchronised level of the running search
   logic       range_edge;
+  logic       range_quiet; // no change in the second stage at the next edge
 
   // While the sequencer is held in reset, range_seen loads the first stage rather than the second,
   // so the level present at reset release is not taken for an edge.
@@ -38,21 +39,21 @@ module manpd_cal (
       range_seen <= reset_n ? range_sync[1] : range_sync[0];
     end
 
-  assign range_edge = range_sync[1] ^ range_seen;
+  assign range_edge  = range_sync[1] ^ range_seen;
+  assign range_quiet = range_sync[1] == range_sync[0];
 
   // TRIAL SEQUENCER
   logic [5:0] phase;       // cycle within the trial
   logic [5:0] trial_bit;   // one-hot, bit under test
   logic [5:0] phase_next;
-  logic [1:0] done_late;   // done as the first range stage saw it
   logic       restart;
 
   assign phase_next = phase + 6'd1;
 
-  // A range change restarts the search only when it reached the first synchroniser stage before
-  // done rose, or while a restart was on its way. After done the code is held, because a range
+  // done waits while the two range stages differ, so a change taken before the edge that would
+  // raise done restarts the search. Once done is high the code is held until reset, because a range
   // change is made under light and a new search would take the photocurrent for offset.
-  assign restart = range_edge && !done_late[1];
+  assign restart = range_edge && !done;
 
   always_ff @(posedge clk or negedge reset_n)
     if (!reset_n) begin
@@ -64,7 +65,6 @@ module manpd_cal (
       short     <= 1'b0;
       strobe    <= 1'b0;
       done      <= 1'b0;
-      done_late <= 2'b00;
     end else if (restart) begin
       // The restart takes effect at the third rising edge after the change, and done follows at the 388th.
       phase     <= 6'd0;
@@ -75,24 +75,22 @@ module manpd_cal (
       short     <= 1'b0;
       strobe    <= 1'b0;
       done      <= 1'b0;
-      done_late <= 2'b00;
-    end else begin
-      done_late <= {done_late[0], done};
-      if (!done) begin
-        if (trial_bit == 6'd0) begin
+    end else if (!done) begin
+      if (trial_bit == 6'd0) begin
+        if (range_quiet) begin
           cal  <= 1'b0;
           done <= 1'b1;
-        end else begin
-          phase  <= phase_next;
-          follow <= ~phase_next[5];
-          short  <= phase_next[5];
-          strobe <= &phase_next;
+        end
+      end else begin
+        phase  <= phase_next;
+        follow <= ~phase_next[5];
+        short  <= phase_next[5];
+        strobe <= &phase_next;
 
-          // cmp is held by the latch's SR stage through the strobe cycle, so it is taken without a synchroniser.
-          if (&phase) begin
-            code      <= (cmp ? code : code & ~trial_bit) | (trial_bit >> 1);
-            trial_bit <= trial_bit >> 1;
-          end
+        // cmp is held by the latch's SR stage through the strobe cycle, so it is taken without a synchroniser.
+        if (&phase) begin
+          code      <= (cmp ? code : code & ~trial_bit) | (trial_bit >> 1);
+          trial_bit <= trial_bit >> 1;
         end
       end
     end

@@ -117,10 +117,13 @@ if range_time < stop_time
   end
 
   * OUTPUTS THAT MOVE AFTER THE FIRST CHANGE
+  * done and cal may still rise at the edge that takes the change, so the lines are read from half a
+  * cycle after it. A restart moves them two edges later.
   let lines_moved = 0
+  let t_taken = t_first + 1u
   foreach line code0 code1 code2 code3 code4 code5 cal follow short strobe done
-    meas tran line_high max v($line) from = t_first to = stop_time
-    meas tran line_low min v($line) from = t_first to = stop_time
+    meas tran line_high max v($line) from = t_taken to = stop_time
+    meas tran line_low min v($line) from = t_taken to = stop_time
     if line_high - line_low > 0.6
       let lines_moved = lines_moved + 1
     end
