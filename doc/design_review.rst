@@ -339,3 +339,9 @@ the core's matched fingers kept separate.
      - noise and noise_range at the four corners on the extracted core (make check at 4f55798)
      - Fixed in the benches. noise at skew is 1.11 nA (limit 1.5). noise_range at skew is 15.26 nA
        against 15 nA and stands in signoff/pending with one recorded attempt (doc/failures.md).
+   * - 28
+     - A range change taken at edge 386 or 387 restarted the search after done rose, so done pulsed.
+     - medium
+     - done waits while the range flops differ, and cannot fall before reset.
+     - make logic at fa9a62c
+     - Fixed.

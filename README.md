@@ -66,13 +66,15 @@ sign-off run named under the table.
 | Core bandwidth, extracted core alone (kHz) | at least 150 | 1469 | 1131 | 1890 | | met |
 | Model against transistors, DC transfer (% of full scale) | within 0.5 | 0.0032 | 0.0071 | 0.0035 | 0.0055 | met |
 | Logic bench, searches on the wrong code and reset failures | 0 | 0 | | | | met |
-| Routed logic, worst setup and hold slack at slow and fast Liberty, 5 % derate (ns) | at least 0 | 299.1, 0.104 | | | | met |
+| Routed logic, worst setup and hold slack at slow and fast Liberty, 5 % derate (ns) | at least 0 | 299.2, 0.118 | | | | met |
 | Routed logic, detailed-route violations | 0 | 0 | | | | met |
 
 Run: `make check` on a fresh clone on 2026-12-26 at commit 4f55798, which runs `signoff run` on
 signoff/manpd.toml and signoff/core.toml. The core's verdict was SIGNOFF PASS, with zero DRC errors
 and LVS matched. The channel's was SIGNOFF OPEN, because the 200 uA range's noise misses at skew
 and stands in signoff/pending (below). Every other figure equals that of the run at commit 0e0c08a.
+The logic bench's row and the two rows of the routed logic come from `make logic` and `make flow`
+at commit fa9a62c, after the change to the logic that keeps done high until reset (doc/failures.md).
 The noise figures rose when the benches began to integrate up to 150 kHz rather than 141 kHz
 (doc/failures.md). The
 channel's benches take the extracted core with every matched finger kept as Magic writes it and
@@ -149,19 +151,23 @@ A centring unit of half an LSB sinks from the output side of the load during the
 dumped to the supply after done, so the residual lies within half an LSB.
 
 `range` passes two synchronising flops. The level present at reset release is not counted as a
-change, so a power-up in either range calibrates in that range and done rises at cycle 387. After
-done a range change leaves the code, done and every other output where they are. A range change is
-made when the light is high, and a new search would take the photocurrent for offset (with 100 uA
-present, a restarted search left +1.04 mV once the light went), so the code found at power-up is
-held.
+change, so a power-up in either range calibrates in that range and done rises at cycle 387. Once
+high, done stays high until rst_n falls. After done a range change leaves the code, done and every
+other output where they are. A range change is made when the light is high, and a new search would
+take the photocurrent for offset (with 100 uA present, a restarted search left +1.04 mV once the
+light went), so the code found at power-up is held.
 
-A change that reaches the first synchronising flop before done rises restarts the search, because
-the trials taken so far ran in the other range. The restart takes effect at the third rising clock
-edge after the change, and done rises at the 388th. A change that arrives while a restart is on its
-way restarts again, so a pulse during the search or across done ends with a search in the range the
-channel is left in. The analog range switch acts at once, so the old search runs on for up to 2.5
-cycles in the new range, and the restart discards any decision taken then. The laser is off during
-a search, so a restart under light does not arise in normal operation.
+A change that the first synchronising flop takes before the edge at which done would rise restarts
+the search, because the trials taken so far ran in the other range. done does not rise while the
+two flops differ, so it waits for the restart, which takes effect at the third rising clock edge
+after the change, and rises at the 388th. A change that the first flop takes at the edge that raises
+done, or later, is held. At 1 MHz a change between the 385th and 386th edges after the release
+therefore restarts the search, and one between the 386th and 387th edges is held. A change close
+to the 386th edge may go either way, and done rises once in both. A change that arrives while a
+restart is on its way restarts again, so a pulse during the search ends with a search in the range
+the channel is left in. The analog range switch acts at once, so the old search runs on for up to
+2.5 cycles in the new range, and the restart discards any decision taken then. The laser is off
+during a search, so a restart under light does not arise in normal operation.
 
 ## 200 uA range
 
@@ -245,23 +251,26 @@ CI run at commit 1511e94). doc/model.md gives the equations, the fits and the re
 The logic bench runs the SystemVerilog search in d_cosim around the model for 26 offsets: both
 signs, one beyond each end of the trim span, and pairs 4 % of an LSB either side of nine code
 boundaries. Each search must end on the largest code whose offset with the centring unit is still
-positive, and done must rise at cycle 387. Thirteen more cases hold `range` high from power-up,
+positive, and done must rise at cycle 387. Fifteen more cases hold `range` high from power-up,
 change it in the middle of a search, on the last edges before done and after done, or pulse it for
-one or two cycles in a search, across done and after done. A change in a search must restart at code
-32 with done 388 cycles after the last change, and a change after done must leave every output
-unmoved. The reset test in Icarus asserts reset at power-up with every input unknown, after done,
+one or two cycles in a search, across done and after done. Two of them give the model 9.13 mV of
+offset with `range` low and 11.71 mV with it high (0.571 mV a code), so that a code found in the
+wrong range shows, and change `range` after the 385th and after the 386th edge. A change in a
+search must restart at code 32 with done 388 cycles after the last change, a change after done must
+leave every output unmoved, and done must stay high from its rise to the end of every case. The reset test in Icarus asserts reset at power-up with every input unknown, after done,
 in the middle of a search and as a pulse shorter than a cycle, with `range` unknown during reset,
 held at either level, and changed or pulsed in a search, about done and after done. It fails on any
 unknown output from the first clock edge after rst_n falls, on a wrong trial sequence, on a change
-restarted or held against the rule above, or when done misses its cycle.
+restarted or held against the rule above, when done misses its cycle, or when done falls while
+rst_n is high.
 
 flow/run_flow.py takes rtl/manpd_cal.sv through OpenROAD-flow-scripts on sg13g2_stdcell with the
 slow (1.08 V, 125 C) and fast (1.32 V, -40 C) Liberty, and times the routed design with its
-parasitics at each corner alone with a 5 % derate. In the flow bench of the sign-off run named
-under the results (commit 0e0c08a) the routed logic has 159 cells on 2,654.5 um2 of standard-cell
-area in a core of 82.08 x 79.38 um. Its setup slack is set by a 500 ns bound on the asynchronous
-reset input, and the register paths have about 799 ns to spare. The worst hold slack is 0.104 ns,
-from `done_late[0]` to `done_late[1]` at the fast corner.
+parasitics at each corner alone with a 5 % derate. In `make flow` at commit fa9a62c the routed
+logic has 152 cells on 2,480.3 um2 of standard-cell area in a core of 79.20 x 75.60 um, with no
+route violation. Its setup slack (299.16 ns at the slow corner) is set by a 500 ns bound on the
+asynchronous reset input, and the register paths have about 798 ns to spare. The worst hold slack
+is 0.118 ns, from the `code[1]` flop to its output port at the fast corner.
 
 ## Setting up
 

@@ -29,6 +29,7 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **Latch offset bench showed 3 mV of systematic offset at slow.** The operating point left the SR latch undefined. The bench sets its state with .ic, and the offset is 0.1 mV.
 - **Timestep too small at the strobe buffer.** Gear with reltol=1e-4 was not enough, and a maximum step of 20 ns fixed it in the latch bench.
 - **vlnggen names its library .so for .sv sources.** It takes the name from a .v argument only, so the build script renames the library.
+- **done rose and fell again about a range change.** A change between the 385th and 386th edges, or between the 386th and 387th, let done rise at the 387th edge on the old range's code and fall one or two cycles later, when the restart landed. The sequencer set done without regard to a change still in the synchroniser, and the restart was allowed until the change had passed both stages (`done_late`). The logic bench had built the pulse into its expected timing and never checked that done stays high. done now waits while the two range flops differ, and no restart lands once done is high, so a change taken by the first flop at edge 386 restarts the search (done at edge 773) and one taken at edge 387 is held. Before the mend the new bench gave 6 logic and 10 reset failures (`python3 benches/logic/logic_bench.py` at 4d57713), and after it none (`make logic` at fa9a62c).
 
 ## Benches
 

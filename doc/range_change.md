@@ -3,9 +3,9 @@
 The calibration logic keeps its code when `range` changes after done. A range change is made when
 the light is high, and a search restarted then takes the photocurrent for offset (with 100 uA
 present at slow, +1.04 mV once the light went). A power-up in either range still calibrates in that
-range, and a change that reaches the first synchronising flop before done rises still restarts the
-search, as the README's Calibration section describes. This note records what the held code leaves
-in the new range.
+range, and a change that the first synchronising flop takes before the edge that would raise done
+still restarts the search, as the README's Calibration section describes. This note records what
+the held code leaves in the new range.
 
 The first figures below come from runs made with `signoff sim` on the extracted core with merged
 fingers, before the reduced netlist kept every matched finger. The sign-off run and the five-sample
