@@ -83,9 +83,10 @@ corner where the row does not run. The skew corner (fast NMOS, slow PMOS, 1.08 V
 every row that names no corners, while the calibration, DAC, drift and sampled rows keep typ, slow
 and fast. Where a bench runs more than once at a corner (phase margin at 0 and 20 uA, bandwidth
 and peaking in the dark and at full scale, start-up on two ramps), the worst value is given. The
-drift row is the change of offset from the calibration temperature with the trim code held, so a
-part calibrated at -20 C and run at 85 C moves by at most 0.28 mV on top of its residual (0.30 mV
-in the 200 uA range). doc/datasheet.md lists every figure of this run with its source.
+drift row is the change of offset from the calibration temperature with the trim code held, so at
+the typ, slow and fast corners a part calibrated at -20 C and run at 85 C moves by at most 0.28 mV
+on top of its residual (0.30 mV in the 200 uA range). The drift rows do not run at the skew corner,
+where a part moves more. doc/datasheet.md lists every figure of this run with its source.
 
 The core measures 237.8 x 93.2 um (22,156 um2). Its layout (doc/core_layout.png, drawn by
 layout/core.py) has the largest N+ distance to a substrate tie at 12.98 um against the 20 um of
