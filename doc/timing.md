@@ -141,3 +141,14 @@ The clean-clone `.ci/run` with an empty HOME on commit 4eab59b (2026-12-26) took
 noise_range at skew as its only open row (signoff/pending). Its values.csv of both configurations
 equals that of `make check` on a fresh clone at commit 4f55798, whose datasheet is committed. The
 times of the make targets on that fresh clone are in the README.
+
+## Clean-clone CI after the done fix
+
+The clean-clone `.ci/run` with an empty HOME and the default PATH on commit 9115c7d (2026-12-26)
+exited 0 after 56 min 31 s on 8 cores, past the 30 minutes allowed. The channel's 39 rows took
+2489 s and its four planted faults 764 s. The run at 4eab59b took 24 min 52 s, and the commits
+since then change the calibration logic, add two logic-bench cases and change documents, which
+adds seconds. The machine ran slower per run in this session. The logic bench took 12.9 s at
+commit 8bdb761, before any change, against the 4 s recorded above, and the 172 benches of the
+channel's rows summed to 329 CPU-minutes. The verdicts were SIGNOFF PASS for the core and SIGNOFF
+OPEN for the channel, with noise_range at skew as its only open row.
