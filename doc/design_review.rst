@@ -340,8 +340,8 @@ the core's matched fingers kept separate.
      - Fixed in the benches. noise at skew is 1.11 nA (limit 1.5). noise_range at skew is 15.26 nA
        against 15 nA and stands in signoff/pending with one recorded attempt (doc/failures.md).
    * - 28
-     - A range change taken at edge 386 or 387 restarted the search after done rose, so done pulsed.
+     - done rose, then a range change taken at edge 386 or 387 restarted the search.
      - medium
      - done waits while the range flops differ, and cannot fall before reset.
-     - make logic at fa9a62c
+     - make logic, RTL on the Verilog-A model, at fa9a62c
      - Fixed.

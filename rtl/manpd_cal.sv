@@ -39,6 +39,8 @@ module manpd_cal (
       range_seen <= reset_n ? range_sync[1] : range_sync[0];
     end
 
+  // range_quiet reads the first stage, which may go metastable. It holds back done alone, and it has
+  // the whole clock period to settle before done's flop and the second stage sample it together.
   assign range_edge  = range_sync[1] ^ range_seen;
   assign range_quiet = range_sync[1] == range_sync[0];
 

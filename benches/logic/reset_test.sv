@@ -249,6 +249,17 @@ module reset_test;
     $display("%s: range goes to %b at %0t", name, range, $time);
   endtask
 
+  // A reset with range low, a change after `first` edges and, unless `gap` is negative, its return
+  // `gap` edges later. `held` is the number of the two changes that the logic must ignore.
+  task automatic change_about_done(input string name, input int first, input int gap, input int held);
+    #137 assert_reset(name, 1'b0);
+    #1550 release_reset(1'b0);
+    change_range(name, first);
+    if (gap >= 0) change_range(name, gap);
+    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
+    check_ignored(held);
+  endtask
+
   // Every reset edge lies at least 100 ns from a rising clock edge (700 ns + n us), so none races the clock.
   initial begin
     int cycles, offset;
@@ -295,48 +306,18 @@ module reset_test;
 
     // RANGE EDGES ABOUT DONE
     // Edge 386 takes the change, so done waits for the restart at edge 388.
-    #137 assert_reset("range_before_done", 1'b0);
-    #1550 release_reset(1'b0);
-    change_range("range_before_done", CYCLES_TO_DONE - 2);
-    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
-    check_ignored(0);
+    change_about_done("range_before_done", CYCLES_TO_DONE - 2, -1, 0);
 
-    // Edge 387 takes the change and raises done, so the code is held.
-    #137 assert_reset("range_on_done", 1'b0);
-    #1550 release_reset(1'b0);
-    change_range("range_on_done", CYCLES_TO_DONE - 1);
-    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
-    check_ignored(1);
-
-    // One edge later the code is held too.
-    #137 assert_reset("range_after_done_edge", 1'b0);
-    #1550 release_reset(1'b0);
-    change_range("range_after_done_edge", CYCLES_TO_DONE);
-    repeat (CYCLES_AFTER_DONE) @(posedge clk);
-    check_ignored(1);
+    // Edge 387 takes the change and raises done, so the code is held, and one edge later too.
+    change_about_done("range_on_done", CYCLES_TO_DONE - 1, -1, 1);
+    change_about_done("range_after_done_edge", CYCLES_TO_DONE, -1, 1);
 
     // A pulse that starts one cycle earlier restarts twice, and done waits for the second restart.
-    #137 assert_reset("range_pulse_before_done", 1'b0);
-    #1550 release_reset(1'b0);
-    change_range("range_pulse_before_done", CYCLES_TO_DONE - 2);
-    change_range("range_pulse_before_done", 0);
-    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
-    check_ignored(0);
+    change_about_done("range_pulse_before_done", CYCLES_TO_DONE - 2, 0, 0);
 
     // Both edges of a pulse that starts on done are held, one or two cycles wide.
-    #137 assert_reset("range_pulse_on_done", 1'b0);
-    #1550 release_reset(1'b0);
-    change_range("range_pulse_on_done", CYCLES_TO_DONE - 1);
-    change_range("range_pulse_on_done", 0);
-    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
-    check_ignored(2);
-
-    #137 assert_reset("range_pulse_2_on_done", 1'b0);
-    #1550 release_reset(1'b0);
-    change_range("range_pulse_2_on_done", CYCLES_TO_DONE - 1);
-    change_range("range_pulse_2_on_done", 2);
-    repeat (RANGE_TO_DONE + CYCLES_AFTER_DONE) @(posedge clk);
-    check_ignored(2);
+    change_about_done("range_pulse_on_done", CYCLES_TO_DONE - 1, 0, 2);
+    change_about_done("range_pulse_2_on_done", CYCLES_TO_DONE - 1, 2, 2);
 
     // RANGE EDGE BETWEEN THE FIRST TWO EDGES AFTER THE RELEASE
     #137 assert_reset("range_at_release", 1'b1);

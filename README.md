@@ -73,8 +73,8 @@ Run: `make check` on a fresh clone on 2026-12-26 at commit 4f55798, which runs `
 signoff/manpd.toml and signoff/core.toml. The core's verdict was SIGNOFF PASS, with zero DRC errors
 and LVS matched. The channel's was SIGNOFF OPEN, because the 200 uA range's noise misses at skew
 and stands in signoff/pending (below). Every other figure equals that of the run at commit 0e0c08a.
-The logic bench's row and the two rows of the routed logic come from `make logic` and `make flow`
-at commit fa9a62c, after the change to the logic that keeps done high until reset (doc/failures.md).
+The logic bench's row (the RTL around the Verilog-A model) and the two rows of the routed logic
+come from `make logic` and `make flow` at commit fa9a62c, after the change to the logic that keeps done high until reset (doc/failures.md).
 The clean-clone `.ci/run` at commit 9115c7d gave the same figures for those rows, and every other
 figure of doc/datasheet.md, which is regenerated from that run, is unchanged.
 The noise figures rose when the benches began to integrate up to 150 kHz rather than 141 kHz

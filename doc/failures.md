@@ -29,7 +29,7 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **Latch offset bench showed 3 mV of systematic offset at slow.** The operating point left the SR latch undefined. The bench sets its state with .ic, and the offset is 0.1 mV.
 - **Timestep too small at the strobe buffer.** Gear with reltol=1e-4 was not enough, and a maximum step of 20 ns fixed it in the latch bench.
 - **vlnggen names its library .so for .sv sources.** It takes the name from a .v argument only, so the build script renames the library.
-- **done rose and fell again about a range change.** A change between the 385th and 386th edges, or between the 386th and 387th, let done rise at the 387th edge on the old range's code and fall one or two cycles later, when the restart landed. The sequencer set done without regard to a change still in the synchroniser, and the restart was allowed until the change had passed both stages (`done_late`). The logic bench had built the pulse into its expected timing and never checked that done stays high. done now waits while the two range flops differ, and no restart lands once done is high, so a change taken by the first flop at edge 386 restarts the search (done at edge 773) and one taken at edge 387 is held. Before the mend the new bench gave 6 logic and 10 reset failures (`python3 benches/logic/logic_bench.py` at 4d57713), and after it none (`make logic` at fa9a62c).
+- **done rose and fell again about a range change.** A change between the 385th and 386th edges, or between the 386th and 387th, let done rise at the 387th edge on the old range's code and fall one or two cycles later, when the restart landed. The sequencer set done without regard to a change still in the synchroniser, and the restart was allowed until the change had passed both stages (`done_late`). The logic bench had built the pulse into its expected timing and never checked that done stays high. done now waits while the two range flops differ, and no restart lands once done is high, so a change taken by the first flop at edge 386 restarts the search (done at edge 773) and one taken at edge 387 is held. Before the mend the new bench gave 6 logic and 10 reset failures (`python3 benches/logic/logic_bench.py` at 4d57713), and after it none (`make logic` at fa9a62c). Both runs are of the RTL around the Verilog-A channel model.
 
 ## Benches
 
@@ -44,6 +44,7 @@ Each entry gives the symptom, the cause and the fix, in the order they were met.
 - **Cal runs stopped with a timestep too small at vref.** With the supply ramp in the bench, about one run in ten stopped, during the ramp near 2.9 us or at the first strobe near 69.5 us (three of 30 runs at 200 ns and at 100 ns of maximum step). The reference then sat at 0.75 V from the start while the supply ramped, and `range` stood at its level with the supply at zero. The reference and `range` now come up with the supply, as a supply that makes them would bring them, but with that alone one run of 30 still stopped. The step is held to 100 ns, and the cal bench runs at reltol 1e-4, abstol 1e-13 and vntol 1e-7. Each stopped deck ran through with the tighter tolerances, and 30 cal runs and both mode-change runs passed afterwards (signoff sim at typ, slow and fast, five samples each, 2026-12-25). The cause in the circuit was not found.
 - **The loop bench read the margin 2 degrees high.** It loaded `out` with 1 pF alone, while the top also hangs the latch's 50 kOhm and 1 pF input network, S_in and the wire loads on the loop. With them (benches/loop_circuit.inc now holds the latch, the calibration switches in their follow state and the wire loads of cells/manpd.spice) the margin at slow and 20 uA fell from 65.7 to 63.6 degrees, and at typ from 69.0 to 67.4 degrees (signoff sim at each corner on the extracted core, 2026-12-25). Every corner and crossing still holds 60 degrees.
 - **The ac bench saw only the dark loop.** At 20 uA the second stage runs at its lowest current, and the peaking at slow rose from 0 to 0.41 dB there. The ac benches now take the response in the dark and at full scale and hold the worse of each figure.
+- **Held change counted as moving done.** With the mended logic, four logic-bench cases with a change after the 386th edge reported two outputs moved after a held change. The bench read the lines from the change itself, and done and cal rise at the edge that takes it, when the search ends. The lines are now read from one cycle after the change. A restart moves them two edges later, so it is still seen.
 
 ## 200 uA range
 
